@@ -1,6 +1,7 @@
 # phoquad: build, run and test.  Everything lands under build/ (never committed).
 #   make netlist      xschem leaf cells -> build/xschem/CELL.spice
 #   make typical      the multiplier at typical: K, product error, X and Y THD
+#   make layout       the drawn core: build/layout/core.gds from layout/core.tcl, and its netlist
 #   make test         the Tcl tests, then `signoff run` on each configuration in signoff/
 #   make sweep        the recorded sweeps: predistortion diode size (R1) -> runs/
 #   make vce-table    every npn block's largest VCE and smallest VCB at every corner (R3) -> runs/
@@ -26,6 +27,8 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
+include layout/layout.mk
+
 typical: netlist
 	tclsh scripts/typical.tcl
 
@@ -38,7 +41,7 @@ tcltest:
 	  test $$rc -eq 0 || bad=1; \
 	done; echo "tcltest: $$p passed, $$f failed"; test $$bad -eq 0 -a $$f -eq 0
 
-signoff: netlist
+signoff: netlist layout
 	@mkdir -p build; rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
 	  r=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \

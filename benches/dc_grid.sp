@@ -3,18 +3,35 @@
 * 50 ohm a side from their common modes).  Prints
 *   k_per_v         K from the four points (+-0.25, +-0.25)
 *   product_err_pct worst |Vout - Vx*Vy*1/V| as a share of 0.25 V (offsets included)
+*   y_offset_mv     the odd part of Vout over Vx = +-0.5 V at Vy = 0, over K*0.5 V
+*   x_offset_mv     likewise over Vy = +-0.5 V at Vx = 0
 * and, at each point, the VBIC junction voltages of every npn (show q), from
 * which tools/vce.tcl (the post script) prints vce_max_v for the multiplier's npns.
+*
+* The grid is a staircase in one transient that starts from all nodes at 0 V
+* (uic) with the supplies ramping in 1 us, and each point is read 1.8 us after
+* its step (the first at 5.8 us).  An operating-point search per point fails
+* under the kit's npn mismatch models (gmin, source stepping and the transient
+* fallback all give up in the predistortion pair).
 .include spice/phoquad.spice
 .include benches/fixture.spice
-vdd  vdd 0 {vdd}
-vdl  vdl 0 {vdd}
-vref vref 0 1.2
-* differential drive: vxd and vyd are the differential voltages, split a side
-vxd  dx 0 0
-vyd  dy 0 0
-vxc  xc 0 0.9
-vyc  yc 0 {vdd-1.2}
+.param xcm=0.9 ycm=1.2
+vdd  vdd 0 pwl(0 0 1u {vdd})
+vdl  vdl 0 pwl(0 0 1u {vdd})
+vref vref 0 pwl(0 0 1u 1.2)
+* differential drive: vxd and vyd are the differential voltages, split a side;
+* point k (Vx outer, Vy inner) is held from 4 + 2k us to 6 + 2k us
+vxd  dx 0 pwl(0 0 1u -0.5 14u -0.5 14.01u -0.25 24u -0.25 24.01u 0 34u 0
++ 34.01u 0.25 44u 0.25 44.01u 0.5)
+vyd  dy 0 pwl(0 0 1u -0.5 6u -0.5 6.01u -0.25 8u -0.25 8.01u 0 10u 0 10.01u 0.25
++ 12u 0.25 12.01u 0.5 14u 0.5 14.01u -0.5 16u -0.5 16.01u -0.25 18u -0.25
++ 18.01u 0 20u 0 20.01u 0.25 22u 0.25 22.01u 0.5 24u 0.5 24.01u -0.5 26u -0.5
++ 26.01u -0.25 28u -0.25 28.01u 0 30u 0 30.01u 0.25 32u 0.25 32.01u 0.5
++ 34u 0.5 34.01u -0.5 36u -0.5 36.01u -0.25 38u -0.25 38.01u 0 40u 0
++ 40.01u 0.25 42u 0.25 42.01u 0.5 44u 0.5 44.01u -0.5 46u -0.5 46.01u -0.25
++ 48u -0.25 48.01u 0 50u 0 50.01u 0.25 52u 0.25 52.01u 0.5)
+vxc  xc 0 pwl(0 0 1u {xcm})
+vyc  yc 0 pwl(0 0 1u {vdd-ycm})
 exp  xps xc dx 0 0.5
 exn  xns xc dx 0 -0.5
 eyp  yps yc dy 0 0.5
@@ -26,16 +43,24 @@ ryn  yns yn 50
 xdut vdd 0 vref xp xn yp yn outp outn phoquad
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
+.save v(outp) v(outn)
 .control
 set errmax = 0
 set ksum = 0
+set yodd = 0
+set xodd = 0
+
+* one stop at the end of each point's hold
+foreach tstop 5.8e-6 7.8e-6 9.8e-6 11.8e-6 13.8e-6 15.8e-6 17.8e-6 19.8e-6 21.8e-6 23.8e-6 25.8e-6 27.8e-6 29.8e-6 31.8e-6 33.8e-6 35.8e-6 37.8e-6 39.8e-6 41.8e-6 43.8e-6 45.8e-6 47.8e-6 49.8e-6 51.8e-6 53.8e-6
+  stop when time = $tstop
+end
+tran 10n 54u 0 10n uic
+
 foreach vx -0.5 -0.25 0 0.25 0.5
   foreach vy -0.5 -0.25 0 0.25 0.5
-    alter vxd dc = $vx
-    alter vyd dc = $vy
-    op
-    let vo = v(outp) - v(outn)
-    let vcm = (v(outp) + v(outn))/2
+    let n = length(time) - 1
+    let vo = v(outp)[n] - v(outn)[n]
+    let vcm = (v(outp)[n] + v(outn)[n])/2
     let err = abs(vo - $vx*$vy)
     echo "grid vx=$vx vy=$vy vout=$&vo vcm=$&vcm"
     if err > $errmax
@@ -47,13 +72,29 @@ foreach vx -0.5 -0.25 0 0.25 0.5
       let kc = $ksum + vo*$vx*$vy/0.0625
       set ksum = "$&kc"
     end
+    let yt = (abs($vx) eq 0.5) and ($vy eq 0)
+    if yt
+      let yacc = $yodd + vo*$vx
+      set yodd = "$&yacc"
+    end
+    let xt = (abs($vy) eq 0.5) and ($vx eq 0)
+    if xt
+      let xacc = $xodd + vo*$vy
+      set xodd = "$&xacc"
+    end
     echo "gridpoint vx=$vx vy=$vy"
     show q : vbe vbc
+    resume
   end
 end
+
 let k = $ksum/(4*0.0625)
 let perr = 100*$errmax/0.25
 echo "k_per_v = $&k"
 echo "product_err_pct = $&perr"
+let yos = 1e3*$yodd/(k*0.5)
+let xos = 1e3*$xodd/(k*0.5)
+echo "y_offset_mv = $&yos"
+echo "x_offset_mv = $&xos"
 .endc
 .end

@@ -10,27 +10,28 @@
 .include spice/core.spice
 .subckt loops vdd vss vref xp xn yp yn outp outn
 + ogp_d ogp_l ogn_d ogn_l cmc_d cmc_l ltg_d ltg_l pg_d pg_l
-xbias  vdd vss vref ibx iby iota ixcm iocm vcmx pg_l fb ibamp bias
+xbias  vdd vss ibx iby iota ixcm iocm vcmx pg_l fb ibamp bias
 xbamp  vdd vss vref fb pg_d ibamp biasamp
 xota   vdd vss xp xn a b ogp_d ogn_d cmc_l iota xota
 xxcm   vdd vss a b vcmx cmc_d ixcm xcmfb
-xxvi   vdd vss ogp_l ogn_l a b bp bn ibx xvi
+xxvi   vss ogp_l ogn_l a b bp bn ibx xvi
 xcore  vdd vss bp bn yp yn outp outn ltg_l cm iby core
 xocm   vdd vss cm ltg_d iocm ocmfb
 .ends loops
 
 * The bench around it: supplies, inputs at their common modes (Vx = Vy = 0
-* unless a bench sets vx, vy), output loads.
-.param vx=0 vy=0
+* unless a bench sets vx, vy; xcm and ycm are the X common mode and the Y
+* common mode's drop below vdd, which a corner's params can move), output loads.
+.param vx=0 vy=0 xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}
 vref vref 0 1.2
-vxp  xps 0 {0.9+vx/2}
-vxn  xns 0 {0.9-vx/2}
+vxp  xps 0 {xcm+vx/2}
+vxn  xns 0 {xcm-vx/2}
 rxp  xps xp 50
 rxn  xns xn 50
-vyp  yps 0 {vdd-1.2+vy/2}
-vyn  yns 0 {vdd-1.2-vy/2}
+vyp  yps 0 {vdd-ycm+vy/2}
+vyn  yns 0 {vdd-ycm-vy/2}
 ryp  yps yp 50
 ryn  yns yn 50
 xdut vdd 0 vref xp xn yp yn outp outn ogp_d ogp_l ogn_d ogn_l cmc_d cmc_l ltg_d ltg_l pg_d pg_l loops

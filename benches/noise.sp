@@ -4,15 +4,16 @@
 * integrated output noise), full scale 0.25 V peak differential.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+.param xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}
 vref vref 0 1.2
-vxp  xps 0 {0.9+0.2}
-vxn  xns 0 {0.9-0.2}
+vxp  xps 0 {xcm+0.2}
+vxn  xns 0 {xcm-0.2}
 rxp  xps xp 50
 rxn  xns xn 50
-vyp  yps 0 dc {vdd-1.2} ac 1
-vyn  yns 0 {vdd-1.2}
+vyp  yps 0 dc {vdd-ycm} ac 1
+vyn  yns 0 {vdd-ycm}
 ryp  yps yp 50
 ryn  yns yn 50
 xdut vdd 0 vref xp xn yp yn outp outn phoquad

@@ -8,20 +8,20 @@
 * tools/thd.tcl, which prints thd_dbc: the weakness that predistortion mends.
 .include spice/phoquad.spice
 .include benches/fixture.spice
-.param vy=0.4 ix=300u
+.param vy=0.4 ix=300u ycm=1.2
 * the supplies and inputs ramp up from 0 V in 1 us and the run starts from all
 * nodes at 0 V (uic): at fast_cold the operating-point search fails in the
 * predistortion diodes (gmin and source stepping both give up)
 vdd  vdd 0 pwl(0 0 1u {vdd})
 vdl  vdl 0 pwl(0 0 1u {vdd})
 vref vref 0 pwl(0 0 1u 1.2)
-vyp  yps 0 pwl(0 0 1u {vdd-1.2+vy/2})
-vyn  yns 0 pwl(0 0 1u {vdd-1.2-vy/2})
+vyp  yps 0 pwl(0 0 1u {vdd-ycm+vy/2})
+vyn  yns 0 pwl(0 0 1u {vdd-ycm-vy/2})
 ryp  yps yp 50
 ryn  yns yn 50
 * the multiplier's own bias, predistortion pair, Y transconductor, quad and
 * output CM loop, as in spice/core.spice but with the quad's bases apart
-xbias  vdd 0 vref ibx iby iota ixcm iocm vcmx pg fb ibamp bias
+xbias  vdd 0 ibx iby iota ixcm iocm vcmx pg fb ibamp bias
 xbamp  vdd 0 vref fb pg ibamp biasamp
 xpd    vdd 0 bpd bnd predist
 xygm   vdd 0 yp yn ep en iby ygm

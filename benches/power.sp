@@ -3,15 +3,16 @@
 * are not counted.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+.param xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}
 vref vref 0 1.2
-vxp  xps 0 0.9
-vxn  xns 0 0.9
+vxp  xps 0 {xcm}
+vxn  xns 0 {xcm}
 rxp  xps xp 50
 rxn  xns xn 50
-vyp  yps 0 {vdd-1.2}
-vyn  yns 0 {vdd-1.2}
+vyp  yps 0 {vdd-ycm}
+vyn  yns 0 {vdd-ycm}
 ryp  yps yp 50
 ryn  yns yn 50
 xdut vdd 0 vref xp xn yp yn outp outn phoquad

@@ -4,6 +4,7 @@
 .include benches/fixture.spice
 .include benches/loops.spice
 .param u=1
+.csparam full_scale=0
 vi   pg_l pg_d dc 0 ac {u}
 ii   0 pg_l dc 0 ac {1-u}
 vc0  ogp_l ogp_d 0

@@ -1,9 +1,10 @@
 * stab_x: loop gain and phase margin of the X loop, broken at og_p/og_n (xota -> xvi), differential
-* Tian probe in the bench (never inside a cell); the multiplier idles at
-* Vx = Vy = 0 with its outputs loaded as in every bench.
+* Tian probe in the bench (never inside a cell); measured at idle and with the
+* product at full scale (Vx = +-0.5 V, Vy = +0.5 V), outputs loaded as in every bench.
 .include benches/fixture.spice
 .include benches/loops.spice
 .param u=1
+.csparam full_scale=1
 * differential probe: p side +, n side reversed; the other loops stay closed
 vip  ogp_l ogp_d dc 0 ac {u}
 iip  0 ogp_l dc 0 ac {1-u}

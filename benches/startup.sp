@@ -5,13 +5,14 @@
 * hold within 1% of their final values.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+.param xcm=0.9 ycm=1.2
 vdd   vdd 0 pwl(0 0 1u {vdd})
 vdl   vdl 0 pwl(0 0 1u {vdd})
 vrefa vrefa 0 pwl(0 0 1u 1.2)
 vrefb vrefb 0 pwl(0 0 10u 0 11u 1.2)
 * inputs follow the supply to their common modes, at zero differential
-bxc   xc 0 v = 0.9*min(time/1u, 1)
-byc   yc 0 v = max(v(vdd)-1.2, 0)
+bxc   xc 0 v = {xcm}*min(time/1u, 1)
+byc   yc 0 v = max(v(vdd)-{ycm}, 0)
 rxpa  xc xpa 50
 rxna  xc xna 50
 rypa  yc ypa 50

@@ -4,15 +4,16 @@
 * value at 10 kHz.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+.param xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}
 vref vref 0 1.2
-vxp  xps 0 dc 0.9 ac 0.5
-vxn  xns 0 dc 0.9 ac 0.5 180
+vxp  xps 0 dc {xcm} ac 0.5
+vxn  xns 0 dc {xcm} ac 0.5 180
 rxp  xps xp 50
 rxn  xns xn 50
-vyp  yps 0 {vdd-1.2+0.2}
-vyn  yns 0 {vdd-1.2-0.2}
+vyp  yps 0 {vdd-ycm+0.2}
+vyn  yns 0 {vdd-ycm-0.2}
 ryp  yps yp 50
 ryn  yns yn 50
 xdut vdd 0 vref xp xn yp yn outp outn phoquad

@@ -5,16 +5,16 @@
 * run (fixed seeds) is signoff's; each run is one sample.
 .include spice/phoquad.spice
 .include benches/fixture.spice
-.param ax=0.2
+.param ax=0.2 xcm=0.9 ycm=1.2
 vdd  vdd 0 pwl(0 0 1u {vdd})
 vdl  vdl 0 pwl(0 0 1u {vdd})
 vref vref 0 pwl(0 0 1u 1.2)
-vxp  xps 0 dc 0.9 sin(0.9 {ax} 1meg 3u)
-vxn  xns 0 dc 0.9 sin(0.9 {-ax} 1meg 3u)
+vxp  xps 0 dc {xcm} sin({xcm} {ax} 1meg 3u)
+vxn  xns 0 dc {xcm} sin({xcm} {-ax} 1meg 3u)
 rxp  xps xp 50
 rxn  xns xn 50
-vyp  yps 0 pwl(0 0 1u {vdd-1.2})
-vyn  yns 0 pwl(0 0 1u {vdd-1.2})
+vyp  yps 0 pwl(0 0 1u {vdd-ycm})
+vyn  yns 0 pwl(0 0 1u {vdd-ycm})
 ryp  yps yp 50
 ryn  yns yn 50
 xdut vdd 0 vref xp xn yp yn outp outn phoquad

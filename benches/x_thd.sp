@@ -4,18 +4,18 @@
 * tools/thd.tcl (the bench's post script), which prints thd_dbc.
 .include spice/phoquad.spice
 .include benches/fixture.spice
-.param vy=0.4 ax=0.2
+.param vy=0.4 ax=0.2 xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}
 vref vref 0 1.2
-* X: 0.9 V common mode, +-0.2 V a side (0.4 V amplitude differential)
-vxp  xps 0 dc 0.9 sin(0.9 {ax} 1meg)
-vxn  xns 0 dc 0.9 sin(0.9 {-ax} 1meg)
+* X: xcm (0.9 V) common mode, +-0.2 V a side (0.4 V amplitude differential)
+vxp  xps 0 dc {xcm} sin({xcm} {ax} 1meg)
+vxn  xns 0 dc {xcm} sin({xcm} {-ax} 1meg)
 rxp  xps xp 50
 rxn  xns xn 50
-* Y: vdd - 1.2 V common mode, +0.4 V differential
-vyp  yps 0 {vdd-1.2+vy/2}
-vyn  yns 0 {vdd-1.2-vy/2}
+* Y: vdd - ycm (1.2 V) common mode, +0.4 V differential
+vyp  yps 0 {vdd-ycm+vy/2}
+vyn  yns 0 {vdd-ycm-vy/2}
 ryp  yps yp 50
 ryn  yns yn 50
 xdut vdd 0 vref xp xn yp yn outp outn phoquad

@@ -18,7 +18,7 @@
 
 .subckt phoquad vdd vss vref xp xn yp yn outp outn
 * bias loop: biasamp forces vref on fb (top of Rref) through the pass gate pg
-xbias  vdd vss vref ibx iby iota ixcm iocm vcmx pg fb ibamp bias
+xbias  vdd vss ibx iby iota ixcm iocm vcmx pg fb ibamp bias
 xbamp  vdd vss vref fb pg ibamp biasamp
 * X transconductor and the core (predist, ygm, quad)
 xxgm   vdd vss xp xn bp bn vcmx iota ixcm ibx xgm

@@ -8,5 +8,5 @@
 .subckt xgm vdd vss xp xn bp bn vcmx iota ixcm ibx
 xota  vdd vss xp xn a b og_p og_n cmc iota  xota
 xcmfb vdd vss a b vcmx cmc ixcm              xcmfb
-xvi   vdd vss og_p og_n a b bp bn ibx        xvi
+xvi   vss og_p og_n a b bp bn ibx            xvi
 .ends xgm

@@ -6,7 +6,6 @@ S {}
 E {}
 C {iopin.sym} -1200 -1000 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -1200 -960 0 0 {name=p_vss lab=vss}
-C {ipin.sym} -1200 -920 0 0 {name=p_vref lab=vref}
 C {opin.sym} -1200 -880 0 0 {name=p_ibx lab=ibx}
 C {opin.sym} -1200 -840 0 0 {name=p_iby lab=iby}
 C {opin.sym} -1200 -800 0 0 {name=p_iota lab=iota}
@@ -287,13 +286,32 @@ C {lab_pin.sym} 1000 930 0 0 {name=l176 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1150 900 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1150 870 0 0 {name=l177 lab=su}
 C {lab_pin.sym} 1150 930 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 900 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 870 0 0 {name=l179 lab=vref}
-C {lab_pin.sym} 1300 930 0 0 {name=l180 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1450 900 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1450 870 0 0 {name=l181 lab=fb}
 C {lab_pin.sym} 1450 930 0 0 {name=l182 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l183 lab=pg}
 C {lab_pin.sym} 1600 930 0 0 {name=l184 lab=vss}
-T {Estimated wire loads (cparasitic). vref only passes through this cell to biasamp at the level above.} 700 850 0 0 0.25 0.25 {}
+T {Estimated wire loads (cparasitic)} 700 850 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 1200 0 0 {name=CW8 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 700 1170 0 0 {name=l185 lab=ibx}
+C {lab_pin.sym} 700 1230 0 0 {name=l186 lab=vss}
+T {routes to the blocks} 680 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 850 1200 0 0 {name=CW9 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 850 1170 0 0 {name=l187 lab=iby}
+C {lab_pin.sym} 850 1230 0 0 {name=l188 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 0 {name=l189 lab=iota}
+C {lab_pin.sym} 1000 1230 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1150 1200 0 0 {name=CW11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1150 1170 0 0 {name=l191 lab=ixcm}
+C {lab_pin.sym} 1150 1230 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 1200 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1300 1170 0 0 {name=l193 lab=iocm}
+C {lab_pin.sym} 1300 1230 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1450 1200 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1450 1170 0 0 {name=l195 lab=ibamp}
+C {lab_pin.sym} 1450 1230 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 1170 0 0 {name=l197 lab=cb_s}
+C {lab_pin.sym} 1600 1230 0 0 {name=l198 lab=vss}

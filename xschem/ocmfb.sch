@@ -80,3 +80,29 @@ C {lab_pin.sym} 700 520 0 0 {name=l38 lab=ltg}
 C {lab_pin.sym} 740 490 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 740 520 0 1 {name=l40 lab=vdd}
 T {diode: quad MLT mirrors it 32 : 1} 760 560 0 0 0.2 0.2 {}
+T {Estimated wire loads (cparasitic)} 180 800 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 870 0 0 {name=l41 lab=iocm}
+C {lab_pin.sym} 200 930 0 0 {name=l42 lab=vss}
+T {iocm gate line, three devices} 180 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 870 0 0 {name=l43 lab=vr}
+C {lab_pin.sym} 400 930 0 0 {name=l44 lab=vss}
+T {RREF to M2} 380 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=l45 lab=tl}
+C {lab_pin.sym} 600 930 0 0 {name=l46 lab=vss}
+T {tail: MB2, RS1, RS2} 580 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l47 lab=s1}
+C {lab_pin.sym} 800 930 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 0 {name=l49 lab=s2}
+C {lab_pin.sym} 1000 930 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l51 lab=d1}
+C {lab_pin.sym} 1200 930 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 900 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 870 0 0 {name=l53 lab=ltg}
+C {lab_pin.sym} 1400 930 0 0 {name=l54 lab=vss}
+T {route to the quad's MLT gate} 1380 950 0 0 0.2 0.2 {}

@@ -111,3 +111,21 @@ C {sg13g2_pr/cap_cpara.sym} 200 460 0 0 {name=CWC model=cparasitic C=20f spicepr
 C {lab_pin.sym} 200 430 0 0 {name=l59 lab=cmc}
 C {lab_pin.sym} 200 490 0 0 {name=l60 lab=vss}
 T {estimated wire load of cmc} 180 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 760 460 0 0 {name=CWK model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 760 430 0 0 {name=l61 lab=kd}
+C {lab_pin.sym} 760 490 0 0 {name=l62 lab=vss}
+T {NMOS bias line} 740 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 460 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1040 430 0 0 {name=l63 lab=pd}
+C {lab_pin.sym} 1040 490 0 0 {name=l64 lab=vss}
+T {PMOS tail gates} 1020 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 460 0 0 {name=CWD model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1320 430 0 0 {name=l65 lab=nd}
+C {lab_pin.sym} 1320 490 0 0 {name=l66 lab=vss}
+T {sense drains} 1300 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 460 0 0 {name=CWTA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 430 0 0 {name=l67 lab=cta}
+C {lab_pin.sym} 1600 490 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 460 0 0 {name=CWTB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1880 430 0 0 {name=l69 lab=ctb}
+C {lab_pin.sym} 1880 490 0 0 {name=l70 lab=vss}

@@ -189,3 +189,37 @@ C {sg13g2_pr/cap_cpara.sym} 2440 1100 0 0 {name=CWR model=cparasitic C=15f spice
 C {lab_pin.sym} 2440 1070 0 0 {name=l107 lab=fr}
 C {lab_pin.sym} 2440 1130 0 0 {name=l108 lab=vss}
 T {estimated wire load} 2420 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 1450 0 0 {name=CWB1 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 200 1420 0 0 {name=l109 lab=nb1}
+C {lab_pin.sym} 200 1480 0 0 {name=l110 lab=vss}
+T {NMOS bias line, five gates} 180 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 480 1450 0 0 {name=CWP1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 480 1420 0 0 {name=l111 lab=vbp1}
+C {lab_pin.sym} 480 1480 0 0 {name=l112 lab=vss}
+T {PMOS bias line, six gates} 460 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 760 1450 0 0 {name=CWP2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 760 1420 0 0 {name=l113 lab=vbp2}
+C {lab_pin.sym} 760 1480 0 0 {name=l114 lab=vss}
+T {cascode line, four gates} 740 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 1450 0 0 {name=CWT1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1040 1420 0 0 {name=l115 lab=t1}
+C {lab_pin.sym} 1040 1480 0 0 {name=l116 lab=vss}
+T {tail, pair 1} 1020 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 1450 0 0 {name=CWT2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1320 1420 0 0 {name=l117 lab=t2}
+C {lab_pin.sym} 1320 1480 0 0 {name=l118 lab=vss}
+T {tail, pair 2} 1300 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1450 0 0 {name=CWPL model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 1420 0 0 {name=l119 lab=pl}
+C {lab_pin.sym} 1600 1480 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 1450 0 0 {name=CWPR model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1880 1420 0 0 {name=l121 lab=pr}
+C {lab_pin.sym} 1880 1480 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 1450 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2160 1420 0 0 {name=l123 lab=og_p}
+C {lab_pin.sym} 2160 1480 0 0 {name=l124 lab=vss}
+T {route to xvi} 2140 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 1450 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2440 1420 0 0 {name=l125 lab=og_n}
+C {lab_pin.sym} 2440 1480 0 0 {name=l126 lab=vss}
+T {route to xvi} 2420 1500 0 0 0.2 0.2 {}

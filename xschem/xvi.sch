@@ -6,7 +6,6 @@ S {}
 E {}
 T {Origin: this file's text was first typed out from a device list by a short scratch script (not kept); the .sch is the source and is edited directly.} -600 -740 0 0 0.2 0.2 {}
 T {xvi: X followers, Rx and the Ix sinks (3 x ibx a side, self-biased wide-swing cascode)} -600 -700 0 0 0.3 0.3 {}
-C {iopin.sym} -500 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -560 0 0 {name=p2 lab=vss}
 C {ipin.sym} -500 -520 0 0 {name=p3 lab=og_p}
 C {ipin.sym} -500 -480 0 0 {name=p4 lab=og_n}
@@ -86,3 +85,21 @@ C {sg13g2_pr/cap_cpara.sym} 760 140 0 0 {name=CWB model=cparasitic C=20f spicepr
 C {lab_pin.sym} 760 110 0 0 {name=l39 lab=b}
 C {lab_pin.sym} 760 170 0 0 {name=l40 lab=vss}
 T {estimated wire load of b} 740 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 140 0 0 {name=CWG model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1320 110 0 0 {name=l41 lab=ng1}
+C {lab_pin.sym} 1320 170 0 0 {name=l42 lab=vss}
+T {sink gate line, seven units} 1300 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 140 0 0 {name=CWNA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 110 0 0 {name=l43 lab=nca}
+C {lab_pin.sym} 1600 170 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 140 0 0 {name=CWNB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1880 110 0 0 {name=l45 lab=ncb}
+C {lab_pin.sym} 1880 170 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 140 0 0 {name=CWBP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2160 110 0 0 {name=l47 lab=bp}
+C {lab_pin.sym} 2160 170 0 0 {name=l48 lab=vss}
+T {route to the core} 2140 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 140 0 0 {name=CWBN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2440 110 0 0 {name=l49 lab=bn}
+C {lab_pin.sym} 2440 170 0 0 {name=l50 lab=vss}
+T {route to the core} 2420 190 0 0 0.2 0.2 {}

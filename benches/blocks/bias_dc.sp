@@ -12,7 +12,7 @@
 * ---- copy A: vref with the supply ----
 va_dd vdda 0 pwl(0 0 1u {vdd})
 va_ref vrefa 0 pwl(0 0 1u 1.2)
-xba vdda 0 vrefa a_ibx a_iby a_iota a_ixcm a_iocm vcmxa pga fba ibampa bias
+xba vdda 0 a_ibx a_iby a_iota a_ixcm a_iocm vcmxa pga fba ibampa bias
 xaa vdda 0 vrefa fba pga ibampa biasamp
 * output loads: NMOS diodes, each through a 0 V meter
 va_ibx  a_ibx  a_lx  0
@@ -31,7 +31,7 @@ ca_vcmx vcmxa 0 1p
 * ---- copy B: vref 10 us late ----
 vb_dd vddb 0 pwl(0 0 1u {vdd})
 vb_ref vrefb 0 pwl(0 0 {tlate} 0 {tlate+1u} 1.2)
-xbb vddb 0 vrefb b_ibx b_iby b_iota b_ixcm b_iocm vcmxb pgb fbb ibampb bias
+xbb vddb 0 b_ibx b_iby b_iota b_ixcm b_iocm vcmxb pgb fbb ibampb bias
 xab vddb 0 vrefb fbb pgb ibampb biasamp
 vb_ibx  b_ibx  b_lx  0
 vb_iby  b_iby  b_ly  0

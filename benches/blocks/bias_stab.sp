@@ -9,7 +9,7 @@
 
 vdd vdd 0 {vdd}
 vref vref 0 1.2
-xb vdd 0 vref ibx ly lo lxc loc vcmx pgy fb ibamp bias
+xb vdd 0 ibx ly lo lxc loc vcmx pgy fb ibamp bias
 * ibx held where xvi's NMOS diode sits (about 1 V)
 vlx ibx 0 1.0
 xa vdd 0 vref fb pgx ibamp biasamp

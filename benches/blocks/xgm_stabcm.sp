@@ -21,7 +21,7 @@ Rsn sxn xn 50
 
 xota  vdd 0 xp xn a b og_p og_n cmc iota  xota
 xcmfb vdd 0 a b vcmx cmo ixcm             xcmfb
-xvi   vdd 0 og_p og_n a b bp bn ibx   xvi
+xvi   0 og_p og_n a b bp bn ibx   xvi
 
 * probe: series voltage source from xcmfb's output to xota's cmc input,
 * current injection into xcmfb's side

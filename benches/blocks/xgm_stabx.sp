@@ -20,7 +20,7 @@ Rsn sxn xn 50
 
 xota  vdd 0 xp xn a b op on cmc iota  xota
 xcmfb vdd 0 a b vcmx cmc ixcm         xcmfb
-xvi   vdd 0 og_p og_n a b bp bn ibx   xvi
+xvi   0 og_p og_n a b bp bn ibx   xvi
 
 * probe: series voltage sources from xota's outputs to the follower gates,
 * current injection into xota's side

@@ -1,0 +1,21 @@
+# Renders a GDS to a PNG with the kit's layer colours.
+# usage: png.py IN.gds OUT.png [width_px]
+import os
+import sys
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 800
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                   "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("text-visible", "false")
+box = view.active_cellview().layout().top_cell().dbbox()
+height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box)
+view.save_image(png, width, height)
+print(f"png: {png} ({width} x {height})")
