@@ -5,6 +5,8 @@
 #   make test         the Tcl tests, then `signoff run` on each configuration in signoff/
 #   make sweep        the recorded sweeps: predistortion diode size (R1) -> runs/
 #   make vce-table    every npn block's largest VCE and smallest VCB at every corner (R3) -> runs/
+#   make crossings    each block's shortest bench at the crossing corners (outside CI) -> runs/crossings.md
+#   make mismatch     24 fixed-seed mismatch samples at tt of dc_grid, x_thd, y_thd, x_ft -> runs/mismatch.md
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -14,7 +16,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETS     := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist typical test tcltest signoff sweep vce-table clean
+.PHONY: all netlist typical test tcltest signoff sweep vce-table crossings mismatch clean
 all: netlist
 
 netlist: $(NETS)
@@ -56,6 +58,12 @@ sweep: netlist
 
 vce-table: netlist
 	tclsh scripts/vce_table.tcl
+
+crossings: netlist
+	tclsh scripts/crossings.tcl
+
+mismatch: netlist
+	tclsh scripts/mismatch.tcl
 
 clean:
 	rm -rf build spec

@@ -1,20 +1,75 @@
 # phoquad core layout, drawn in Magic batch mode; writes build/layout/core.gds
 
-# Sizes from the schematics
-set rlLength 18.58
-set rlWidth  6
-set rcLength 97.04
-set rcWidth  0.5
-set ryLength 18.02
-set ryWidth  2
-set rtLength 34.41
-set rtWidth  3
-set mtWidth  56
-set mtLength 1.4
-set mtFingers 4
-set mltWidth 384
-set mltLength 0.5
-set mltFingers 32
+# Sizes come from the leaf netlists that `make netlist` writes, so a resized
+# device is redrawn at its new size.  Values are in microns.
+proc netParam {cell inst key} {
+    set file [open build/xschem/$cell.spice]
+    set text [read $file]
+    close $file
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $inst} continue
+        foreach field [lrange $fields 1 end] {
+            if {[regexp {^([a-z]+)=([0-9.eE+-]+)u?$} $field -> name value] && $name eq $key} {
+                return $value
+            }
+        }
+    }
+    error "build/xschem/$cell.spice: no $key on $inst"
+}
+
+set rlLength  [netParam quad XRLP l]
+set rlWidth   [netParam quad XRLP w]
+set rcLength  [netParam quad XRCP l]
+set rcWidth   [netParam quad XRCP w]
+set mltWidth  [netParam quad XMLT w]
+set mltLength [netParam quad XMLT l]
+set mltFingers [netParam quad XMLT ng]
+
+set ryLength  [netParam ygm XRY l]
+set ryWidth   [netParam ygm XRY w]
+set rtLength  [netParam ygm {XRTP[0]} l]
+set rtWidth   [netParam ygm {XRTP[0]} w]
+set mtWidth   [netParam ygm {XMTP[0]} w]
+set mtLength  [netParam ygm {XMTP[0]} l]
+set mtFingers [netParam ygm {XMTP[0]} ng]
+
+# Fold: collector sources, common gate, replica, NMOS mirrors
+set msWidth   [netParam ygm XMSP0 w]
+set msLength  [netParam ygm XMSP0 l]
+set msFingers [netParam ygm XMSP0 ng]
+set rsLength  [netParam ygm XRSP0 l]
+set rsWidth   [netParam ygm XRSP0 w]
+set cgWidth   [netParam ygm XMCGP w]
+set cgLength  [netParam ygm XMCGP l]
+set cgFingers [netParam ygm XMCGP ng]
+set crWidth   [netParam ygm XMCR w]
+set crLength  [netParam ygm XMCR l]
+set crFingers [netParam ygm XMCR ng]
+set rrLength  [netParam ygm XRRR l]
+set rrWidth   [netParam ygm XRRR w]
+set mnWidth   [expr {2 * [netParam ygm {XMN1P[0]} w]}]
+set mnLength  [netParam ygm {XMN1P[0]} l]
+set mnFingers [expr {2 * [netParam ygm {XMN1P[0]} ng]}]
+set rnLength  [netParam ygm {XRGP1[0]} l]
+set rnWidth   [expr {2 * [netParam ygm {XRGP1[0]} w]}]
+
+# XMNR and XMNG sit in the tail row on the tail's cell, XRNR and XRNG in its
+# resistor array, so they must keep the tail's sizes
+foreach inst {XMNR XMNG} {
+    foreach key {w l ng} {
+        if {[netParam ygm $inst $key] != [netParam ygm {XMTP[0]} $key]} {
+            error "$inst $key differs from the tail's XMTP"
+        }
+    }
+}
+foreach inst {XRNR XRNG} {
+    foreach key {w l} {
+        if {[netParam ygm $inst $key] != [netParam ygm {XRTP[0]} $key]} {
+            error "$inst $key differs from the tail's XRTP"
+        }
+    }
+}
 
 # Floorplan
 set npnPitch   6.7      ;# npn13G2 cells abut
@@ -23,7 +78,6 @@ set trackWidth 0.8
 set wideSpace  0.6      ;# beside every wide line, so no run length matters
 set riserWidth 2.0
 set plateWidth 4.0      ;# diode emitter plates, about 0.05 ohm a square in metal3 and metal4
-set foldHeight 60.0     ;# band kept for the Y fold mirrors
 
 # Helpers, all in microns on the 5 nm grid
 proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
@@ -131,9 +185,19 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set rlCell  [device rppd w $rlWidth l $rlLength bar 0 guard 0]
 set rcCell  [device rppd w $rcWidth l $rcLength bar 0 guard 0]
 set ryCell  [device rppd w $ryWidth l $ryLength bar 0 guard 0]
-set rtCell  [device rppd w $rtWidth l $rtLength bar 0 guard 0 nx 9]
+set rtCell  [device rppd w $rtWidth l $rtLength bar 0 guard 0 nx 11]
 set mtCell  [device sg13_hv_nmos w [expr {$mtWidth / double($mtFingers)}] l $mtLength nf $mtFingers guard 0 viagate 0 botc 0]
 set mltCell [device sg13_hv_pmos w [expr {$mltWidth / double($mltFingers)}] l $mltLength nf $mltFingers guard 0 viagate 0 botc 0]
+
+# Fold cells.  Each NMOS mirror device and its resistor is drawn as two
+# halves so that the pair of a mirror can be interleaved; LVS merges them.
+set msCell [device sg13_hv_pmos w [expr {$msWidth / double($msFingers)}] l $msLength nf $msFingers guard 0 viagate 0 botc 0]
+set cgCell [device sg13_hv_pmos w [expr {$cgWidth / double($cgFingers)}] l $cgLength nf $cgFingers guard 0 viagate 0 botc 0]
+set crCell [device sg13_hv_pmos w [expr {$crWidth / double($crFingers)}] l $crLength nf $crFingers guard 0 viagate 0 botc 0]
+set mnCell [device sg13_hv_nmos w [expr {$mnWidth / double($mnFingers)}] l $mnLength nf [expr {$mnFingers / 2}] guard 0 viagate 0 botc 0]
+set rsCell [device rppd w $rsWidth l $rsLength bar 0 guard 0 nx 19]
+set rnCell [device rppd w [expr {$rnWidth / 2.0}] l $rnLength bar 0 guard 0 nx 10]
+set rrCell [device rppd w $rrWidth l $rrLength bar 0 guard 0]
 
 load core
 box values 0 0 0 0
@@ -205,25 +269,10 @@ for {set r 0} {$r < 4} {incr r} {
     busTrack bn [below $y 1]
 }
 
-# Quad emitters: metal5 straps join the rows of each net and run down
-# towards the fold below.  ep takes the even gaps, en the odd ones.
-set strapBottom [expr {$quadY0 - 10.0}]
+# Quad emitter strap positions: ep takes the even gaps, en the odd ones.
+# The metal5 straps are drawn with the fold, where they end.
 for {set g 0} {$g < 7} {incr g} {
-    set xg [expr {[lindex $quadXs $g] + $npnPitch / 2.0}]
-    if {$g % 2 == 0} {
-        set net ep
-        set rows {0 3}
-    } else {
-        set net en
-        set rows {1 2}
-    }
-    set yTop [expr {$quadY0 + [lindex $rows 1] * $rowPitch + 0.77}]
-    rect metal5 [expr {$xg - 1.0}] $strapBottom [expr {$xg + 1.0}] $yTop
-    foreach r $rows {
-        set y [expr {$quadY0 + $r * $rowPitch}]
-        via45 [expr {$xg - 0.6}] [expr {$y - 0.6}] [expr {$xg + 0.6}] [expr {$y + 0.6}]
-    }
-    set strapX($net) $xg
+    lappend strapXs([expr {$g % 2 == 0 ? "ep" : "en"}]) [expr {[lindex $quadXs $g] + $npnPitch / 2.0}]
 }
 
 # Diode row: bases and collectors at vdd, emitters up to the bp plate or
@@ -366,7 +415,6 @@ for {set k 0} {$k <= $mltFingers} {incr k} {
     }
 }
 rect metal3 [expr {$xLt - 1.0}] [expr {$yRlp - 0.4}] [expr {$xLt + 1.0}] [expr {$drainLow + 1.0}]
-pin lt metal3 $xLt [expr {$yRlp + 3.0}]
 
 # Gates joined in metal1 above the fingers
 rect metal1 [expr {-$mltHalf + 0.21}] [expr {$yMlt + 6.045}] [expr {$mltHalf - 0.21}] [expr {$yMlt + 6.8}]
@@ -374,76 +422,460 @@ pin ltg metal1 0 [expr {$yMlt + 6.5}]
 set vddTop $sourceHigh
 
 # ---------------------------------------------------------------------------
+# MOS wiring
+#
+# A generated cell has its stripes at a pitch of l + 0.38 about its origin,
+# the gate pads on its +y side.  dir is -1 for a cell placed at 180 degrees.
+# Metal3 bars over each half pick the stripes of one parity with via2.
+# ---------------------------------------------------------------------------
+
+proc outerStripe {nf l} { return [expr {$nf * ($l + 0.38) / 2.0}] }
+proc stripeX {x nf l k} { return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}] }
+
+# side 1 is the half towards the gate pads; returns the bar's outer edge
+proc mosBar {x y dir finger nf l side parity {xRight ""}} {
+    set half [outerStripe $nf $l]
+    if {$side > 0} {
+        set a 1.0
+        set b [expr {$finger / 2.0 - 1.0}]
+    } else {
+        set a [expr {-$finger / 2.0 + 0.5}]
+        set b -1.0
+    }
+    if {$xRight eq ""} { set xRight [expr {$x + $half + 0.1}] }
+    rect metal3 [expr {$x - $half - 0.1}] [expr {$y + $dir * $a}] $xRight [expr {$y + $dir * $b}]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set xs [stripeX $x $nf $l $k]
+        via23 [expr {$xs - 0.1}] [expr {$y + $dir * ($a + 0.3)}] [expr {$xs + 0.1}] [expr {$y + $dir * ($b - 0.3)}]
+    }
+    return [expr {$y + $dir * ($side > 0 ? $b : $a)}]
+}
+
+# Gates joined in metal1 beyond the pads; returns the bar's outer edge
+proc gateBar {x y dir finger nf l} {
+    set half [outerStripe $nf $l]
+    rect metal1 [expr {$x - $half + 0.21}] [expr {$y + $dir * ($finger / 2.0 + 0.045)}] \
+        [expr {$x + $half - 0.21}] [expr {$y + $dir * ($finger / 2.0 + 0.8)}]
+    return [expr {$y + $dir * ($finger / 2.0 + 0.8)}]
+}
+
+# Dummy: every stripe and gate under one metal1 plate, run on to a tie at yTie
+proc mosDummy {x y dir finger nf l yTie} {
+    set half [expr {[outerStripe $nf $l] + 0.15}]
+    rect metal1 [expr {$x - $half}] [expr {$y + $dir * ($finger / 2.0 + 0.8)}] [expr {$x + $half}] $yTie
+}
+
+# Metal3 stub from yFrom to the track at level, landed on metal2 or metal4
+proc drop {x yFrom level layer {half 0.8}} {
+    rect metal3 [expr {$x - $half}] $yFrom [expr {$x + $half}] \
+        [expr {$level > $yFrom ? $level + $::trackWidth : $level}]
+    set box [list [expr {$x - $half + 0.1}] [expr {$level + 0.1}] [expr {$x + $half - 0.1}] [expr {$level + 0.7}]]
+    if {$layer eq "metal2"} { via23 {*}$box } else { via34 {*}$box }
+}
+
+# Metal1 stub from yFrom to the metal2 track at level
+proc metal1Stub {x1 x2 yFrom level} {
+    rect metal1 $x1 $yFrom $x2 [expr {$level > $yFrom ? $level + $::trackWidth : $level}]
+    landM1 $x1 $x2 $level
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nsubstratendiff $x1 $y1 $x2 $y2
+    rect nsubstratencontact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Metal1 stripe across the core, taken up to the vdd risers at both ends
+proc vddStripe {y1 y2} {
+    set xv [expr {$::column(vdd) + $::riserWidth / 2.0}]
+    rect metal1 -$xv $y1 $xv $y2
+    set ym [expr {($y1 + $y2) / 2.0}]
+    foreach side {-1 1} {
+        set xc [expr {$side * $::column(vdd)}]
+        rect metal2 [expr {$xc - 1.0}] [expr {$ym - 0.4}] [expr {$xc + 1.0}] [expr {$ym + 0.4}]
+        via12 [expr {$xc - 0.9}] [expr {$ym - 0.3}] [expr {$xc - 0.1}] [expr {$ym + 0.3}]
+        via23 [expr {$xc + 0.1}] [expr {$ym - 0.3}] [expr {$xc + 0.9}] [expr {$ym + 0.3}]
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Y fold
 #
-# The band between the quad and the Y block is kept for the fold mirrors.
-# ep and en reach down into it on metal5; cp and cn come up into it on
-# their metal3 risers.
+# Under the quad: XRRR, the common-gate row, the fp/fn/en/ep channel, the
+# NMOS fold mirrors over their resistors, then the collector sources in two
+# rows about their resistors.  cp and cn rise at the sides on metal3, as do
+# vpb and vcg from the tail row.
 # ---------------------------------------------------------------------------
 
-set foldTop    $strapBottom
-set foldBottom [expr {$foldTop - $foldHeight}]
+set cpColumn   $column(bp)      ;# the quad's riser columns are free down here
+set biasColumn $column(outn)
+
+# XRRR lies across the top, vdd at its left end, sr at its right
+set yRr [expr {$arrayBottom - 2.5}]
+place $rrCell 0 $yRr 90
+set rrInner [padInner $rrLength]
+endToRiser $yRr $rrInner vdd
+
+# Common-gate row: XMCGP, XMCR, XMCGN, each in its own well with a tie at
+# its side
+set cgFinger [expr {$cgWidth / double($cgFingers)}]
+set crFinger [expr {$crWidth / double($crFingers)}]
+set cgTall [expr {max($cgFinger, $crFinger)}]
+set cgX 15.0
+set yC [expr {$yRr - 1.18 - 0.6 - 5.2 - $cgTall / 2.0}]
+proc cgLevel {k} { return [expr {$::yC + $::cgTall / 2.0 + 1.6 + 1.4 * $k}] }
+place $cgCell -$cgX $yC
+place $crCell 0 $yC
+place $cgCell $cgX $yC
+
+set cgHalf [outerStripe $cgFingers $cgLength]
+set crHalf [outerStripe $crFingers $crLength]
+set cgPsd [expr {$cgHalf + 0.33}]
+set crPsd [expr {$crHalf + 0.33}]
+set cgWellLow [expr {$yC - $cgTall / 2.0 - 0.715}]
+set cgWellHigh [expr {$yC + $cgTall / 2.0 + 0.525}]
+set cgTieLow [expr {$yC - $cgTall / 2.0}]
+set cgTieHigh [expr {$yC + $cgTall / 2.0 - 0.2}]
+foreach side {-1 1} {
+    set xo [expr {$side * ($cgX + $cgPsd + 1.2)}]
+    set xt [expr {$xo + $side * 1.0}]
+    ntap $xo $cgTieLow $xt $cgTieHigh
+    rect nwell [expr {$xt + $side * 0.6}] $cgWellLow [expr {$side * $cgX}] $cgWellHigh
+    metal1Stub [expr {min($xo, $xt)}] [expr {max($xo, $xt)}] $cgTieHigh [cgLevel 0]
+}
+set crTie [expr {$crPsd + 1.2}]
+ntap $crTie $cgTieLow [expr {$crTie + 1.0}] $cgTieHigh
+rect nwell 0 $cgWellLow [expr {$crTie + 1.6}] $cgWellHigh
+metal1Stub $crTie [expr {$crTie + 1.0}] $cgTieHigh [cgLevel 2]
+
+# tracks: cp and cn, vcg, sr
+track [cgLevel 0] [expr {-$cpColumn - 1.0}] [expr {-$cgX + 5.8}]
+track [cgLevel 0] [expr {$cgX - 5.8}] [expr {$cpColumn + 1.0}]
+track [cgLevel 1] [expr {-$cgX - 4.2}] [expr {$biasColumn + 1.0}]
+track [cgLevel 2] $crTie [expr {$rrInner + 0.4}]
+landM3 [expr {-$cpColumn - 1.0}] [expr {-$cpColumn + 1.0}] [cgLevel 0]
+landM3 [expr {$cpColumn - 1.0}] [expr {$cpColumn + 1.0}] [cgLevel 0]
+landM3 [expr {$biasColumn - 1.0}] [expr {$biasColumn + 1.0}] [cgLevel 1]
+rect metal2 [expr {$rrInner + 0.05}] [cgLevel 2] [expr {$rrInner + 0.35}] $yRr
+
+# XMCGP and XMCGN: sources up to cp/cn, gates to vcg, drains down to fp/fn
+foreach side {-1 1} {
+    set x [expr {$side * $cgX}]
+    set top [mosBar $x $yC 1 $cgFinger $cgFingers $cgLength 1 0]
+    foreach dx {-5.0 0.0 5.0} { drop [expr {$x + $dx}] $top [cgLevel 0] metal2 }
+    set gate [gateBar $x $yC 1 $cgFinger $cgFingers $cgLength]
+    foreach dx {-3.0 3.0} { metal1Stub [expr {$x + $dx - 0.6}] [expr {$x + $dx + 0.6}] $gate [cgLevel 1] }
+}
+
+# XMCR: drain and gate to vcg, source through the tie's metal to sr
+set top [mosBar 0 $yC 1 $crFinger $crFingers $crLength 1 1]
+drop 1.1 $top [cgLevel 1] metal2 0.7
+set gate [gateBar 0 $yC 1 $crFinger $crFingers $crLength]
+metal1Stub -1.5 -0.3 $gate [cgLevel 1]
+mosBar 0 $yC 1 $crFinger $crFingers $crLength -1 0 [expr {$crTie + 1.0}]
+rect metal2 $crTie [expr {$yC - 6.0}] [expr {$crTie + 1.0}] [expr {$yC - 2.0}]
+via12 [expr {$crTie + 0.2}] [expr {$yC - 5.8}] [expr {$crTie + 0.8}] [expr {$yC - 4.2}]
+via23 [expr {$crTie + 0.2}] [expr {$yC - 3.8}] [expr {$crTie + 0.8}] [expr {$yC - 2.2}]
+
+# NMOS fold mirrors, each drawn as two halves.  All four devices share one
+# centroid; the crossover (XMN2P on en, XMN2N on ep) is made in the channel.
+set mnFinger [expr {$mnWidth / double($mnFingers)}]
+set mnNf [expr {$mnFingers / 2}]
+set mnHalf [outerStripe $mnNf $mnLength]
+set mnPitch [expr {2 * ($mnHalf + 0.15 + 0.27)}]   ;# thick-oxide markers abut
+set mirrorOrder {D 1P 1N 2P 2N 2N 2P 1N 1P D}
+set yN [expr {$cgWellLow - 0.6 - 0.8 - 4.2 - 1.6 - $mnFinger / 2.0}]
+proc mnX {i} { return [expr {($i - 4.5) * $::mnPitch}] }
+proc channelLevel {k} { return [expr {$::yN + $::mnFinger / 2.0 + 1.6 + 1.4 * $k}] }
+proc mirrorSourceLevel {k} { return [expr {$::yN - $::mnFinger / 2.0 - 3.6 - 1.4 * $k}] }
+set channelOf   {fn 0 fp 1 en 2 ep 3}
+set gateOf {1P fp 2P fp 1N fn 2N fn}
+set drainOf {1P fp 2P en 1N fn 2N ep}
+set sourceOf {1P 0 2P 1 1N 2 2N 3}
+set mnTie [expr {$yN - $mnFinger / 2.0 - 2.4}]
+
+set xMirror [expr {[mnX 9] + 1.2}]
+track [channelLevel 0] -$xMirror $xMirror
+track [channelLevel 1] -$xMirror $xMirror
+rect metal4 -$xMirror [channelLevel 2] $xMirror [expr {[channelLevel 2] + $trackWidth}]
+rect metal4 -$xMirror [channelLevel 3] $xMirror [expr {[channelLevel 3] + $trackWidth}]
+for {set k 0} {$k < 4} {incr k} { track [mirrorSourceLevel $k] -$xMirror $xMirror }
+ptap -$ringOuter $mnTie $ringOuter [expr {$mnTie + 1.0}]
+
+foreach kind $mirrorOrder i {0 1 2 3 4 5 6 7 8 9} {
+    set x [mnX $i]
+    place $mnCell $x $yN
+    if {$kind eq "D"} {
+        mosDummy $x $yN 1 $mnFinger $mnNf $mnLength [expr {$mnTie + 0.5}]
+        continue
+    }
+    set top [mosBar $x $yN 1 $mnFinger $mnNf $mnLength 1 1]
+    set net [dict get $drainOf $kind]
+    drop $x $top [channelLevel [dict get $channelOf $net]] [expr {$net in {en ep} ? "metal4" : "metal2"}]
+    set gate [gateBar $x $yN 1 $mnFinger $mnNf $mnLength]
+    metal1Stub [expr {$x - 2.4}] [expr {$x - 1.2}] $gate [channelLevel [dict get $channelOf [dict get $gateOf $kind]]]
+    set bottom [mosBar $x $yN 1 $mnFinger $mnNf $mnLength -1 0]
+    drop $x $bottom [mirrorSourceLevel [dict get $sourceOf $kind]] metal2
+}
+
+# XMCGP and XMCGN drains drop between the mirror units
+foreach side {-1 1} net {fp fn} {
+    set bottom [mosBar [expr {$side * $cgX}] $yC 1 $cgFinger $cgFingers $cgLength -1 1]
+    for {set k 1} {$k < 10} {incr k} {
+        set x [expr {$k * $mnPitch}]
+        if {abs($x - $cgX) < $cgHalf - 0.9} {
+            drop [expr {$side * $x}] $bottom [channelLevel [dict get $channelOf $net]] metal2
+        }
+    }
+}
+
+# Quad emitter straps down to ep and en
+foreach net {ep en} rows {{0 3} {1 2}} {
+    set yTop [expr {$quadY0 + [lindex $rows 1] * $rowPitch + 0.77}]
+    set level [channelLevel [dict get $channelOf $net]]
+    foreach xg $strapXs($net) {
+        rect metal5 [expr {$xg - 1.0}] $level [expr {$xg + 1.0}] $yTop
+        via45 [expr {$xg - 0.6}] [expr {$level + 0.1}] [expr {$xg + 0.6}] [expr {$level + 0.7}]
+        foreach r $rows {
+            set y [expr {$quadY0 + $r * $rowPitch}]
+            via45 [expr {$xg - 0.6}] [expr {$y - 0.6}] [expr {$xg + 0.6}] [expr {$y + 0.6}]
+        }
+    }
+}
+
+# Mirror resistors, halves in the devices' order, bottoms to vss
+set rnHalfWidth [expr {$rnWidth / 2.0}]
+set rnPitch [expr {$rnHalfWidth + 0.48}]
+set rnPad [expr {$rnLength / 2.0 + 0.055}]
+set rnStub [expr {$rnHalfWidth / 2.0 - 0.07}]
+set yRn [expr {[mirrorSourceLevel 3] - 0.6 - $rnLength / 2.0 - 0.61}]
+set rnTie [expr {$yRn - $rnLength / 2.0 - 0.61 - 2.5}]
+place $rnCell 0 $yRn
+foreach kind $mirrorOrder i {0 1 2 3 4 5 6 7 8 9} {
+    set x [expr {($i - 4.5) * $rnPitch}]
+    if {$kind eq "D"} {
+        rect metal1 [expr {$x - $rnStub}] [expr {$yRn + $rnPad}] [expr {$x + $rnStub}] [expr {$mnTie + 0.5}]
+    } else {
+        metal1Stub [expr {$x - $rnStub}] [expr {$x + $rnStub}] [expr {$yRn + $rnPad}] [mirrorSourceLevel [dict get $sourceOf $kind]]
+    }
+    rect metal1 [expr {$x - $rnStub}] [expr {$rnTie + 0.5}] [expr {$x + $rnStub}] [expr {$yRn - $rnPad}]
+}
+ptap -$ringOuter $rnTie $ringOuter [expr {$rnTie + 1.0}]
+
+# Collector sources: row A over the resistors, row B flipped under them.
+# XMSP (P) and XMSN (N) run ABBA along each row and swap between rows, with
+# XMSR (R) and a dummy in the middle; the resistors follow in one row.
+set msFinger [expr {$msWidth / double($msFingers)}]
+set msHalf [outerStripe $msFingers $msLength]
+set msPitch [expr {2 * ($msHalf + 0.33)}]   ;# pSD edges abut
+set rowA {D P N N P R P N N P D}
+set rowB {D N P P N D N P P N D}
+proc msX {i} { return [expr {($i - 5) * $::msPitch}] }
+set msDrain {P 1 N 2 R 0}
+set msSource {P 0 N 1 R 2}
+set xUnits [expr {[msX 9] + 1.0}]
+set xWell [expr {5.5 * $msPitch + 0.35}]
+
+set yA [expr {$rnTie - 0.6 - 0.8 - 2.8 - 3.2 - $msFinger / 2.0}]
+set rsHalf [expr {$rsWidth / 2.0 - 0.07}]
+set rsPitch [expr {$rsWidth + 0.48}]
+set rsPad [expr {$rsLength / 2.0 + 0.055}]
+set yRs [expr {$yA - $msFinger / 2.0 - 3.4 - 2.8 - 0.6 - $rsLength / 2.0 - 0.61}]
+set vddLow [expr {$yRs - $rsLength / 2.0 - 2.6}]
+set vddHigh [expr {$vddLow + 1.5}]
+proc sourceLevelB {k} { return [expr {$::vddLow - 1.4 - 1.4 * $k}] }
+set yB [expr {[sourceLevelB 1] - 0.6 - 2.0 - $msFinger / 2.0}]
+
+# Well tie stripe to vdd
+proc wellTie {y1 y2} {
+    set x [expr {$::xWell - 0.85}]
+    rect nsubstratendiff -$x $y1 $x $y2
+    rect nsubstratencontact [expr {-$x + 0.2}] [expr {min($y1, $y2) + 0.2}] [expr {$x - 0.2}] [expr {max($y1, $y2) - 0.2}]
+    vddStripe $y1 $y2
+}
+
+# Gate out on metal3: the gate-side well tie keeps metal1 across the row
+proc gateUp {x y dir finger level} {
+    set edge [expr {$y + $dir * ($finger / 2.0 + 0.1)}]
+    rect metal2 [expr {$x - 3.6}] $edge [expr {$x - 2.4}] [expr {$y + $dir * ($finger / 2.0 + 2.6)}]
+    via12 [expr {$x - 3.5}] [expr {$y + $dir * ($finger / 2.0 + 0.2)}] [expr {$x - 2.5}] [expr {$y + $dir * ($finger / 2.0 + 0.65)}]
+    via23 [expr {$x - 3.5}] [expr {$y + $dir * ($finger / 2.0 + 1.9)}] [expr {$x - 2.5}] [expr {$y + $dir * ($finger / 2.0 + 2.5)}]
+    drop [expr {$x - 3.0}] [expr {$y + $dir * ($finger / 2.0 + 1.8)}] $level metal2 0.6
+}
+
+# The fingers are too long for one tie to reach their far ends (LU.a), so
+# each row has a tie on both sides
+foreach row {A B} {
+    if {$row eq "A"} {
+        set y $yA
+        set dir 1
+        set order $rowA
+    } else {
+        set y $yB
+        set dir -1
+        set order $rowB
+    }
+    set gateLevels {}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend gateLevels [expr {$dir > 0 ? $y + $msFinger / 2.0 + 3.2 + 1.4 * $k : $y - $msFinger / 2.0 - 4.0 - 1.4 * $k}]
+    }
+    if {$dir > 0} {
+        set sourceLevels {}
+        for {set k 0} {$k < 3} {incr k} { lappend sourceLevels [expr {$y - $msFinger / 2.0 - 3.4 - 1.4 * $k}] }
+    } else {
+        set sourceLevels [list [sourceLevelB 0] [sourceLevelB 1]]
+    }
+    set tieLow [expr {$y - $dir * ($msFinger / 2.0 + 2.0)}]
+    set tieHigh [expr {$y - $dir * ($msFinger / 2.0 + 1.0)}]
+    set tieMid [expr {($tieLow + $tieHigh) / 2.0}]
+    set msTie($row) $tieMid
+
+    rect nwell -$xWell [expr {$y - $dir * ($msFinger / 2.0 + 2.6)}] $xWell [expr {$y + $dir * ($msFinger / 2.0 + 2.9)}]
+    wellTie $tieLow $tieHigh
+    wellTie [expr {$y + $dir * ($msFinger / 2.0 + 1.3)}] [expr {$y + $dir * ($msFinger / 2.0 + 2.3)}]
+
+    foreach {net k} {vpb 0 cp 1 cn 2} {
+        set level [lindex $gateLevels $k]
+        switch $net {
+            vpb {
+                track $level [expr {-$biasColumn - 1.0}] $xUnits
+                landM3 [expr {-$biasColumn - 1.0}] [expr {-$biasColumn + 1.0}] $level
+            }
+            cp {
+                track $level [expr {-$cpColumn - 1.0}] $xUnits
+                landM3 [expr {-$cpColumn - 1.0}] [expr {-$cpColumn + 1.0}] $level
+            }
+            cn {
+                track $level -$xUnits [expr {$cpColumn + 1.0}]
+                landM3 [expr {$cpColumn - 1.0}] [expr {$cpColumn + 1.0}] $level
+            }
+        }
+    }
+    foreach level $sourceLevels { track $level -$xUnits $xUnits }
+
+    foreach kind $order i {0 1 2 3 4 5 6 7 8 9 10} {
+        set x [msX $i]
+        place $msCell $x $y [expr {$dir > 0 ? "" : "180"}]
+        if {$kind eq "D"} {
+            mosDummy $x $y $dir $msFinger $msFingers $msLength $tieMid
+            continue
+        }
+        set gateSide [mosBar $x $y $dir $msFinger $msFingers $msLength 1 1]
+        drop $x $gateSide [lindex $gateLevels [dict get $msDrain $kind]] metal2
+        gateBar $x $y $dir $msFinger $msFingers $msLength
+        gateUp $x $y $dir $msFinger [lindex $gateLevels 0]
+        set sourceSide [mosBar $x $y $dir $msFinger $msFingers $msLength -1 0]
+        drop $x $sourceSide [lindex $sourceLevels [dict get $msSource $kind]] metal2
+    }
+    set gateTracks($row) $gateLevels
+}
+
+# Source resistors: tops to row A's source tracks, bottoms to vdd
+set rsOrder {D P N N P P N N P R P N N P P N N P D}
+place $rsCell 0 $yRs
+foreach kind $rsOrder i [lsearch -all $rsOrder *] {
+    set x [expr {($i - 9) * $rsPitch}]
+    if {$kind eq "D"} {
+        rect metal1 [expr {$x - $rsHalf}] [expr {$yRs + $rsPad}] [expr {$x + $rsHalf}] $msTie(A)
+    } else {
+        set level [expr {$yA - $msFinger / 2.0 - 3.4 - 1.4 * [dict get $msSource $kind]}]
+        metal1Stub [expr {$x - $rsHalf}] [expr {$x + $rsHalf}] [expr {$yRs + $rsPad}] $level
+    }
+    rect metal1 [expr {$x - $rsHalf}] $vddLow [expr {$x + $rsHalf}] [expr {$yRs - $rsPad}]
+}
+vddStripe $vddLow $vddHigh
+
+# ssp and ssn join the two rows beside the resistors
+set xSs [expr {9 * $rsPitch + $rsWidth / 2.0 + 2.0}]
+foreach side {-1 1} k {0 1} {
+    set xc [expr {$side * $xSs}]
+    set levelA [expr {$yA - $msFinger / 2.0 - 3.4 - 1.4 * $k}]
+    rect metal3 [expr {$xc - 1.0}] [sourceLevelB $k] [expr {$xc + 1.0}] [expr {$levelA + $trackWidth}]
+    landM3 [expr {$xc - 1.0}] [expr {$xc + 1.0}] $levelA
+    landM3 [expr {$xc - 1.0}] [expr {$xc + 1.0}] [sourceLevelB $k]
+}
+set foldBottom [expr {[lindex $gateTracks(B) 2] - 0.6}]
 
 # ---------------------------------------------------------------------------
-# Y pair: XQYP left of Ry, XQYN mirrored right of it, five rows of five
+# Y pair: 25 + 25 units in five rows of ten, Ry in the middle slot
 # ---------------------------------------------------------------------------
 
-set ryHalfGap 3.0
-set yRowTop [expr {$foldBottom - 8.5}]
-set yRow0   [expr {$yRowTop - 4 * $rowPitch}]
+set yPitch 17.0                          ;# Ry's end pads clear the next rows' tracks
+set ryHalfGap [expr {$npnPitch / 2.0}]   ;# Ry takes one unit slot, so both halves stay on the unit grid
+set yRowTop [expr {$foldBottom - 8.2 - 0.6}]
+set yRow0   [expr {$yRowTop - 4 * $yPitch}]
 proc xP {c} { return [expr {-$::ryHalfGap - 3.35 - (4 - $c) * $::npnPitch}] }
 proc xN {c} { return [expr {$::ryHalfGap + 3.35 + $c * $::npnPitch}] }
 
 set yEdge [expr {-[xP -1] + 3.35 + 1.0}]
-set yColumn(c) [expr {$yEdge + $riserWidth / 2.0}]
-set yColumn(b) [expr {$yColumn(c) + $riserWidth + $wideSpace}]
+set yColumn(b) [expr {$yEdge + $riserWidth / 2.0}]
 set yRingInner [expr {$yColumn(b) + $riserWidth / 2.0 + 1.2}]
 set yRingOuter [expr {$yRingInner + 1.0}]
 
-set pXs {}
-set nXs {}
-for {set c 0} {$c < 5} {incr c} {
-    lappend pXs [xP $c]
-    lappend nXs [xN $c]
+set unitXs {}
+for {set c 0} {$c < 5} {incr c} { lappend unitXs [xP $c] }
+for {set c 0} {$c < 5} {incr c} { lappend unitXs [xN $c] }
+set xLeft  [expr {[xP 0] - 1.0}]
+set xRight [expr {[xN 4] + 1.0}]
+
+# Rows read left to right over both halves.  Rows 1 and 3 mirror rows 0
+# and 4, and the middle row balances on its own, so XQYP (P) and XQYN (N)
+# share a centroid in both axes.
+set yRows {
+    {P N N P P N N P P N}
+    {N P P N N P P N N P}
+    {P N N P P N N P N P}
+    {N P P N N P P N N P}
+    {P N N P P N N P P N}
 }
 
-# Half-row track, landed on the riser of its side
-proc halfTrack {side column y} {
-    set xo [expr {$side * ($column + $::riserWidth / 2.0)}]
-    track $y $xo [expr {$side * 5.0}]
-    set xc [expr {$side * $column}]
-    landM3 [expr {$xc - $::riserWidth / 2.0}] [expr {$xc + $::riserWidth / 2.0}] $y
+# Emitters: P units up to the ye_p rail on metal4, N units down to the ye_n
+# rail on metal5
+proc emitterUp {x y} {
+    emitterM3 $x $y
+    rect metal3 [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 2.4}]
+    via34 [expr {$x - 0.6}] [expr {$y + 1.2}] [expr {$x + 0.6}] [expr {$y + 2.2}]
+}
+proc emitterDown {x y} {
+    emitterM3 $x $y
+    rect metal3 [expr {$x - 0.8}] [expr {$y - 2.4}] [expr {$x + 0.8}] [expr {$y + 0.65}]
+    rect metal4 [expr {$x - 0.8}] [expr {$y - 2.4}] [expr {$x + 0.8}] [expr {$y - 1.0}]
+    via34 [expr {$x - 0.7}] [expr {$y - 2.2}] [expr {$x - 0.1}] [expr {$y - 1.2}]
+    via45 [expr {$x + 0.1}] [expr {$y - 2.2}] [expr {$x + 0.7}] [expr {$y - 1.2}]
 }
 
 for {set r 0} {$r < 5} {incr r} {
-    set y [expr {$yRow0 + $r * $rowPitch}]
-    foreach x [concat $pXs $nXs] {
+    set y [expr {$yRow0 + $r * $yPitch}]
+    foreach x $unitXs kind [lindex $yRows $r] {
         npn $x $y
-        collectorTo $x $y [above $y 0]
-        baseTo $x $y [below $y 0]
+        set k [expr {$kind eq "P" ? 0 : 1}]
+        collectorTo $x $y [above $y $k]
+        baseTo $x $y [below $y $k]
+        if {$kind eq "P"} { emitterUp $x $y } else { emitterDown $x $y }
     }
-    emitterBar $pXs $y
-    emitterBar $nXs $y
+    rect metal4 [expr {[xP 0] - 0.925}] [expr {$y + 1.0}] [expr {[xN 4] + 0.925}] [expr {$y + 2.4}]
+    rect metal5 [expr {[xP 0] - 0.925}] [expr {$y - 2.4}] [expr {[xN 4] + 0.925}] [expr {$y - 1.0}]
     dummy [xP -1] $y -$yRingInner
     dummy [xN 5] $y $yRingInner
-    foreach side {-1 1} {
-        halfTrack $side $yColumn(c) [above $y 0]
-        halfTrack $side $yColumn(b) [below $y 0]
-    }
+
+    track [above $y 0] [expr {-$cpColumn - 1.0}] $xRight
+    landM3 [expr {-$cpColumn - 1.0}] [expr {-$cpColumn + 1.0}] [above $y 0]
+    track [above $y 1] $xLeft [expr {$cpColumn + 1.0}]
+    landM3 [expr {$cpColumn - 1.0}] [expr {$cpColumn + 1.0}] [above $y 1]
+    track [below $y 0] [expr {-$yColumn(b) - 1.0}] $xRight
+    landM3 [expr {-$yColumn(b) - 1.0}] [expr {-$yColumn(b) + 1.0}] [below $y 0]
+    track [below $y 1] $xLeft [expr {$yColumn(b) + 1.0}]
+    landM3 [expr {$yColumn(b) - 1.0}] [expr {$yColumn(b) + 1.0}] [below $y 1]
 }
 
-# Emitter straps: ye_p on metal4 over the P half, ye_n on metal5 over the N half
+# Emitter straps between units: ye_p on metal4 left of Ry, ye_n on metal5 right
 set xStrapP [expr {[xP 3] + $npnPitch / 2.0}]
 set xStrapN [expr {-$xStrapP}]
-set yBarTop [expr {$yRowTop + 0.77}]
-for {set r 0} {$r < 5} {incr r} {
-    set y [expr {$yRow0 + $r * $rowPitch}]
-    via45 [expr {$xStrapN - 0.6}] [expr {$y - 0.6}] [expr {$xStrapN + 0.6}] [expr {$y + 0.6}]
-}
+set yBarTop [expr {$yRowTop + 2.4}]
 
-# Ry between the halves, centred on the middle row; its ends reach the
+# Ry in the middle slot, centred on the middle row; its ends reach the
 # straps on metal3
-set yRy [expr {$yRow0 + 2 * $rowPitch}]
+set yRy [expr {$yRow0 + 2 * $yPitch}]
 place $ryCell 0 $yRy
 set ryPad [expr {$ryLength / 2.0 + 0.055}]
 set ryPadHalf [expr {$ryWidth / 2.0 - 0.07}]
@@ -468,51 +900,51 @@ foreach side {1 -1} {
 set yBlockBottom [expr {[below $yRow0 1] - 1.6}]
 set yBlockTop [expr {[tieLevel $yRowTop] + 1.0}]
 for {set r -1} {$r <= 4} {incr r} {
-    set yt [expr {$r < 0 ? $yBlockBottom : [tieLevel [expr {$yRow0 + $r * $rowPitch}]]}]
+    set yt [expr {$r < 0 ? $yBlockBottom : [tieLevel [expr {$yRow0 + $r * $yPitch}]]}]
     ptap -$yRingOuter $yt -2.6 [expr {$yt + 1.0}]
     ptap 2.6 $yt $yRingOuter [expr {$yt + 1.0}]
 }
 ptap -$yRingOuter $yBlockBottom -$yRingInner $yBlockTop
 ptap $yRingInner $yBlockBottom $yRingOuter $yBlockTop
 
-# Collector and base risers; cp and cn go on up into the fold band
+# Base risers; the collector tracks land on the fold's cp and cn risers
 foreach side {-1 1} {
-    set xc [expr {$side * $yColumn(c)}]
-    rect metal3 [expr {$xc - 1.0}] [expr {[above $yRow0 0]}] [expr {$xc + 1.0}] $foldBottom
     set xb [expr {$side * $yColumn(b)}]
-    rect metal3 [expr {$xb - 1.0}] [below $yRow0 0] [expr {$xb + 1.0}] [expr {[below $yRowTop 0] + $trackWidth}]
+    rect metal3 [expr {$xb - 1.0}] [below $yRow0 1] [expr {$xb + 1.0}] [expr {[below $yRowTop 0] + $trackWidth}]
 }
-pin cp metal3 -$yColumn(c) [expr {$foldBottom - 1.0}]
-pin cn metal3 $yColumn(c) [expr {$foldBottom - 1.0}]
 pin yp metal3 -$yColumn(b) [expr {[below $yRow0 0] + 0.4}]
 pin yn metal3 $yColumn(b) [expr {[below $yRow0 0] + 0.4}]
 
 # ---------------------------------------------------------------------------
-# Tail sinks XMTP/XMTN with XMB0 in the middle, ABBA about it, and their
-# rppd in the same order below
+# Tail sinks XMTP/XMTN with XMB0 in the middle, ABBA about it, XMNR (R) and
+# XMNG (G) at the ends, and their rppd in the same order below
 # ---------------------------------------------------------------------------
 
-set tailOrder {P N N P B P N N P}
+set tailOrder {R P N N P B P N N P G}
 set mosPitch 7.96     ;# the cells abut, so their thick-oxide markers merge
 set yMos [expr {$yBlockBottom - 21.5}]
 set tieMos [expr {$yMos - 9.0}]
-proc mosX {i} { return [expr {($i - 4) * $::mosPitch}] }
+proc mosX {i} { return [expr {($i - 5) * $::mosPitch}] }
 proc tailLevel {k} { return [expr {$::yMos + 8.4 + 1.4 * $k}] }
 proc sourceLevel {k} { return [expr {$::yMos - 10.4 - 1.4 * $k}] }
-set tailDrain {P 1 N 2 B 0}
-set tailSource {P 0 N 1 B 2}
+set tailDrain {P 1 N 2 B 0 G 3 R 4}
+set tailSource {P 0 N 1 B 2 G 3 R 4}
 
-set xTail [expr {[mosX 8] + 4.5}]
+set xTail [expr {[mosX 10] + 4.5}]
 track [tailLevel 0] -$xTail $xTail
 rect metal4 -$xTail [tailLevel 1] $xTail [expr {[tailLevel 1] + $trackWidth}]
 rect metal5 -$xTail [tailLevel 2] $xTail [expr {[tailLevel 2] + $trackWidth}]
-for {set k 0} {$k < 3} {incr k} { track [sourceLevel $k] -$xTail $xTail }
+track [tailLevel 3] [expr {[mosX 10] - 1.0}] [expr {$biasColumn + 1.0}]
+landM3 [expr {$biasColumn - 1.0}] [expr {$biasColumn + 1.0}] [tailLevel 3]
+track [tailLevel 4] [expr {-$biasColumn - 1.0}] [expr {[mosX 0] + 1.0}]
+landM3 [expr {-$biasColumn - 1.0}] [expr {-$biasColumn + 1.0}] [tailLevel 4]
+for {set k 0} {$k < 5} {incr k} { track [sourceLevel $k] -$xTail $xTail }
 
 # Straps down from the Y block onto their tracks
 rect metal4 [expr {$xStrapP - 1.0}] [tailLevel 1] [expr {$xStrapP + 1.0}] $yBarTop
-rect metal5 [expr {$xStrapN - 1.0}] [tailLevel 2] [expr {$xStrapN + 1.0}] $yBarTop
+rect metal5 [expr {$xStrapN - 1.0}] [tailLevel 2] [expr {$xStrapN + 1.0}] [expr {$yRowTop - 1.0}]
 
-foreach kind $tailOrder i {0 1 2 3 4 5 6 7 8} {
+foreach kind $tailOrder i {0 1 2 3 4 5 6 7 8 9 10} {
     set x [mosX $i]
     place $mtCell $x $yMos
 
@@ -537,13 +969,13 @@ foreach kind $tailOrder i {0 1 2 3 4 5 6 7 8} {
     set level [tailLevel [dict get $tailDrain $kind]]
     rect metal3 [expr {$x - 0.8}] [expr {$yMos + 6.0}] [expr {$x + 0.8}] [expr {$level + $trackWidth}]
     switch $kind {
-        B { landM3 [expr {$x - 0.8}] [expr {$x + 0.8}] $level }
         P { via34 [expr {$x - 0.7}] [expr {$level + 0.1}] [expr {$x + 0.7}] [expr {$level + 0.7}] }
         N {
             rect metal4 [expr {$x - 0.8}] $level [expr {$x + 0.8}] [expr {$level + $trackWidth}]
             via34 [expr {$x - 0.7}] [expr {$level + 0.1}] [expr {$x - 0.1}] [expr {$level + 0.7}]
             via45 [expr {$x + 0.1}] [expr {$level + 0.1}] [expr {$x + 0.7}] [expr {$level + 0.7}]
         }
+        default { landM3 [expr {$x - 0.8}] [expr {$x + 0.8}] $level }
     }
 
     # source stub
@@ -556,13 +988,13 @@ pin iby metal2 -$xTail [expr {[tailLevel 0] + 0.4}]
 
 # Resistor array: tops up to the source tracks in metal1, bottoms to vss
 set rtPitch [expr {$rtWidth + 0.48}]
-set yRt [expr {[sourceLevel 2] - 1.0 - $rtLength / 2.0 - 0.425}]
+set yRt [expr {[sourceLevel 4] - 1.0 - $rtLength / 2.0 - 0.425}]
 place $rtCell 0 $yRt
 set rtPad [expr {$rtLength / 2.0 + 0.055}]
 set rtHalf [expr {$rtWidth / 2.0 - 0.07}]
 set tieRt [expr {$yRt - $rtLength / 2.0 - 0.61 - 2.5}]
-foreach kind $tailOrder i {0 1 2 3 4 5 6 7 8} {
-    set x [expr {($i - 4) * $rtPitch}]
+foreach kind $tailOrder i {0 1 2 3 4 5 6 7 8 9 10} {
+    set x [expr {($i - 5) * $rtPitch}]
     set level [sourceLevel [dict get $tailSource $kind]]
     rect metal1 [expr {$x - $rtHalf}] [expr {$yRt + $rtPad}] [expr {$x + $rtHalf}] [expr {$level + $trackWidth}]
     landM1 [expr {$x - $rtHalf}] [expr {$x + $rtHalf}] $level
@@ -584,7 +1016,14 @@ riser bn   $riserBottom $bnPlateHigh
 riser bp   $riserBottom $bpPlateHigh
 riser outn [above $quadY0 0] $outnTop
 riser outp [above $quadY0 0] $outpTop
-riser vdd  [below $diodeY 0] $vddTop
+riser vdd  [expr {$msTie(B) - 0.5}] $vddTop
+foreach side {-1 1} {
+    set xc [expr {$side * $cpColumn}]
+    rect metal3 [expr {$xc - 1.0}] [above $yRow0 0] [expr {$xc + 1.0}] [expr {[cgLevel 0] + $trackWidth}]
+}
+rect metal3 [expr {-$biasColumn - 1.0}] [tailLevel 4] [expr {-$biasColumn + 1.0}] \
+    [expr {[lindex $gateTracks(A) 0] + $trackWidth}]
+rect metal3 [expr {$biasColumn - 1.0}] [tailLevel 3] [expr {$biasColumn + 1.0}] [expr {[cgLevel 1] + $trackWidth}]
 
 # Ports
 pin vss metal1 [expr {-$ringOuter + 0.5}] [expr {$arrayBottom + 0.5}]
@@ -595,8 +1034,6 @@ pin bn metal4 -$column(bn) [expr {($bnPlateLow + $bnPlateHigh) / 2.0}]
 pin outp metal3 -$column(outp) [expr {[above $quadY0 0] + 1.0}]
 pin outn metal3 -$column(outn) [expr {[above $quadY0 0] + 1.0}]
 pin vdd metal3 -$column(vdd) [expr {[below $diodeY 0] + 1.0}]
-pin ep metal5 $strapX(ep) [expr {$strapBottom + 0.5}]
-pin en metal5 $strapX(en) [expr {$strapBottom + 0.5}]
 
 # Write
 file mkdir build/layout

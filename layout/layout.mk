@@ -1,14 +1,16 @@
 # Core layout and the core's whole netlist, for signoff/core.toml.
-#   make layout   build/layout/core.gds (Magic, then the rppd markers) and build/core/core.spice
+#   make layout              build/layout/core.gds (Magic, then the rppd markers) and build/core/core.spice
+#   make doc/core_layout.png the datasheet's picture of the layout, from build/layout/core.png
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: layout
 layout: build/layout/core.gds build/core/core.spice
 
-# Magic ends in its prompt when the script fails, so stdin is closed and the
-# GDS is checked for.
-build/layout/core.gds: layout/core.tcl layout/extblock.py
+# core.tcl reads its device sizes from the quad and ygm netlists.  Magic ends
+# in its prompt when the script fails, so stdin is closed and the GDS is
+# checked for.
+build/layout/core.gds: layout/core.tcl layout/extblock.py build/xschem/quad.spice build/xschem/ygm.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/core.log 2>&1 || true
@@ -24,3 +26,6 @@ build/core/core.spice: build/xschem/predist.spice build/xschem/ygm.spice build/x
 layout-png: build/layout/core.png
 build/layout/core.png: build/layout/core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 400
+
+doc/core_layout.png: build/layout/core.png
+	cp $< $@

@@ -45,7 +45,7 @@ T {as Q1} 1120 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=RLP w=6u l=18.47u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 -30 0 0 {name=l17 lab=lt}
 C {lab_pin.sym} 1440 30 0 0 {name=l18 lab=outp}
-T {RL 816 ohm, 6 um wide: K = 2RL/(Ix Rx Ry_eff), centred on the measured K = 1.000/V at tt (dc_grid)} 1480 40 0 0 0.2 0.2 {}
+T {RL 811 ohm, 6 um wide: K = 2RL/(Ix Rx Ry_eff), centred on the measured K = 1.000/V at tt (dc_grid)} 1480 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RLN w=6u l=18.47u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l19 lab=lt}
 C {lab_pin.sym} 0 290 0 0 {name=l20 lab=outn}

@@ -275,43 +275,43 @@ C {sg13g2_pr/rppd.sym} 360 2600 0 0 {name=RNG w=3u l=34.41u model=rppd body=vss 
 C {lab_pin.sym} 360 2570 0 0 {name=l227 lab=sng}
 C {lab_pin.sym} 360 2630 0 0 {name=l228 lab=vss}
 T {as RB0} 400 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 2600 0 0 {name=MN1P l=1u w=144u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2600 0 0 {name=MN1P[1:0] l=1u w=72u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2570 0 1 {name=l229 lab=fp}
 C {lab_pin.sym} 700 2600 0 0 {name=l230 lab=fp}
 C {lab_pin.sym} 740 2630 0 1 {name=l231 lab=gp0}
 C {lab_pin.sym} 740 2600 0 1 {name=l232 lab=vss}
-T {fold diode 144/1 (144 um2): Vov 0.25 V at Iy, area for the offset} 760 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 2600 0 0 {name=RGP1 w=10u l=28.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {fold diode, two 72/1 halves (144 um2, interleaved in the layout): Vov 0.25 V at Iy, area for the offset} 760 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 2600 0 0 {name=RGP1[1:0] w=5u l=28.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 2570 0 0 {name=l233 lab=gp0}
 C {lab_pin.sym} 1080 2630 0 0 {name=l234 lab=vss}
-T {750 ohm (286 um2): 0.3 V at Iy, what fits under the collector at 3.0 V cold} 1120 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2600 0 0 {name=MN2P l=1u w=144u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {750 ohm as two 1.5k halves in parallel (286 um2): 0.3 V at Iy, what fits under the collector at 3.0 V cold} 1120 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2600 0 0 {name=MN2P[1:0] l=1u w=72u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 2570 0 1 {name=l235 lab=en}
 C {lab_pin.sym} 1420 2600 0 0 {name=l236 lab=fp}
 C {lab_pin.sym} 1460 2630 0 1 {name=l237 lab=hp0}
 C {lab_pin.sym} 1460 2600 0 1 {name=l238 lab=vss}
 T {as MN1P; sinks Iy - iy from en} 1480 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=RHP1 w=10u l=28.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=RHP1[1:0] w=5u l=28.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2830 0 0 {name=l239 lab=hp0}
 C {lab_pin.sym} 0 2890 0 0 {name=l240 lab=vss}
 T {as RGP1} 40 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 2860 0 0 {name=MN1N l=1u w=144u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 2860 0 0 {name=MN1N[1:0] l=1u w=72u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2830 0 1 {name=l241 lab=fn}
 C {lab_pin.sym} 340 2860 0 0 {name=l242 lab=fn}
 C {lab_pin.sym} 380 2890 0 1 {name=l243 lab=gn0}
 C {lab_pin.sym} 380 2860 0 1 {name=l244 lab=vss}
 T {as MN1P} 400 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 2860 0 0 {name=RGN1 w=10u l=28.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 2860 0 0 {name=RGN1[1:0] w=5u l=28.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 2830 0 0 {name=l245 lab=gn0}
 C {lab_pin.sym} 720 2890 0 0 {name=l246 lab=vss}
 T {as RGP1} 760 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2860 0 0 {name=MN2N l=1u w=144u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2860 0 0 {name=MN2N[1:0] l=1u w=72u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 2830 0 1 {name=l247 lab=ep}
 C {lab_pin.sym} 1060 2860 0 0 {name=l248 lab=fn}
 C {lab_pin.sym} 1100 2890 0 1 {name=l249 lab=hn0}
 C {lab_pin.sym} 1100 2860 0 1 {name=l250 lab=vss}
 T {as MN1P; sinks Iy + iy from ep} 1120 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 2860 0 0 {name=RHN1 w=10u l=28.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 2860 0 0 {name=RHN1[1:0] w=5u l=28.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 2830 0 0 {name=l251 lab=hn0}
 C {lab_pin.sym} 1440 2890 0 0 {name=l252 lab=vss}
 T {as RGP1} 1480 2900 0 0 0.2 0.2 {}

@@ -53,13 +53,13 @@ centred on the measured K at 572 Ω: K = 1.001 (core_dc, tt).
 took 1.0 V) and I·Rs swings 45 to 255 mV, so the Y pair's VCB reaches −0.49 V
 at the full-scale peak at slow_cold (plan: ≥ −0.3 V). A weak-inversion PMOS
 mirror (W/L 380) lowers VSG; 190 Ω of degeneration closes the window but
-doubles the offset. Open: with the final Y path (560 Ω) the Y pair's VCB is
-−0.44 V at tt and −0.53 V at slow_cold at the full-scale peak (runs/vce_table.md);
-no row of the specification bounds it, and x_thd, y_thd and the product rows are
-met there. VCB + I·Rs + VSG ≈ 0.61 V is set by the Y common mode (vdd − 1.2 V), so
-reaching −0.2 V needs a collector node that does not carry a VSG (a folded
-input with its own current source), a change of plan left for the corners
-issue; the review table lists it under R3.
+doubles the offset. With the first Y path's final sizes (560 Ω) the Y pair's
+VCB was still −0.44 V at tt and −0.53 V at slow_cold at the full-scale peak,
+and at 1.5× full scale its VCE reached 1.55 V at fast_cold. VCB + I·Rs + VSG ≈
+0.61 V is set by the Y common mode (vdd − 1.2 V), so the collector node had to
+lose its VSG. Fix: each collector fed by its own PMOS source and held by a
+common-gate PMOS (doc/design.md, "The Y path"): VCB −0.15 to −0.18 V at full
+scale, largest VCE 1.388 V at 1.5× full scale (runs/vce_table.md).
 
 **Y-referred offset σ 8.8 mV with small fold mirrors and small degeneration
 resistors**: the kit's MOS mismatch (with 3 nm of ΔL at L = 0.5 µm) and its
@@ -94,6 +94,15 @@ its supplies and inputs from 0 V in 1 µs and starts from all nodes at 0 V
 v(Vx = 0): it picks up the quad's even (1 − x²) mismatch term, which
 feedthrough doesn't see. Fix: the odd part, (v(+0.4) − v(−0.4))/2.
 
+**Y THD at 10 MHz was set by the PMOS fold mirror, not the Y pair.** The
+split bench (runs/y_split.md) read −59.4 dBc at the pair's collectors against
+−51.1 dBc after the PMOS mirror at tt, and −55.4 against −46.0 dBc at
+fast_hot. Cause: the mirror's weak-inversion diode put about 2.4 pF of gate on
+the collector node, and its 1/gm moves with the signal current, so the pole
+moved with Vy. Fix: the common-gate fold, which has no PMOS mirror. y_thd went
+from −50.7 to −59.2 dBc at tt and from −47.4 to −57.5 dBc at slow_hot (whole
+multiplier, schematic).
+
 ## Benches
 
 **The X stand-in's current sinks were reversed** in a core block bench
@@ -114,3 +123,24 @@ from all nodes at 0 V with the supplies ramped in 1 µs and no DC operating poin
 ngspice prints the DC row of its fourier table as the signed mean. Fix: the
 reader takes row 0 as signed and still refuses a negative harmonic; a test case
 with a negative DC level (tests/cases/neg_dc.log) keeps it so.
+
+**The split bench could not read the Y pair's collector current.** ngspice
+ends an `@dev[param]` name at the first `[`, so bus-named units (XQYP[24])
+can't be probed, and `save` drops them without a word. Fix: the bench rebuilds
+the current from the PSP devices on the collector node, checked against a 0 V
+source on the NMOS mirror output (within 0.12 dB).
+
+**alterparam with reset left the OSDI @-vectors wrong** in the split bench's
+second transient: the fundamentals came out 10× low with no error. Fix: the
+drive frequency is held in a source and changed with `alter`.
+
+## Layout
+
+**LVS called the tail resistors open.** The tail rppd array's lower ends
+reached vss only through the substrate, because the tie stripes of the tail
+and Y pair arrays were not joined in metal to the labelled vss. Fix: vss ptap
+spines down both sides of the cell join every tie stripe.
+
+**core_ybw's operating point failed** ("timestep too small") with nodesets
+on the ports alone. Fix: nodesets on ep, en, lt, ye_p, ye_n, cp and cn, as in
+the core's block benches.
