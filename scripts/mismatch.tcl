@@ -182,25 +182,23 @@ puts $fh "| Figure | Worst | Mean | Sigma | Samples | Rows |"
 puts $fh "|---|---|---|---|---|---|"
 foreach line $table { puts $fh $line }
 puts $fh ""
-puts $fh "## Samples that miss a row"
-puts $fh ""
-if {[llength $misses]} {
-    puts $fh "| Row | Sample | Figure | Limit |"
-    puts $fh "|---|---|---|---|"
-    foreach line $misses { puts $fh $line }
-} else {
-    puts $fh "Every sample meets every row that holds at tt."
+# one section: its table, or a sentence when it has no rows
+proc section {fh title header rows empty} {
+    puts $fh "## $title"
+    puts $fh ""
+    if {[llength $rows]} {
+        puts $fh "| [join $header { | }] |"
+        puts $fh "|[string repeat ---| [llength $header]]"
+        foreach line $rows { puts $fh $line }
+    } else {
+        puts $fh $empty
+    }
+    puts $fh ""
 }
-puts $fh ""
-puts $fh "## Failed samples"
-puts $fh ""
-if {[llength $failures]} {
-    puts $fh "| Bench | Sample | Missing figures | Reason |"
-    puts $fh "|---|---|---|---|"
-    foreach line $failures { puts $fh $line }
-} else {
-    puts $fh "Every sample ran and printed its figures."
-}
+section $fh "Samples that miss a row" {Row Sample Figure Limit} $misses \
+    "Every sample meets every row that holds at tt."
+section $fh "Failed samples" {Bench Sample {Missing figures} Reason} $failures \
+    "Every sample ran and printed its figures."
 close $fh
 
 puts "== runs/mismatch.md"
