@@ -27,8 +27,9 @@ kit's devices: npn13G2, sg13_hv MOS, rppd and cmim.
                                                       outp <-- [quad] <-- Iy±Vy/Ry_eff
  yp --+                                               outn <--   |  ^       (folded)
  yn --+---------------------- [ygm] -------------------------------+  | ltg
-        (Y pair + Ry, degenerated tails, collectors into PMOS cascode   [ocmfb]
-         mirrors, then degenerated NMOS mirrors into the quad emitters)
+        (Y pair + Ry, degenerated tails; each collector fed by its own   [ocmfb]
+         PMOS source and held by a common-gate PMOS, then degenerated
+         NMOS fold mirrors into the quad emitters)
 ```
 
 Leaf cells (xschem, `xschem/`): xota, xcmfb, xvi (the X transconductor,
@@ -86,21 +87,27 @@ stretch rows.
     make typical   # runs the multiplier at typical: prints K, product error, X and Y THD
     make test      # the Tcl tests, then `signoff run` on each configuration in signoff/
 
-Both netlist the xschem cells first (`make netlist`, into build/). Other
-targets: `make sweep` (the predistortion diode-size sweep, design review R1,
-results in runs/), `make vce-table` (every npn block's VCE and VCB at every
-corner, R3, in runs/). `.ci/run` installs what it uses and runs `make test`.
+Both netlist the xschem cells first (`make netlist`, into build/); `make test`
+also draws the core from layout/core.tcl (`make layout`). Other targets:
+`make sweep` (the predistortion diode-size sweep, design review R1),
+`make vce-table` (every npn block's VCE and VCB at every corner, at full
+scale and at 1.5× full scale), `make crossings` (each block's shortest bench
+at the crossing corners) and `make mismatch` (24 fixed-seed samples at tt),
+each writing its record in runs/. `.ci/run` installs what it uses and runs
+`make test`.
 
 ## Where things are
 
 | Path | What |
 |---|---|
 | xschem/ | the nine leaf cells, one a file |
+| layout/ | core.tcl, the Magic script that draws the core (`make layout`), extblock.py (rppd markers), png.py (picture), layout.mk |
 | spice/ | the levels above, hand-written: xgm, core, phoquad |
 | benches/ | the sign-off benches (plain ngspice decks), their fixture and the loop-gain probe; benches/blocks/ the block benches used while designing |
 | tools/ | product measurements: thd.tcl (THD from ngspice's fourier table), vce.tcl (largest npn VCE over the DC grid) |
 | tests/ | tcltest tests of the tools; tests/cases/ their inputs |
-| signoff/ | phoquad.toml (the configuration), phoquad.limits.toml (the specification's locked table, an equal copy), pending (open items) |
-| scripts/ | Tcl run scripts: typical, the predistortion sweep, the VCE table |
+| signoff/ | phoquad.toml (the configuration), core.toml (the drawn core: DRC, LVS, its own row), phoquad.limits.toml (the specification's locked table, an equal copy), pending (open items) |
+| tests/faults/ | the planted faults, patches that signoff applies to a copy |
+| scripts/ | Tcl run scripts: typical, the predistortion sweep, the VCE table, crossings, mismatch |
 | runs/ | recorded sweeps and tables |
-| doc/ | design.md (blocks and ports), review.md (design-review findings and their tests), failures.md (design-failure log) |
+| doc/ | design.md (blocks and ports), design_review.rst (design-review findings and their tests), failures.md (design-failure log), core_layout.png |
