@@ -40,38 +40,68 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
-From `signoff run signoff/phoquad.toml` of 2026-12-24 (build/signoff/phoquad,
-circuit and benches of commit 50fb466; .ci/run on a clean clone of bb1825b gave
-the same figures to the last digit), on the schematic netlists of every cell:
-no layout is drawn yet. The table was generated from that run by
+From .ci/run on a clean clone of commit 7bd8632 on 2026-12-24 (519 s; later commits change only documents), which ran
+`signoff run signoff/phoquad.toml` (its build/signoff/phoquad) and `signoff
+run signoff/core.toml`. The table was generated from that run by
 `tclsh scripts/results_table.tcl build/signoff/phoquad`. "Worst" is the worst of
 the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and for the row
-with no limit its range; x_feedthrough is the worst of 24 mismatch samples at tt. The run ended SIGNOFF OPEN: every
-row is met except model_agreement, which has no bench until the real-number
-model is built (signoff/pending). The last three rows are the specification's
-stretch rows.
+with no limit its range; x_feedthrough is the worst of 24 mismatch samples at
+tt. The run ended SIGNOFF OPEN: every row is met except model_agreement, which
+has no bench until the real-number model is built (signoff/pending). The last
+three rows are the specification's stretch rows.
+
+Every figure in this table is from the schematic. The core is drawn, but the
+locked rows are not yet judged on its extracted netlist: with it, every bench
+that needs a DC operating point fails that operating point at fast_cold, and
+the cause is not found yet (signoff/pending, extracted-core-op).
 
 | Row | Limit | tt | Worst (where) | Status | Netlist |
 |---|---|---|---|---|---|
-| x_thd | at most -45 dBc | -61.535 dBc | -59.78 dBc (fast_hot) | met | schematic |
-| y_thd | at most -45 dBc | -50.686 dBc | -47.383 dBc (slow_hot) | met | schematic |
-| k_scale | at least 0.92, at most 1.08 1/V | 0.999924 1/V | 0.97921 1/V (slow_hot) | met | schematic |
-| y_bw | at least 40 MHz | 74.4304 MHz | 64.485 MHz (slow_hot) | met | schematic |
-| x_bw | at least 10 MHz | 41.4883 MHz | 28.986 MHz (slow_hot) | met | schematic |
-| x_feedthrough | at least 36 dB | — | 40.465 dB (tt sample 15) | met | schematic |
-| x_loop_pm | at least 55 deg | 83.577 deg | 81.941 deg (fast_cold) | met | schematic |
-| x_cm_pm | at least 45 deg | 61.2975 deg | 56.237 deg (fast_cold) | met | schematic |
-| out_cm_pm | at least 45 deg | 84.0683 deg | 81.534 deg (slow_cold) | met | schematic |
-| bias_pm | at least 45 deg | 73.6394 deg | 70.471 deg (fast_hot) | met | schematic |
-| power | at most 18 mW | 13.8289 mW | 13.829 mW (tt) | met | schematic |
-| npn_vce | at most 1.5 V | 1.23658 V | 1.3094 V (fast_cold) | met | schematic |
-| product_tt | at most 3 %FS | 0.228914 %FS | 0.22891 %FS (tt) | met | schematic |
-| product | at most 10 %FS | 0.228914 %FS | 2.3857 %FS (slow_hot) | met | schematic |
-| startup | at most 20 us | 0.829817 us | 1.4337 us (slow_hot) | met | schematic |
+| x_thd | at most -45 dBc | -60.451 dBc | -59.155 dBc (fast_hot) | met | schematic |
+| y_thd | at most -45 dBc | -59.132 dBc | -57.435 dBc (slow_hot) | met | schematic |
+| k_scale | at least 0.92, at most 1.08 1/V | 1.00016 1/V | 0.9801 1/V (slow_hot) | met | schematic |
+| y_bw | at least 40 MHz | 140.197 MHz | 123.44 MHz (slow_hot) | met | schematic |
+| x_bw | at least 10 MHz | 40.6852 MHz | 28.418 MHz (slow_hot) | met | schematic |
+| x_feedthrough | at least 36 dB | — | 43.152 dB (tt sample 23) | met | schematic |
+| x_loop_pm | at least 55 deg | 83.6951 deg | 82.082 deg (fast_cold) | met | schematic |
+| x_cm_pm | at least 45 deg | 61.731 deg | 56.785 deg (fast_cold) | met | schematic |
+| out_cm_pm | at least 45 deg | 81.6214 deg | 79.247 deg (slow_cold) | met | schematic |
+| bias_pm | at least 45 deg | 73.6482 deg | 70.482 deg (fast_hot) | met | schematic |
+| power | at most 18 mW | 14.3882 mW | 14.388 mW (tt) | met | schematic |
+| npn_vce | at most 1.5 V | 1.16945 V | 1.2576 V (slow_cold) | met | schematic |
+| product_tt | at most 3 %FS | 0.196041 %FS | 0.19604 %FS (tt) | met | schematic |
+| product | at most 10 %FS | 0.196041 %FS | 2.0696 %FS (slow_hot) | met | schematic |
+| startup | at most 20 us | 0.963306 us | 1.5843 us (slow_hot) | met | schematic |
 | model_agreement | at most 2 %FS | — | — | not measured | — |
-| dynamic_range | at least 62 dB | 69.3932 dB | 68.714 dB (slow_hot) | met (stretch) | schematic |
-| x_thd_stretch | at most -55 dBc | -61.535 dBc | -59.78 dBc (fast_hot) | met (stretch) | schematic |
-| x_thd_plain_quad | no limit dBc | -31.979 dBc | -32.447 to -31.8 dBc (range) | measured (stretch) | schematic |
+| dynamic_range | at least 62 dB | 69.4341 dB | 68.751 dB (slow_hot) | met (stretch) | schematic |
+| x_thd_stretch | at most -55 dBc | -60.451 dBc | -59.155 dBc (fast_hot) | met (stretch) | schematic |
+| x_thd_plain_quad | no limit dBc | -32.011 dBc | -32.5 to -31.821 dBc (range) | measured (stretch) | schematic |
+
+### The drawn core
+
+![core layout](doc/core_layout.png)
+
+`layout/core.tcl` draws predist, ygm and quad as one cell, 66,468 µm²
+(core.area_um2). The quad is four rows of eight units whose emitter rows
+(ep, en, en, ep) and ABBA columns share one centroid, the diode units are
+interleaved in one row, the 50 Y pair units sit about one centre with Ry in
+the middle, and the collector sources, tails and fold mirrors are
+interdigitated arrays with dummies at their ends. `signoff run
+signoff/core.toml` (same CI run) passed: zero DRC errors, an LVS match, the
+layout fault caught, and the core's own row, its Y-to-output bandwidth with
+the diode pair fed from bench sinks, at least 113.1 MHz (slow_hot) and at most
+144.1 MHz on the extracted netlist (limit 40 MHz, the project's own).
+
+The whole multiplier with the extracted core was run at tt
+(`signoff sim signoff/phoquad.toml x_thd y_thd y_bw x_bw --corner tt`, with
+the core's layout key, build/signoff/lead_ext_tt), beside the schematic:
+
+| Row | Extracted core, tt | Schematic, tt |
+|---|---|---|
+| x_thd | −60.34 dBc | −60.45 dBc |
+| y_thd | −58.76 dBc | −59.13 dBc |
+| y_bw | 127.4 MHz | 140.2 MHz |
+| x_bw | 40.01 MHz | 40.69 MHz |
 
 ## Tools this project needs
 

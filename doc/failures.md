@@ -144,3 +144,26 @@ spines down both sides of the cell join every tie stripe.
 **core_ybw's operating point failed** ("timestep too small") with nodesets
 on the ports alone. Fix: nodesets on ep, en, lt, ye_p, ye_n, cp and cn, as in
 the core's block benches.
+
+**LU.a failed in 22 places on the collector-source rows.** Their 20 µm
+fingers left the far finger ends about 21 µm from a single n-well tie. Fix:
+a well tie on both sides of each row, with the gates taken out on metal3.
+
+**With the extracted core, every operating-point bench failed at fast_cold**
+("singular matrix" at cm and the common-gate bias vcg, then "Transient op
+failed, timestep too small"); the schematic converges there. Dropping the
+dummy npns or adding rshunt did not help. Open: the cause is not found, and
+signoff/phoquad.toml still simulates the core's schematic (signoff/pending,
+extracted-core-op).
+
+**plain_quad lost its figure** when the configuration listed the core as one
+cell: the bench instantiates predist and quad on their own, and signoff gave
+it no such subcircuits. Fix: the nine leaves stay listed while the core is
+simulated from its schematic.
+
+## Mismatch
+
+**X-referred offset sigma 24 mV** over 24 samples at tt (runs/mismatch.md):
+x_thd falls to −27.3 dBc (HD2) and the product error rises to 20.5 %FS in the
+worst samples. Open: the cause is not shown yet (signoff/pending,
+mismatch-x-offset).
