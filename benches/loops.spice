@@ -37,3 +37,7 @@ ryn  yns yn 50
 xdut vdd 0 vref xp xn yp yn outp outn ogp_d ogp_l ogn_d ogn_l cmc_d cmc_l ltg_d ltg_l pg_d pg_l loops
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
+* Solver: the default sparse solver finds no operating point for the core's
+* extracted netlist at fast_cold; KLU finds it at every corner
+* (doc/failures.md).
+.option klu

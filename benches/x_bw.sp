@@ -4,6 +4,10 @@
 * value at 10 kHz.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* Solver: the default sparse solver finds no operating point for the core's
+* extracted netlist at fast_cold; KLU finds it at every corner
+* (doc/failures.md).
+.option klu
 .param xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}

@@ -4,6 +4,11 @@
 * its value at 10 kHz.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* Convergence aids for the operating point of the core's extracted netlist
+* (doc/failures.md): the default sparse solver finds none at fast_cold, and
+* KLU with the default gmin none at fast_hot.  KLU with gmin = 1e-11 S (10 pS
+* across each junction, against the 1 pS default) finds it at every corner.
+.option klu gmin=1e-11
 .param xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}

@@ -151,15 +151,28 @@ a well tie on both sides of each row, with the gates taken out on metal3.
 
 **With the extracted core, every operating-point bench failed at fast_cold**
 ("singular matrix" at cm and the common-gate bias vcg, then "Transient op
-failed, timestep too small"); the schematic converges there. Dropping the
-dummy npns or adding rshunt did not help. Open: the cause is not found, and
-signoff/phoquad.toml still simulates the core's schematic (signoff/pending,
-extracted-core-op).
+failed, timestep too small"); the schematic converges there. Tried on copies
+of the y_bw run at fast_cold, each failing: the floating-net shunts at 1 GΩ
+in place of 1 PΩ, without the dummy npns, without the dummy MOS junction
+areas, without the wire capacitors, MOS without ad/as, reltol 1e-3, gmin
+1e-10, noopiter, no gmin stepping, pivrel and pivtol, ngspice's transient
+operating point with a supply ramp, and nodesets on the top-level nets (these
+mended fast_cold but broke tt). The cause is numerical: the first Newton step
+gives the self-heating NaN in both netlists, and only the schematic's pivot
+order recovers from it with the sparse solver. Fix: the AC benches use the
+KLU solver, which finds the operating point: x_bw and the four stability
+benches with the default gmin, y_bw with gmin = 1e-11 S, because KLU with the
+default gmin fails y_bw at fast_hot and gmin = 1e-11 fails the stability
+benches at tt. The figures agree with the sparse solver's where both converge
+(y_bw 135.948 MHz at fast_hot, 127.384 MHz at tt). noise needs the sparse
+solver (KLU has no .noise in ngspice 45), so it simulates the core's
+schematic; its row is a stretch row, and the specification returns the THD,
+bandwidth and feedthrough benches, not noise, to the extracted core.
 
 **plain_quad lost its figure** when the configuration listed the core as one
 cell: the bench instantiates predist and quad on their own, and signoff gave
-it no such subcircuits. Fix: the nine leaves stay listed while the core is
-simulated from its schematic.
+it no such subcircuits. Fix: predist, ygm and quad are listed from their
+schematics beside the drawn core, for plain_quad and noise.
 
 ## Mismatch
 
