@@ -1,0 +1,64 @@
+* grid: the multiplier's output over the 5 x 5 DC grid of Vx and Vy
+.include header.spice
+.include cells.spice
+.include spice/xgm.spice
+.include benches/fixture.spice
+.param xcm=0.9 ycm=1.2
+
+* supplies ramp from 0 V and the run starts from all nodes at 0 V (uic),
+* because the extracted core finds no operating point at fast_cold
+vdd  vdd 0 pwl(0 0 1u {vdd})
+vdl  vdl 0 pwl(0 0 1u {vdd})
+vref vref 0 pwl(0 0 1u 1.2)
+
+* Vx and Vy staircases, -0.5 to 0.5 V in 0.25 V steps, Vx outer, each point
+* held 2 us
+vxd  dx 0 pwl(0 0 1u -0.5 14u -0.5 14.01u -0.25 24u -0.25 24.01u 0 34u 0
++ 34.01u 0.25 44u 0.25 44.01u 0.5)
+vyd  dy 0 pwl(0 0 1u -0.5 6u -0.5 6.01u -0.25 8u -0.25 8.01u 0 10u 0 10.01u 0.25
++ 12u 0.25 12.01u 0.5 14u 0.5 14.01u -0.5 16u -0.5 16.01u -0.25 18u -0.25
++ 18.01u 0 20u 0 20.01u 0.25 22u 0.25 22.01u 0.5 24u 0.5 24.01u -0.5 26u -0.5
++ 26.01u -0.25 28u -0.25 28.01u 0 30u 0 30.01u 0.25 32u 0.25 32.01u 0.5
++ 34u 0.5 34.01u -0.5 36u -0.5 36.01u -0.25 38u -0.25 38.01u 0 40u 0
++ 40.01u 0.25 42u 0.25 42.01u 0.5 44u 0.5 44.01u -0.5 46u -0.5 46.01u -0.25
++ 48u -0.25 48.01u 0 50u 0 50.01u 0.25 52u 0.25 52.01u 0.5)
+vxc  xc 0 pwl(0 0 1u {xcm})
+vyc  yc 0 pwl(0 0 1u {vdd-ycm})
+exp  xps xc dx 0 0.5
+exn  xns xc dx 0 -0.5
+eyp  yps yc dy 0 0.5
+eyn  yns yc dy 0 -0.5
+rxp  xps xp 50
+rxn  xns xn 50
+ryp  yps yp 50
+ryn  yns yn 50
+
+* the multiplier's blocks, wired as in spice/phoquad.spice
+xbias  vdd 0 ibx iby iota ixcm iocm vcmx pg fb ibamp bias
+xbamp  vdd 0 vref fb pg ibamp biasamp
+xxgm   vdd 0 xp xn bp bn vcmx iota ixcm ibx xgm
+xcore  vdd 0 bp bn yp yn outp outn ltg cm iby core
+xocm   vdd 0 cm ltg iocm ocmfb
+xlp    outp vdl 0 outload
+xln    outn vdl 0 outload
+
+.save v(dx) v(dy) v(outp) v(outn)
+.control
+set num_threads=1
+
+* one stop at the end of each point's hold
+foreach tstop 5.8e-6 7.8e-6 9.8e-6 11.8e-6 13.8e-6 15.8e-6 17.8e-6 19.8e-6 21.8e-6 23.8e-6 25.8e-6 27.8e-6 29.8e-6 31.8e-6 33.8e-6 35.8e-6 37.8e-6 39.8e-6 41.8e-6 43.8e-6 45.8e-6 47.8e-6 49.8e-6 51.8e-6 53.8e-6
+  stop when time = $tstop
+end
+tran 10n 54u 0 10n uic
+
+repeat 25
+  let n = length(time) - 1
+  let vx = v(dx)[n]
+  let vy = v(dy)[n]
+  let vo = v(outp)[n] - v(outn)[n]
+  echo "gpoint $&vx $&vy $&vo"
+  resume
+end
+.endc
+.end

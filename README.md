@@ -109,8 +109,10 @@ the core's layout key, build/signoff/lead_ext_tt), beside the schematic:
   It is the project's sign-off: only a run whose last line is **SIGNOFF PASS**
   is signed off. SIGNOFF OPEN means that everything that failed stands in
   `signoff/pending`, the project's list of open items, which CI prints.
-- ngspice 45 (with the kit's OSDI models), xschem, Tcl 8.6 with tcltest, GNU
-  make, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+- ngspice 45 (with the kit's OSDI models), xschem, Magic, Netgen, KLayout's
+  Python module, Icarus Verilog (the real-number model), Tcl 8.6 with tcltest
+  and tcllib, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default
+  /opt/pdk).
 
 ## Two commands
 
@@ -133,8 +135,9 @@ each writing its record in runs/. `.ci/run` installs what it uses and runs
 | xschem/ | the nine leaf cells, one a file |
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`), extblock.py (rppd markers), png.py (picture), layout.mk |
 | spice/ | the levels above, hand-written: xgm, core, phoquad |
-| benches/ | the sign-off benches (plain ngspice decks), their fixture and the loop-gain probe; benches/blocks/ the block benches used while designing |
-| tools/ | product measurements: thd.tcl (THD from ngspice's fourier table), vce.tcl (largest npn VCE over the DC grid) |
+| model/ | phoquad.sv, the real-number model, and its Icarus testbench |
+| benches/ | the sign-off benches (plain ngspice decks), their fixture and the loop-gain probe; benches/model/ the model's block decks and DC grid; benches/blocks/ the block benches used while designing |
+| tools/ | product measurements: thd.tcl (THD from ngspice's fourier table), vce.tcl (largest npn VCE over the DC grid); model.tcl (the model bench: block runs, fit.tcl's fit, the model against the transistors) |
 | tests/ | tcltest tests of the tools; tests/cases/ their inputs |
 | signoff/ | phoquad.toml (the configuration), core.toml (the drawn core: DRC, LVS, its own row), phoquad.limits.toml (the specification's locked table, an equal copy), pending (open items) |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |

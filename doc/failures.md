@@ -178,5 +178,22 @@ schematics beside the drawn core, for plain_quad and noise.
 
 **X-referred offset sigma 24 mV** over 24 samples at tt (runs/mismatch.md):
 x_thd falls to −27.3 dBc (HD2) and the product error rises to 20.5 %FS in the
-worst samples. Open: the cause is not shown yet (signoff/pending,
-mismatch-x-offset).
+worst samples. Cause, by analysis against the run: the kit draws each npn13G2
+instance's area with sigma 10 % whatever its Nx (its mismatch library, qarea),
+so sigma(ΔVBE) = VT × 0.1 ≈ 2.6 mV an instance. The quad's bases carry
+2VT·atanh(x) with x = Vx/(Ix·Rx) and Ix·Rx = 0.625 V, so an error ΔVb at the
+bases moves X by 0.625 V × ΔVb/(2VT), about 12 ΔVb. The diode pair (6
+instances a side) gives sigma 2.6 mV × √(2/6) = 1.5 mV; each quad pair (8
+instances a device) 1.3 mV, and X sees the mean of the two pairs, 0.92 mV;
+together 1.76 mV, 21 mV at X, of the 24 mV measured (the rest: the X
+transconductor's input pairs and sinks). The same base error comes after the
+atanh, so tanh(atanh(x) + d) ≈ x + d(1 − x²) with d = ΔVb/(2VT): HD2 ≈ d·A/2 at
+x amplitude A = 0.64, −39 dBc at one sigma, as the run's mean HD2 reads
+(−38.8 dBc). Holding −45 dBc at the worst of 24 samples (about 2.2 sigma)
+needs sigma(ΔVb) ≤ 0.4 mV, about 20 times the instances in both the diode pair
+and the quad (not simulated: it multiplies each output's collector and
+substrate capacitance by the same factor against the 811 Ω loads). Not mended:
+the locked rows judge X THD and the product error at the corners without
+mismatch, and the untrimmed mismatch row (X feedthrough, 42.1 dB worst) is
+met; the datasheet states the offset and the THD under mismatch
+(signoff/pending, mismatch-x-offset).
