@@ -7,6 +7,13 @@
 #   make vce-table    every npn block's largest VCE and smallest VCB at every corner (R3) -> runs/
 #   make crossings    each block's shortest bench at the crossing corners (outside CI) -> runs/crossings.md
 #   make mismatch     24 fixed-seed mismatch samples at tt of dc_grid, x_thd, y_thd, x_ft -> runs/mismatch.md
+#   make plots        the datasheet's curves at tt (extracted core) -> doc/*.png, and doc/core_layout.png
+#   make overload     recovery from 150 % of full scale on either input, five corners -> runs/overload.md
+#   make area         device area of every leaf cell -> runs/area.md; with CORE_AREA_UM2=N (the drawn
+#                     core's core.area_um2 from signoff/core.toml's run), the whole IP's estimated area
+#   make datasheet    doc/datasheet.md from doc/datasheet.in.md, one CI run's signoff folders and runs/:
+#                     make datasheet RUN=<ci>/build/signoff/phoquad CORE_RUN=<ci>/build/signoff/core RUN_NAME='...'
+#   make linearity    the real-number model's DC map and THD against level at tt, fast_hot, slow_hot -> runs/linearity.md
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -16,7 +23,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETS     := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist typical test tcltest signoff sweep vce-table crossings mismatch clean
+.PHONY: all netlist typical test tcltest signoff sweep vce-table crossings mismatch linearity plots overload area datasheet clean
 all: netlist
 
 netlist: $(NETS)
@@ -64,6 +71,21 @@ crossings: netlist
 
 mismatch: netlist
 	tclsh scripts/mismatch.tcl
+
+linearity: netlist
+	tclsh scripts/linearity.tcl
+
+plots: netlist layout doc/core_layout.png
+	tclsh scripts/plots.tcl
+
+overload: netlist layout
+	tclsh scripts/overload.tcl
+
+area: netlist
+	tclsh scripts/area.tcl $(CORE_AREA_UM2)
+
+datasheet: netlist
+	tclsh scripts/datasheet.tcl $(RUN) $(CORE_RUN) "$(RUN_NAME)"
 
 clean:
 	rm -rf build spec

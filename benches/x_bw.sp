@@ -27,6 +27,9 @@ xln  outn vdl 0 outload
 ac dec 40 10k 2g
 let g = abs(v(outp) - v(outn))
 let g0 = g[0]
+* the response for the datasheet's plot (scripts/plots.tcl)
+set wr_singlescale
+wrdata x_bw.txt g
 echo "gain_lf_v = $&g0"
 let gt = g0/sqrt(2)
 meas ac f3db when g=$&gt fall=1

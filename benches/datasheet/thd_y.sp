@@ -1,0 +1,38 @@
+* thd_y: Y-port THD against level for the datasheet.  As y_thd (Vy a 10 MHz
+* differential sine, Vx at +0.4 V DC, 50 ohm a side), at 10 % to 100 % of
+* full scale.  Each level is a run of 5 us from all nodes at 0 V; its last
+* period, resampled at 0.1 ns, goes to thd_y_<n> (n = level in tenths).
+.include spice/phoquad.spice
+.include benches/fixture.spice
+.param vx=0.4 ay=0.2 xcm=0.9 ycm=1.2
+vdd  vdd 0 pwl(0 0 1u {vdd})
+vdl  vdl 0 pwl(0 0 1u {vdd})
+vref vref 0 pwl(0 0 1u 1.2)
+vxp  xps 0 pwl(0 0 1u {xcm+vx/2})
+vxn  xns 0 pwl(0 0 1u {xcm-vx/2})
+rxp  xps xp 50
+rxn  xns xn 50
+vyc  yc 0 pwl(0 0 1u {vdd-ycm})
+vyp  yps yc sin(0 {ay} 10meg)
+vyn  yns yc sin(0 {-ay} 10meg)
+ryp  yps yp 50
+ryn  yns yn 50
+xdut vdd 0 vref xp xn yp yn outp outn phoquad
+xlp  outp vdl 0 outload
+xln  outn vdl 0 outload
+.save v(outp) v(outn)
+.control
+set wr_singlescale
+foreach n 1 2 3 4 5 6 7 8 9 10
+  let a = 0.025*$n
+  alterparam ay = $&a
+  reset
+  tran 0.1n 5u 4.9u 0.1n uic
+  let vo = v(outp) - v(outn)
+  linearize vo
+  wrdata thd_y_$n vo
+  let np = length(vo)
+  echo "level $n points=$&np"
+end
+.endc
+.end

@@ -111,8 +111,8 @@ the core's layout key, build/signoff/lead_ext_tt), beside the schematic:
   `signoff/pending`, the project's list of open items, which CI prints.
 - ngspice 45 (with the kit's OSDI models), xschem, Magic, Netgen, KLayout's
   Python module, Icarus Verilog (the real-number model), Tcl 8.6 with tcltest
-  and tcllib, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default
-  /opt/pdk).
+  and tcllib, GNU make, gnuplot (`make plots` only), and the IHP SG13G2 kit
+  under `$PDK_ROOT` (default /opt/pdk).
 
 ## Two commands
 
@@ -120,13 +120,21 @@ the core's layout key, build/signoff/lead_ext_tt), beside the schematic:
     make test      # the Tcl tests, then `signoff run` on each configuration in signoff/
 
 Both netlist the xschem cells first (`make netlist`, into build/); `make test`
-also draws the core from layout/core.tcl (`make layout`). Other targets:
-`make sweep` (the predistortion diode-size sweep, design review R1),
-`make vce-table` (every npn block's VCE and VCB at every corner, at full
-scale and at 1.5× full scale), `make crossings` (each block's shortest bench
-at the crossing corners) and `make mismatch` (24 fixed-seed samples at tt),
-each writing its record in runs/. `.ci/run` installs what it uses and runs
-`make test`.
+also draws the core from layout/core.tcl (`make layout`). `.ci/run` installs
+what it uses and runs `make test`. Other targets, each writing its record in
+runs/ (outside CI):
+
+| Target | Record |
+|---|---|
+| `make sweep` | the predistortion diode-size sweep (design review R1) |
+| `make vce-table` | every npn block's VCE and VCB at every corner, at full scale and at 1.5× full scale |
+| `make crossings` | each block's shortest bench at the crossing corners |
+| `make mismatch` | 24 fixed-seed samples at tt of dc_grid, x_thd, y_thd, x_ft |
+| `make linearity` | the real-number model's 41 × 41 DC map and THD against level, with and without the predistortion, at tt, fast_hot and slow_hot |
+| `make overload` | recovery from 150 % of full scale on either input, at the five corners |
+| `make area` | device area of every leaf cell (`CORE_AREA_UM2=N` adds the whole IP's estimate) |
+| `make plots` | the datasheet's curves at tt (doc/*.png, with gnuplot) and the layout picture |
+| `make datasheet` | doc/datasheet.md from doc/datasheet.in.md, one CI run's signoff folders (`RUN=`, `CORE_RUN=`, `RUN_NAME=`) and the records |
 
 ## Where things are
 
@@ -136,11 +144,11 @@ each writing its record in runs/. `.ci/run` installs what it uses and runs
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`), extblock.py (rppd markers), png.py (picture), layout.mk |
 | spice/ | the levels above, hand-written: xgm, core, phoquad |
 | model/ | phoquad.sv, the real-number model, and its Icarus testbench |
-| benches/ | the sign-off benches (plain ngspice decks), their fixture and the loop-gain probe; benches/model/ the model's block decks and DC grid; benches/blocks/ the block benches used while designing |
+| benches/ | the sign-off benches (plain ngspice decks), their fixture and the loop-gain probe; benches/model/ the model's block decks and DC grid; benches/datasheet/ the curve and overload decks (datasheet.toml); benches/crossings/ the crossing corners; benches/blocks/ the block benches used while designing |
 | tools/ | product measurements: thd.tcl (THD from ngspice's fourier table), vce.tcl (largest npn VCE over the DC grid); model.tcl (the model bench: block runs, fit.tcl's fit, the model against the transistors) |
 | tests/ | tcltest tests of the tools; tests/cases/ their inputs |
 | signoff/ | phoquad.toml (the configuration), core.toml (the drawn core: DRC, LVS, its own row), phoquad.limits.toml (the specification's locked table, an equal copy), pending (open items) |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
-| scripts/ | Tcl run scripts: typical, the predistortion sweep, the VCE table, crossings, mismatch |
+| scripts/ | Tcl run scripts: typical, the predistortion sweep, the VCE table, crossings, mismatch, linearity, overload, area, plots (with plots.gp), the README's results table and the datasheet |
 | runs/ | recorded sweeps and tables |
-| doc/ | design.md (blocks and ports), design_review.rst (design-review findings and their tests), failures.md (design-failure log), core_layout.png |
+| doc/ | datasheet.md (generated from datasheet.in.md), design.md (blocks and ports), design_review.rst (design-review findings and their tests), failures.md (design-failure log), the datasheet's PNG plots |
