@@ -66,10 +66,10 @@ sweep: netlist
 vce-table: netlist
 	tclsh scripts/vce_table.tcl
 
-crossings: netlist
+crossings: netlist layout
 	tclsh scripts/crossings.tcl
 
-mismatch: netlist
+mismatch: netlist layout
 	tclsh scripts/mismatch.tcl
 
 linearity: netlist

@@ -91,6 +91,24 @@ test sweep-short {a model output cut short fails} -body {
     linearity::read_sweep [write_log cut.txt "map -0.5000 -0.5000 0.2477\n"]
 } -returnCodes error -match glob -result {*1 map lines, wanted 1681}
 
+test map-matrix {the map's matrix puts Vx down the lines and Vy across, in mV} -body {
+    set map {}
+    for {set i 0} {$i <= 40} {incr i} {
+        for {set j 0} {$j <= 40} {incr j} {
+            set vx [expr {-0.5 + 0.025*$i}]
+            set vy [expr {-0.5 + 0.025*$j}]
+            lappend map [list $vx $vy [expr {$vx*$vy + 0.001*$i}]]
+        }
+    }
+    set path [file join [configure -tmpdir] map.csv]
+    linearity::write_map $path tt $map
+    set fh [open $path]; set lines [split [string trim [read $fh]] \n]; close $fh
+    # line 3 is the header; Vx = -0.45 V (i = 2) at Vy = 0.5 V (j = 40): -225 + 2 mV
+    set header [split [lindex $lines 2] ,]
+    set row [split [lindex $lines 5] ,]
+    list [llength $lines] [lindex $header 0] [lindex $header end] [lindex $row 0] [lindex $row end]
+} -cleanup {file delete $path} -result {44 vx_v/vy_v 0.500 -0.450 -223.000}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed

@@ -134,6 +134,17 @@ source on the NMOS mirror output (within 0.12 dB).
 second transient: the fundamentals came out 10× low with no error. Fix: the
 drive frequency is held in a source and changed with `alter`.
 
+**The datasheet's DC transfer family lost its operating point** after the
+first Vy when it was a DC sweep of the whole multiplier with the extracted
+core: ngspice's op from the previous sweep point did not carry over to the next
+Vy, and gmin and source stepping both gave up. Fix: one transient a Vy from all
+nodes at 0 V, the supplies ramped in 1 µs and Vx ramped at 75 mV/µs, slow
+beside the X path's 4 ns (benches/datasheet/dc_family.sp).
+
+**wrdata's file name lost its extension** in the datasheet decks
+(`wrdata thd_x_$n.txt`): ngspice reads `$n.txt` as a variable named n.txt,
+unset, so the files were not named by their level. Fix: no extension (`thd_x_$n`).
+
 ## Layout
 
 **LVS called the tail resistors open.** The tail rppd array's lower ends

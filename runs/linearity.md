@@ -11,11 +11,12 @@ two with the worst X THD, Y THD and product error in the schematic CI run before
 
 | Corner | Command | Run log | Wall time |
 |---|---|---|---|
-| tt | `signoff sim signoff/phoquad.toml model --corner tt --out build/signoff/linearity_tt -j 1` | build/signoff/linearity_tt/spec/model/tt/command.log | 94 s |
-| fast_hot | `signoff sim signoff/phoquad.toml model --corner fast_hot --out build/signoff/linearity_fast_hot -j 1` | build/signoff/linearity_fast_hot/spec/model/fast_hot/command.log | 106 s |
-| slow_hot | `signoff sim signoff/phoquad.toml model --corner slow_hot --out build/signoff/linearity_slow_hot -j 1` | build/signoff/linearity_slow_hot/spec/model/slow_hot/command.log | 134 s |
+| tt | `signoff sim signoff/phoquad.toml model --corner tt --out build/signoff/linearity_tt -j 1` | build/signoff/linearity_tt/spec/model/tt/command.log | 87 s |
+| fast_hot | `signoff sim signoff/phoquad.toml model --corner fast_hot --out build/signoff/linearity_fast_hot -j 1` | build/signoff/linearity_fast_hot/spec/model/fast_hot/command.log | 92 s |
+| slow_hot | `signoff sim signoff/phoquad.toml model --corner slow_hot --out build/signoff/linearity_slow_hot -j 1` | build/signoff/linearity_slow_hot/spec/model/slow_hot/command.log | 99 s |
 
-The map covers Vx and Vy from -0.5 to 0.5 V in 41 steps each. Its deviation is Vout - K·Vx·Vy
+The map covers Vx and Vy from -0.5 to 0.5 V in 41 steps each; the whole of it, Vout at each
+of the 1681 points, is in runs/linearity_map_<corner>.csv beside this record. Its deviation is Vout - K·Vx·Vy
 as a share of the full-scale product (0.25 V), once with the fitted K and once with K = 1/V,
 so the second includes the gain error. The THD sweeps drive one input with a sine of 10 % to
 100 % of full scale (0.05 to 0.5 V amplitude) and hold the other at +0.4 V. One period is
