@@ -103,10 +103,10 @@ core's extracted netlist (build/signoff/lead_ext_tt).
    * - C1
      - Crossings: ff at 3.0 V hot, sf and fs cold, passives against transistors, input common modes
      - check
-     - none needed: every row met at every crossing (schematic)
-     - ``make crossings`` (runs/crossings.md)
+     - none needed on the schematic: every row met at every crossing (crossings record of commit a381b6d). On the extracted core every row met where its bench ran, but the stability benches found no operating point at 13 points at fast_slowpass, tt_xcm10 and tt_ycm13 (numerical; open, signoff/pending crossing-stab-op)
+     - ``make crossings`` (runs/crossings.md, extracted core; worst converged phase margin 61.7 deg)
    * - M1
-     - Mismatch: X-referred offset sigma 24 mV (worst 49.7 mV) gives x_thd down to −27.3 dBc (HD2) and product error up to 20.5 %FS at tt
+     - Mismatch: X-referred offset sigma 20.2 mV (worst 41.3 mV) gives x_thd down to −26.9 dBc (HD2) and product error up to 20.1 %FS at tt
      - serious (not a locked row under mismatch)
-     - open, listed in signoff/pending (mismatch-x-offset); cause not yet shown
-     - ``make mismatch`` (runs/mismatch.md, 24 samples, schematic)
+     - open, listed in signoff/pending (mismatch-x-offset). Cause shown by analysis against the run (doc/failures.md, Mismatch): the kit's per-instance npn area draw in the diode pair and quad, scaled by the predistortion's atanh; needs about 20 times the instances or an X offset trim
+     - ``make mismatch`` (runs/mismatch.md, 24 samples, extracted core; the schematic's run gave sigma 24 mV, −27.3 dBc)

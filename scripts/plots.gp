@@ -34,5 +34,5 @@ set ylabel "THD (dBc)"
 set key right top title ""
 plot data."/thd.dat" using 1:2 with linespoints lw 2 title "X, predistorted", \
      data."/thd.dat" using 1:3 with linespoints lw 2 title "X, plain quad", \
-     data."/thd.dat" using 1:4 with linespoints lw 2 title "Y", \
+     data."/thd_y.dat" using 1:2 with linespoints lw 2 title "Y", \
      -45 with lines dt 2 lc "red" title "limit at 80 %"

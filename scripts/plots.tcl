@@ -110,23 +110,33 @@ proc plots::main {} {
             close $fh
         }
 
-        # THD against level: X with and without the predistortion, Y
+        # THD against level: X with and without the predistortion at every
+        # tenth of full scale, Y at every fifth (thd_y runs five levels)
         set fh [open $data/thd.dat w]
-        puts $fh "# level (%FS), THD X, THD X plain quad, THD Y (dBc)"
+        puts $fh "# level (%FS), THD X, THD X plain quad (dBc)"
         for {set n 1} {$n <= 10} {incr n} {
             set row [expr {10*$n}]
-            foreach {bench period} {thd_x 1e-6 thd_plain 1e-6 thd_y 1e-7} {
-                set samples [plots::period $dir/$bench/$corner/${bench}_$n $period]
+            foreach bench {thd_x thd_plain} {
+                set samples [plots::period $dir/$bench/$corner/${bench}_$n 1e-6]
                 lappend row [format %.2f [dict get [linearity::distortion $samples 9] thd]]
             }
             puts $fh [join $row " "]
         }
         close $fh
+        set fh [open $data/thd_y.dat w]
+        puts $fh "# level (%FS), THD Y (dBc)"
+        foreach n {2 4 6 8 10} {
+            set samples [plots::period $dir/thd_y/$corner/thd_y_$n 1e-7]
+            puts $fh "[expr {10*$n}] [format %.2f [dict get [linearity::distortion $samples 9] thd]]"
+        }
+        close $fh
     } message]} { plots::fail $message }
 
-    set fh [open $data/thd.dat r]
-    puts -nonewline [read $fh]
-    close $fh
+    foreach file {thd thd_y} {
+        set fh [open $data/$file.dat r]
+        puts -nonewline [read $fh]
+        close $fh
+    }
     if {[catch {exec gnuplot -e "data='$data'; out='doc'" scripts/plots.gp 2>@1} message]} {
         plots::fail "gnuplot: $message"
     }

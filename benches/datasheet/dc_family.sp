@@ -8,6 +8,7 @@
 * 0.5 V) in the run folder for scripts/plots.tcl.  A DC sweep of the core's
 * extracted netlist loses its operating point after the first Vy, and the
 * kit's npn mismatch models defeat it too (dc_grid's staircase).
+* Prints vout_at_vx_max_v_<n>, the output at the ramp's end (Vx = 0.75 V).
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param xcm=0.9 ycm=1.2 vy=0
@@ -40,8 +41,8 @@ foreach n 1 2 3 4 5
   let vx = v(dx)
   let vo = v(outp) - v(outn)
   wrdata dc_family_$n vx vo
-  let np = length(vo)
-  echo "family vy=$&y points=$&np"
+  let vend = vo[length(vo) - 1]
+  echo "vout_at_vx_max_v_$n = $&vend"
 end
 .endc
 .end

@@ -4,6 +4,7 @@
 * 2*VT/(Ix*Rx) to the same small-signal K; Vy at +0.4 V DC), at 10 % to 100 %
 * of full scale.  Each level is a run of 6 us from all nodes at 0 V; its last
 * period, resampled at 1 ns, goes to thd_plain_<n> (n = level in tenths).
+* Prints out_amp_v_<n>, half the output's peak-to-peak over that period.
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param vy=0.4 ix=300u ycm=1.2 ax=0.2
@@ -44,8 +45,8 @@ foreach n 1 2 3 4 5 6 7 8 9 10
   let vo = v(outp) - v(outn)
   linearize vo
   wrdata thd_plain_$n vo
-  let np = length(vo)
-  echo "level $n points=$&np"
+  let amp = (vecmax(vo) - vecmin(vo))/2
+  echo "out_amp_v_$n = $&amp"
 end
 .endc
 .end

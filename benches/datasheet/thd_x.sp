@@ -3,6 +3,7 @@
 * full scale (0.05 to 0.5 V amplitude).  Each level is a run of 8 us from all
 * nodes at 0 V; its last period, resampled at 1 ns, goes to thd_x_<n>
 * (n = level in tenths) for scripts/plots.tcl, which takes its harmonics.
+* Prints out_amp_v_<n>, half the output's peak-to-peak over that period.
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param vy=0.4 ax=0.2 xcm=0.9 ycm=1.2
@@ -31,8 +32,8 @@ foreach n 1 2 3 4 5 6 7 8 9 10
   let vo = v(outp) - v(outn)
   linearize vo
   wrdata thd_x_$n vo
-  let np = length(vo)
-  echo "level $n points=$&np"
+  let amp = (vecmax(vo) - vecmin(vo))/2
+  echo "out_amp_v_$n = $&amp"
 end
 .endc
 .end

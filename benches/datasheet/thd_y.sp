@@ -1,7 +1,9 @@
 * thd_y: Y-port THD against level for the datasheet.  As y_thd (Vy a 10 MHz
-* differential sine, Vx at +0.4 V DC, 50 ohm a side), at 10 % to 100 % of
-* full scale.  Each level is a run of 5 us from all nodes at 0 V; its last
+* differential sine, Vx at +0.4 V DC, 50 ohm a side), at 20 % to 100 % of
+* full scale in steps of 20 % (a level takes about 6.5 minutes at y_thd's
+* 0.1 ns step, so five levels, not ten).  Each level is a run of 5 us from all nodes at 0 V; its last
 * period, resampled at 0.1 ns, goes to thd_y_<n> (n = level in tenths).
+* Prints out_amp_v_<n>, half the output's peak-to-peak over that period.
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param vx=0.4 ay=0.2 xcm=0.9 ycm=1.2
@@ -23,7 +25,7 @@ xln  outn vdl 0 outload
 .save v(outp) v(outn)
 .control
 set wr_singlescale
-foreach n 1 2 3 4 5 6 7 8 9 10
+foreach n 2 4 6 8 10
   let a = 0.025*$n
   alterparam ay = $&a
   reset
@@ -31,8 +33,8 @@ foreach n 1 2 3 4 5 6 7 8 9 10
   let vo = v(outp) - v(outn)
   linearize vo
   wrdata thd_y_$n vo
-  let np = length(vo)
-  echo "level $n points=$&np"
+  let amp = (vecmax(vo) - vecmin(vo))/2
+  echo "out_amp_v_$n = $&amp"
 end
 .endc
 .end

@@ -187,16 +187,19 @@ schematics beside the drawn core, for plain_quad and noise.
 
 ## Mismatch
 
-**X-referred offset sigma 24 mV** over 24 samples at tt (runs/mismatch.md):
-x_thd falls to −27.3 dBc (HD2) and the product error rises to 20.5 %FS in the
-worst samples. Cause, by analysis against the run: the kit draws each npn13G2
+**X-referred offset sigma 24 mV** over 24 samples at tt on the schematic
+(sigma 20.2 mV, worst 41.3 mV, in the run on the extracted core that
+runs/mismatch.md now holds): x_thd falls to −27.3 dBc (HD2; −26.9 dBc on the
+extracted core, mean −41.1 dBc) and the product error rises to 20.5 %FS
+(20.1 %FS) in the worst samples. Cause, by analysis against the run: the kit draws each npn13G2
 instance's area with sigma 10 % whatever its Nx (its mismatch library, qarea),
 so sigma(ΔVBE) = VT × 0.1 ≈ 2.6 mV an instance. The quad's bases carry
 2VT·atanh(x) with x = Vx/(Ix·Rx) and Ix·Rx = 0.625 V, so an error ΔVb at the
 bases moves X by 0.625 V × ΔVb/(2VT), about 12 ΔVb. The diode pair (6
 instances a side) gives sigma 2.6 mV × √(2/6) = 1.5 mV; each quad pair (8
 instances a device) 1.3 mV, and X sees the mean of the two pairs, 0.92 mV;
-together 1.76 mV, 21 mV at X, of the 24 mV measured (the rest: the X
+together 1.76 mV, 21 mV at X, of the 24 mV measured on the schematic (20.2 mV
+on the extracted core) (the rest: the X
 transconductor's input pairs and sinks). The same base error comes after the
 atanh, so tanh(atanh(x) + d) ≈ x + d(1 − x²) with d = ΔVb/(2VT): HD2 ≈ d·A/2 at
 x amplitude A = 0.64, −39 dBc at one sigma, as the run's mean HD2 reads
@@ -208,3 +211,19 @@ the locked rows judge X THD and the product error at the corners without
 mismatch, and the untrimmed mismatch row (X feedthrough, 42.1 dB worst) is
 met; the datasheet states the offset and the THD under mismatch
 (signoff/pending, mismatch-x-offset).
+
+## Crossings
+
+**The stability benches lost their operating point at three crossings** with
+the extracted core (runs/crossings.md): at fast_slowpass, tt_xcm10 and
+tt_ycm13, 13 of the measuring points of stab_x, stab_xcm, stab_ocm and
+stab_bias found none, although KLU finds it at the five locked corners. The log
+shows NaN first in the bias block's rppd thermal nodes, then "Transient op
+failed, timestep too small"; which points fail changes with any small change to
+the deck, so the cause is numerical, as at fast_cold before (Layout, above).
+Tried on copies of tt_xcm10's stab_x run, each leaving some point without an
+operating point: gmin 1e-11 S; Vx 1 mV off idle; nodesets on the core's inner
+nets as in core_ybw; a nodeset on the bias reference node; ngspice's transient
+operating point with a 5 µs supply ramp, after the other methods and alone.
+Every point that converged meets its row (61.7 deg worst), and the schematic
+met all four rows at these corners. Open (signoff/pending, crossing-stab-op).
