@@ -10,11 +10,11 @@ read before it was built, from the specification and doc/design.md alone
 findings of the crossing and mismatch runs.
 
 "Sign-off run" is the ``signoff run signoff/phoquad.toml`` of .ci/run on a
-clean clone of commit 7bd8632 (schematic netlists, the run named in the
-README); "schematic runs" are the single-bench runs of the Y path change
-(build/signoff/h1_CORNER); "core run" is ``signoff run signoff/core.toml`` in
-the same CI run; "extracted run" is x_thd, y_thd, y_bw and x_bw at tt with the
-core's extracted netlist (build/signoff/lead_ext_tt).
+clean clone of commit 99dcd62 (the drawn core's extracted netlist, C only,
+with the other blocks' schematics; the run named in the README); "schematic
+runs" are the single-bench runs of the Y path change (build/signoff/h1_CORNER);
+"core run" is ``signoff run signoff/core.toml`` in the same CI run; "before
+layout" is the schematic sign-off run kept in runs/before_layout.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ core's extracted netlist (build/signoff/lead_ext_tt).
      - Offset budget for X feedthrough did not hold with the kit's mismatch
      - serious
      - 25 Y pair units a side, degenerated tails and fold mirrors, common-centroid layout
-     - x_ft over 24 samples: 43.15 dB worst (sign-off run); 42.05 dB in runs/mismatch.md, before the fold mirrors became repeated halves
+     - x_ft over 24 samples: 42.97 dB worst (sign-off run); 43.15 dB before layout
    * - R5
      - The bias loop has a stable zero-current state
      - serious
@@ -59,12 +59,12 @@ core's extracted netlist (build/signoff/lead_ext_tt).
      - Y THD 15 dB worse than the Y pair's own HD3, cause not shown
      - serious (2.4 dB margin)
      - split bench: the PMOS fold mirror cost 8 to 10 dB at 10 MHz; removed by the common-gate fold
-     - runs/y_split.md; y_thd −59.13 dBc tt, worst −57.44 dBc slow_hot (sign-off run), −58.76 dBc tt (extracted run)
+     - runs/y_split.md; y_thd −58.76 dBc tt, worst −56.97 dBc slow_hot (sign-off run); −59.13 and −57.44 dBc before layout
    * - R8
      - 2 Ω of unmatched metal in the diode emitter lines costs HD3 of about −52.6 dBc
      - serious after layout
      - diode and quad emitter straps mirror-symmetric and short: about 0.2 Ω unmatched on the diode plates, against RE/8 = 3.6 Ω (estimated from the drawn metal, not extracted as resistance)
-     - x_thd on the extracted core: −60.34 dBc at tt (extracted run); the other corners are open (signoff/pending, extracted-core-op)
+     - x_thd on the extracted core: −60.34 dBc tt, worst −59.06 dBc fast_hot (sign-off run); −60.45 and −59.16 dBc before layout
    * - Y1
      - The common-gate device's VSG moves the collector with the signal; VCB −0.25 V at the full-scale peak at Vov 0.25 V
      - minor
@@ -74,7 +74,7 @@ core's extracted netlist (build/signoff/lead_ext_tt).
      - X feedthrough at −35.3 dB by estimate with small collector-source resistors and halved fold degeneration
      - serious (estimate)
      - collector-source rppd 488 µm² a side; fold mirrors 144 µm² over 286 µm² of rppd
-     - x_ft worst of 24: 43.15 dB (sign-off run)
+     - x_ft worst of 24: 42.97 dB (sign-off run)
    * - Y3
      - A replica PMOS with its bulk at vdd puts the collector at vdd − 1.5 V
      - minor

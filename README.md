@@ -40,42 +40,64 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
-From .ci/run on a clean clone of commit 7bd8632 on 2026-12-24 (519 s; later commits change only documents), which ran
-`signoff run signoff/phoquad.toml` (its build/signoff/phoquad) and `signoff
-run signoff/core.toml`. The table was generated from that run by
-`tclsh scripts/results_table.tcl build/signoff/phoquad`. "Worst" is the worst of
-the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and for the row
-with no limit its range; x_feedthrough is the worst of 24 mismatch samples at
-tt. The run ended SIGNOFF OPEN: every row is met except model_agreement, which
-has no bench until the real-number model is built (signoff/pending). The last
+From .ci/run on a clean clone of commit 99dcd62 on 2026-12-24 (1216 s wall,
+with `make plots` running beside it; later commits change documents, the
+datasheet generator and its tests), which ran `signoff run
+signoff/phoquad.toml` (its build/signoff/phoquad) and `signoff run
+signoff/core.toml`; both ended **SIGNOFF PASS**, and the Tcl tests passed
+(79). The table was generated from that run by `tclsh
+scripts/results_table.tcl build/signoff/phoquad runs/before_layout`; the
+datasheet (doc/datasheet.md) comes from the same run.
+
+"Worst" is the worst of the five corners (tt, slow_cold, slow_hot, fast_cold,
+fast_hot), and for the row with no limit its range; x_feedthrough is the worst
+of 24 mismatch samples at tt. "Extracted core" is the drawn core's extracted
+netlist (C only) with the other blocks' schematics; signoff's own log calls
+these rows "met on the schematic", because the other blocks are schematics.
+noise and the plain quad run on the core's schematic (KLU, which the extracted
+core needs for its operating point, has no .noise in ngspice 45). C-only
+extraction leaves the DC rows (k_scale, npn_vce, product, power) as on the
+schematic. The last two columns are the schematic run before the layout
+(runs/before_layout), so the cost of the layout shows: about 13 MHz of y_bw,
+5 degrees of output common-mode margin and 0.1 to 0.5 dB of THD.
+model_agreement compares the real-number model (model/phoquad.sv), fitted from
+block runs at each corner, with the whole multiplier's transistors. The last
 three rows are the specification's stretch rows.
 
-Every figure in this table is from the schematic. The core is drawn, but the
-locked rows are not yet judged on its extracted netlist: with it, every bench
-that needs a DC operating point fails that operating point at fast_cold, and
-the cause is not found yet (signoff/pending, extracted-core-op).
+| Row | Limit | tt | Worst (where) | Status | Netlist | Schematic before layout: tt | worst |
+|---|---|---|---|---|---|---|---|
+| x_thd | at most -45 dBc | -60.344 dBc | -59.057 dBc (fast_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| y_thd | at most -45 dBc | -58.756 dBc | -56.973 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
+| k_scale | at least 0.92, at most 1.08 1/V | 1.00016 1/V | 0.9801 1/V (slow_hot) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
+| y_bw | at least 40 MHz | 127.384 MHz | 112.11 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
+| x_bw | at least 10 MHz | 40.0134 MHz | 28.122 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
+| x_feedthrough | at least 36 dB | — | 42.973 dB (tt sample 15) | met | extracted core | — | 43.152 dB (tt sample 23) |
+| x_loop_pm | at least 55 deg | 83.6958 deg | 82.083 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
+| x_cm_pm | at least 45 deg | 61.731 deg | 56.785 deg (fast_cold) | met | extracted core | 61.731 deg | 56.785 deg (fast_cold) |
+| out_cm_pm | at least 45 deg | 76.4601 deg | 74.458 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
+| bias_pm | at least 45 deg | 73.6482 deg | 70.482 deg (fast_hot) | met | extracted core | 73.6482 deg | 70.482 deg (fast_hot) |
+| power | at most 18 mW | 14.3882 mW | 14.388 mW (tt) | met | extracted core | 14.3882 mW | 14.388 mW (tt) |
+| npn_vce | at most 1.5 V | 1.16945 V | 1.2576 V (slow_cold) | met | extracted core | 1.16945 V | 1.2576 V (slow_cold) |
+| product_tt | at most 3 %FS | 0.196043 %FS | 0.19604 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
+| product | at most 10 %FS | 0.196043 %FS | 2.0696 %FS (slow_hot) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
+| startup | at most 20 us | 0.964412 us | 1.5841 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
+| model_agreement | at most 2 %FS | 0.0075168 %FS | 0.011614 %FS (slow_cold) | met | extracted core | — | — |
+| dynamic_range | at least 62 dB | 69.4341 dB | 68.751 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
+| x_thd_stretch | at most -55 dBc | -60.344 dBc | -59.057 dBc (fast_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| x_thd_plain_quad | no limit dBc | -32.011 dBc | -32.5 to -31.821 dBc (range) | measured (stretch) | schematic | -32.011 dBc | -32.5 to -31.821 dBc (range) |
 
-| Row | Limit | tt | Worst (where) | Status | Netlist |
-|---|---|---|---|---|---|
-| x_thd | at most -45 dBc | -60.451 dBc | -59.155 dBc (fast_hot) | met | schematic |
-| y_thd | at most -45 dBc | -59.132 dBc | -57.435 dBc (slow_hot) | met | schematic |
-| k_scale | at least 0.92, at most 1.08 1/V | 1.00016 1/V | 0.9801 1/V (slow_hot) | met | schematic |
-| y_bw | at least 40 MHz | 140.197 MHz | 123.44 MHz (slow_hot) | met | schematic |
-| x_bw | at least 10 MHz | 40.6852 MHz | 28.418 MHz (slow_hot) | met | schematic |
-| x_feedthrough | at least 36 dB | — | 43.152 dB (tt sample 23) | met | schematic |
-| x_loop_pm | at least 55 deg | 83.6951 deg | 82.082 deg (fast_cold) | met | schematic |
-| x_cm_pm | at least 45 deg | 61.731 deg | 56.785 deg (fast_cold) | met | schematic |
-| out_cm_pm | at least 45 deg | 81.6214 deg | 79.247 deg (slow_cold) | met | schematic |
-| bias_pm | at least 45 deg | 73.6482 deg | 70.482 deg (fast_hot) | met | schematic |
-| power | at most 18 mW | 14.3882 mW | 14.388 mW (tt) | met | schematic |
-| npn_vce | at most 1.5 V | 1.16945 V | 1.2576 V (slow_cold) | met | schematic |
-| product_tt | at most 3 %FS | 0.196041 %FS | 0.19604 %FS (tt) | met | schematic |
-| product | at most 10 %FS | 0.196041 %FS | 2.0696 %FS (slow_hot) | met | schematic |
-| startup | at most 20 us | 0.963306 us | 1.5843 us (slow_hot) | met | schematic |
-| model_agreement | at most 2 %FS | — | — | not measured | — |
-| dynamic_range | at least 62 dB | 69.4341 dB | 68.751 dB (slow_hot) | met (stretch) | schematic |
-| x_thd_stretch | at most -55 dBc | -60.451 dBc | -59.155 dBc (fast_hot) | met (stretch) | schematic |
-| x_thd_plain_quad | no limit dBc | -32.011 dBc | -32.5 to -31.821 dBc (range) | measured (stretch) | schematic |
+The two circuit faults (tests/faults/) were caught by k_scale at every corner:
+an X-path slip (the follower drains) and the Rx width slip. The second moves
+the model's figures at tt from K = 1.000 to 0.751 1/V and X full scale
+(Ix·Rx) from 0.629 to 0.838 V: the CI run's model bench against `signoff sim
+signoff/phoquad.toml model --corner tt` on a clone of commit 99dcd62 with the
+fault's patch applied (its model_agreement stays met, 0.0056 %FS, since the
+model is fitted from the faulty blocks).
+Open items stand in signoff/pending, which CI prints: the X-referred offset
+under mismatch (sigma 20.2 mV; x_thd down to −26.9 dBc in the worst of 24
+samples, runs/mismatch.md) and the stability benches' operating point at three
+crossing corners (runs/crossings.md). The specification's rows are judged
+without mismatch and are met there.
 
 ### The drawn core
 
@@ -89,19 +111,7 @@ the middle, and the collector sources, tails and fold mirrors are
 interdigitated arrays with dummies at their ends. `signoff run
 signoff/core.toml` (same CI run) passed: zero DRC errors, an LVS match, the
 layout fault caught, and the core's own row, its Y-to-output bandwidth with
-the diode pair fed from bench sinks, at least 113.1 MHz (slow_hot) and at most
-144.1 MHz on the extracted netlist (limit 40 MHz, the project's own).
-
-The whole multiplier with the extracted core was run at tt
-(`signoff sim signoff/phoquad.toml x_thd y_thd y_bw x_bw --corner tt`, with
-the core's layout key, build/signoff/lead_ext_tt), beside the schematic:
-
-| Row | Extracted core, tt | Schematic, tt |
-|---|---|---|
-| x_thd | −60.34 dBc | −60.45 dBc |
-| y_thd | −58.76 dBc | −59.13 dBc |
-| y_bw | 127.4 MHz | 140.2 MHz |
-| x_bw | 40.01 MHz | 40.69 MHz |
+the diode pair fed from bench sinks (limit 40 MHz, the project's own).
 
 ## Tools this project needs
 
