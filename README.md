@@ -160,5 +160,5 @@ runs/ (outside CI):
 | signoff/ | phoquad.toml (the configuration), core.toml (the drawn core: DRC, LVS, its own row), phoquad.limits.toml (the specification's locked table, an equal copy), pending (open items) |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
 | scripts/ | Tcl run scripts: typical, the predistortion sweep, the VCE table, crossings, mismatch, linearity, overload, area, plots (with plots.gp), the README's results table and the datasheet |
-| runs/ | recorded sweeps and tables |
+| runs/ | recorded sweeps and tables, each saying the command that made it; linearity_map_CORNER.csv the model's whole 41 × 41 DC map; before_layout the schematic sign-off run before the layout |
 | doc/ | datasheet.md (generated from datasheet.in.md), design.md (blocks and ports), design_review.rst (design-review findings and their tests), failures.md (design-failure log), the datasheet's PNG plots |

@@ -145,6 +145,14 @@ beside the X path's 4 ns (benches/datasheet/dc_family.sp).
 (`wrdata thd_x_$n.txt`): ngspice reads `$n.txt` as a variable named n.txt,
 unset, so the files were not named by their level. Fix: no extension (`thd_x_$n`).
 
+**The datasheet's curve run failed twice over** (`make plots`): signoff
+counts a run that prints no "name = number" line as failed, and the curve decks
+printed only their data files; and thd_y, ten levels of 5 µs at y_thd's
+0.1 ns step (about 6.5 minutes a level), passed signoff's 30-minute limit.
+Fix: each curve deck prints a figure a level (the output amplitude, or the
+output at the ramp's end), thd_y runs five levels (20 % to 100 %) with
+`minutes = 45` in benches/datasheet/datasheet.toml.
+
 ## Layout
 
 **LVS called the tail resistors open.** The tail rppd array's lower ends
