@@ -76,7 +76,11 @@ the output common-mode amplifier and the bias stay schematic in this release.
 
 The input common-mode ranges are those run at the crossing corners
 (runs/crossings.md: X common mode 0.8 and 1.0 V, Y common mode vdd − 1.1 and
-vdd − 1.3 V at tt, with the core's extracted netlist), where every row was met.
+vdd − 1.3 V at tt, with the core's extracted netlist), where every row was met
+wherever its bench found an operating point. At tt_xcm10 and tt_ycm13 some
+points of the stability benches found none (a numerical failure of ngspice,
+open in signoff/pending as crossing-stab-op); the schematic met those rows
+there.
 
 ## Absolute maximum input
 
