@@ -97,7 +97,10 @@ Open items stand in signoff/pending, which CI prints: the X-referred offset
 under mismatch (sigma 20.2 mV; x_thd down to −26.9 dBc in the worst of 24
 samples, runs/mismatch.md) and the stability benches' operating point at three
 crossing corners (runs/crossings.md). The specification's rows are judged
-without mismatch and are met there.
+without mismatch and are met there. `signoff run signoff/phoquad.toml
+--release`, run once in the work tree at commit 9666d00 (where the locked
+table's owner copy sits beside the project, so the lock check compared it:
+2 of 2 passed), ended SIGNOFF PASS phoquad: 3 passed.
 
 ### The drawn core
 
