@@ -1,16 +1,5 @@
 #!/usr/bin/env tclsh
-# area.tcl: device area of each leaf cell from its schematic netlist, for the
-# datasheet's estimate of the whole IP's area (make area -> runs/area.md).
-#   tclsh scripts/area.tcl ?CORE_AREA_UM2?
-# Device area is the drawn body of each kit device, summed over its
-# instances: W*L*ng*m for sg13_hv MOS, W*L*m for rppd and cap_cmim.  npn13G2
-# instances are counted, not measured (all of them sit in the drawn core).
-# The wire-load estimates (cparasitic) are no devices.  With CORE_AREA_UM2,
-# the drawn core's area, the record adds the two estimates of the whole IP:
-# the core plus the other cells' bare device area (a floor), and the core
-# plus that device area scaled by the core's own ratio of drawn to device area
-# (an upper estimate: that ratio also carries the core's npns, whose area the
-# device sum leaves out).
+# area.tcl: device area of each leaf cell (make area)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set core_cells {predist ygm quad}
@@ -65,27 +54,36 @@ proc area::cell {file} {
     return $sums
 }
 
+# Device area of the drawn core's cells and of the others, with a row a cell.
+proc area::totals {} {
+    global core_cells other_cells
+    set rows {}
+    set totals [dict create core 0.0 other 0.0]
+    foreach group {core other} cells [list $core_cells $other_cells] {
+        foreach cell $cells {
+            set sums [area::cell build/xschem/$cell.spice]
+            set sum [expr {[dict get $sums mos] + [dict get $sums res] + [dict get $sums cap]}]
+            dict set totals $group [expr {[dict get $totals $group] + $sum}]
+            lappend rows [list $cell $group [dict get $sums mos] [dict get $sums res] [dict get $sums cap] [dict get $sums npn] $sum]
+        }
+    }
+    dict set totals rows $rows
+    return $totals
+}
+
 proc area::main {argv} {
-    global root core_cells other_cells
+    global root
     cd $root
     set core_area [lindex $argv 0]
     if {$core_area ne "" && (![string is double -strict $core_area] || $core_area <= 0)} {
         puts stderr "area.tcl: '$core_area' is no area"
         exit 2
     }
-    set rows {}
-    set totals [dict create core 0.0 other 0.0]
-    foreach group {core other} cells [list $core_cells $other_cells] {
-        foreach cell $cells {
-            if {[catch {area::cell build/xschem/$cell.spice} sums]} {
-                puts stderr "area.tcl: $sums"
-                exit 1
-            }
-            set sum [expr {[dict get $sums mos] + [dict get $sums res] + [dict get $sums cap]}]
-            dict set totals $group [expr {[dict get $totals $group] + $sum}]
-            lappend rows [list $cell $group [dict get $sums mos] [dict get $sums res] [dict get $sums cap] [dict get $sums npn] $sum]
-        }
+    if {[catch {area::totals} totals]} {
+        puts stderr "area.tcl: $totals"
+        exit 1
     }
+    set rows [dict get $totals rows]
     file mkdir runs
     set fh [open runs/area.md w]
     puts $fh "# Device area"

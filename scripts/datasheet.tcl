@@ -1,19 +1,10 @@
 #!/usr/bin/env tclsh
-# datasheet.tcl: types out doc/datasheet.md from doc/datasheet.in.md and one
-# sign-off run (make datasheet).
-#   tclsh scripts/datasheet.tcl PHOQUAD_RUN CORE_RUN RUN_NAME
-# PHOQUAD_RUN and CORE_RUN are the --out folders of `signoff run
-# signoff/phoquad.toml` and `signoff run signoff/core.toml` from one CI run
-# (build/signoff/phoquad, build/signoff/core); RUN_NAME says which run that
-# was.  The electrical table comes from PHOQUAD_RUN's spec/values.csv and the
-# locked table; output common mode, offsets and supply current from its bench
-# logs; the core's area from CORE_RUN's report.json; the mismatch, overload,
-# linearity and area figures from the records in runs/, each named where it
-# stands.  A missing file, figure or marker fails; nothing is left blank.
+# datasheet.tcl: doc/datasheet.md from doc/datasheet.in.md and one CI run (make datasheet)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts limits.tcl]
 source [file join $root scripts area.tcl]
+source [file join $root scripts figures.tcl]
 set corners {tt slow_cold slow_hot fast_cold fast_hot}
 set vdd {tt 3.3 slow_cold 3.0 slow_hot 3.0 fast_cold 3.6 fast_hot 3.6}
 # benches whose core is the schematic (their decks say why); the model bench
@@ -129,12 +120,8 @@ proc datasheet::span {values unit} {
     return [format "%.3f to %.3f %s" $low $high $unit]
 }
 
-# "name = number" figures of one bench log
 proc datasheet::figure {log name} {
-    set text [datasheet::slurp $log]
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text]
-    if {[llength $found] != 2} { error "$log: [expr {[llength $found]/2}] lines of $name" }
-    return [datasheet::number [lindex $found 1] "$log, $name"]
+    return [dict get [figures::read $log [list $name]] $name]
 }
 
 # Output common mode (relative to vdd) and largest |Vout| over dc_grid's 25
@@ -211,18 +198,13 @@ proc datasheet::overload {file} {
 }
 
 proc datasheet::area {core_run} {
-    global core_cells other_cells
     set report $core_run/report.json
     if {![regexp {"core\.area_um2"\s*:\s*([-0-9.eE+]+)} [datasheet::slurp $report] -> core_area]} {
         error "$report: no core.area_um2"
     }
-    set core_dev 0.0
-    set other_dev 0.0
-    foreach cell [concat $core_cells $other_cells] {
-        set sums [area::cell build/xschem/$cell.spice]
-        set sum [expr {[dict get $sums mos] + [dict get $sums res] + [dict get $sums cap]}]
-        if {$cell in $core_cells} { set core_dev [expr {$core_dev + $sum}] } else { set other_dev [expr {$other_dev + $sum}] }
-    }
+    set totals [area::totals]
+    set core_dev [dict get $totals core]
+    set other_dev [dict get $totals other]
     set ratio [expr {$core_area/$core_dev}]
     set out ""
     append out [format "| Drawn core (predist, ygm, quad), extracted layout | %.0f µm² | core.area_um2 of \`signoff run signoff/core.toml\` |\n" $core_area]

@@ -1,6 +1,4 @@
-# limits.tcl: the rows of the locked table (signoff/phoquad.limits.toml), for
-# the scripts that type out tables from a signoff run.  Reads the [[spec]]
-# entries only, one "key = value" a line as that file writes them.
+# limits.tcl: the rows of the locked table
 namespace eval limits {}
 
 # name -> dict of about, bench, figure, unit and, where given, min, max,

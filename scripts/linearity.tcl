@@ -10,6 +10,8 @@ set last_harmonic 9
 set floor_dbc -150.0
 set parameter_names {k_per_v vx_fs_v vx_os_mv vy_os_mv vout_os_mv a3x_per_v2 a3y_per_v2 q3}
 
+source [file join $root scripts figures.tcl]
+
 namespace eval linearity {}
 
 # Amplitudes of harmonics 1 to last of one period of samples.
@@ -57,29 +59,6 @@ proc linearity::distortion {samples {last 9}} {
         hd3 [linearity::dbc [expr {[lindex $amplitudes 2]/$fundamental}]]]
 }
 
-# The model's parameters from the lines "name = number" of a model run's log.
-proc linearity::read_parameters {file names} {
-    if {![file readable $file]} { error "cannot read $file" }
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} { continue }
-        if {$name ni $names} { continue }
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "$file: '$line' holds no number"
-        }
-        if {[dict exists $found $name] && [dict get $found $name] != $value} {
-            error "$file: $name is given twice, as [dict get $found $name] and $value"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} { error "$file: no figure $name" }
-    }
-    return $found
-}
 
 proc linearity::fmt_dbc {value} {
     global floor_dbc
@@ -218,7 +197,7 @@ proc linearity::corner {corner} {
     if {[llength $rows] != 1} { error "signoff sim printed no row model_agreement, see $log" }
 
     set run_log $out/spec/model/$corner/command.log
-    set figures [linearity::read_parameters $run_log [concat $parameter_names err_pct_fs]]
+    set figures [figures::read $run_log [concat $parameter_names err_pct_fs]]
 
     # model in Icarus
     set work build/linearity/$corner

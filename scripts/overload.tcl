@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
-# overload.tcl: recovery from 150 % of full scale on either input (make
-# overload).  Runs benches/datasheet/overload.sp at the five corners of the
-# locked table on the drawn core's extracted netlist and the other blocks'
-# schematics, and writes runs/overload.md with every corner's figures, failed
-# runs too.  A recovery counts only where the error left at the end of its
-# window is below 1 % of the final output.
+# overload.tcl: overload recovery at the five corners (make overload)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set config benches/datasheet/datasheet.toml
@@ -12,30 +7,10 @@ set corners {tt slow_cold slow_hot fast_cold fast_hot}
 set events {x_pos "X to +0.75 V" x_neg "X to -0.75 V" y_pos "Y to +0.75 V" y_neg "Y to -0.75 V"}
 set out build/signoff/overload
 
+source [file join $root scripts figures.tcl]
+
 namespace eval overload {}
 
-# The figures "name = number" of one run log; every name asked for must be
-# there once, as a finite number.
-proc overload::figures {file names} {
-    if {![file readable $file]} { error "cannot read $file" }
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} { continue }
-        if {$name ni $names} { continue }
-        if {[dict exists $found $name]} { error "$file: $name is printed twice" }
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "$file: '$line' holds no number"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} { error "$file: no figure $name" }
-    }
-    return $found
-}
 
 proc overload::main {} {
     global root config corners events out
@@ -58,7 +33,7 @@ proc overload::main {} {
     set results {}
     set failures {}
     foreach corner $corners {
-        if {[catch {overload::figures $out/spec/overload/$corner/run.log $names} figures]} {
+        if {[catch {figures::read $out/spec/overload/$corner/run.log $names} figures]} {
             lappend failures $corner $figures
         } else {
             dict set results $corner $figures

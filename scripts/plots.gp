@@ -1,5 +1,4 @@
-# plots.gp: the datasheet's curves from the data of scripts/plots.tcl.
-# gnuplot -e "data='build/plots'; out='doc'" scripts/plots.gp
+# plots.gp: the datasheet's curves from build/plots
 set terminal pngcairo size 640,420 font "sans,10"
 set grid
 set key left top

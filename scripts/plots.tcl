@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
-# plots.tcl: the datasheet's curves (make plots).  Runs the curve benches of
-# benches/datasheet/datasheet.toml at tt on the drawn core's extracted netlist
-# and the other blocks' schematics, reads the data that the decks wrote, takes
-# the THD of each level, and draws doc/dc_family.png, doc/frequency_response.png
-# and doc/thd_level.png with gnuplot (scripts/plots.gp).  Any missing or
-# garbled data file fails the run; no plot is drawn from part of the data.
+# plots.tcl: the datasheet's curves at tt (make plots)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set config benches/datasheet/datasheet.toml

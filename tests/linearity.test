@@ -1,5 +1,4 @@
-# Tests of the DFT, THD and log readers of scripts/linearity.tcl (tcltest).
-# Run: tclsh tests/linearity.test  (exits non-zero on any failure)
+# Tests of scripts/linearity.tcl
 package require tcltest
 namespace import ::tcltest::*
 
@@ -68,19 +67,19 @@ proc write_log {name text} {
 
 test parameters-read {the figures of a model run are read} -body {
     set path [write_log good.log "worst point: Vx -0.5 V, Vy -0.25 V\nk_per_v = 0.990577\nq3 = 0.00899962\n"]
-    linearity::read_parameters $path {k_per_v q3}
+    figures::read $path {k_per_v q3}
 } -result {k_per_v 0.990577 q3 0.00899962}
 
 test parameters-missing-log {a missing run log fails} -body {
-    linearity::read_parameters [file join [temporaryDirectory] absent.log] {k_per_v}
+    figures::read [file join [temporaryDirectory] absent.log] {k_per_v}
 } -returnCodes error -match glob -result {cannot read *absent.log}
 
 test parameters-missing-figure {a missing figure fails} -body {
-    linearity::read_parameters [write_log short.log "k_per_v = 0.99\n"] {k_per_v q3}
+    figures::read [write_log short.log "k_per_v = 0.99\n"] {k_per_v q3}
 } -returnCodes error -match glob -result {*no figure q3}
 
 test parameters-garbled {a figure that is no number fails} -body {
-    linearity::read_parameters [write_log nan.log "k_per_v = nan\nq3 = 0.01\n"] {k_per_v q3}
+    figures::read [write_log nan.log "k_per_v = nan\nq3 = 0.01\n"] {k_per_v q3}
 } -returnCodes error -match glob -result {*'k_per_v = nan' holds no number}
 
 test sweep-garbled {an unknown line in the model output fails} -body {

@@ -1,5 +1,4 @@
-# Tests of the readers of scripts/area.tcl, overload.tcl and plots.tcl (tcltest).
-# Run: tclsh tests/records.test  (exits non-zero on any failure)
+# Tests of the record and datasheet scripts
 package require tcltest
 namespace import ::tcltest::*
 
@@ -34,20 +33,20 @@ test area-missing {a missing netlist fails} -body {
 
 # overload.tcl: the figures of a run log
 test overload-figures {the asked figures are read, others ignored} -body {
-    overload::figures [makeFile "vfinal = 0.1 from=1\nrec_x_pos_ns = 30.34\nleft_x_pos_pct = 4.9E-06\nother = 2\n" ok.log] \
+    figures::read [makeFile "vfinal = 0.1 from=1\nrec_x_pos_ns = 30.34\nleft_x_pos_pct = 4.9E-06\nother = 2\n" ok.log] \
         {rec_x_pos_ns left_x_pos_pct}
 } -result {rec_x_pos_ns 30.34 left_x_pos_pct 4.9E-06}
 
 test overload-missing-figure {a figure the bench did not print fails} -body {
-    overload::figures [makeFile "rec_x_pos_ns = 30.34\n" short.log] {rec_x_pos_ns rec_y_pos_ns}
+    figures::read [makeFile "rec_x_pos_ns = 30.34\n" short.log] {rec_x_pos_ns rec_y_pos_ns}
 } -returnCodes error -match glob -result {*no figure rec_y_pos_ns}
 
 test overload-twice {a figure printed twice fails} -body {
-    overload::figures [makeFile "rec_x_pos_ns = 30\nrec_x_pos_ns = 31\n" twice.log] {rec_x_pos_ns}
+    figures::read [makeFile "rec_x_pos_ns = 30\nrec_x_pos_ns = 31\n" twice.log] {rec_x_pos_ns}
 } -returnCodes error -match glob -result {*rec_x_pos_ns is printed twice}
 
 test overload-nan {a figure that is no number fails} -body {
-    overload::figures [makeFile "rec_x_pos_ns = nan\n" nan.log] {rec_x_pos_ns}
+    figures::read [makeFile "rec_x_pos_ns = nan\n" nan.log] {rec_x_pos_ns}
 } -returnCodes error -match glob -result {*'rec_x_pos_ns = nan' holds no number}
 
 # plots.tcl: one period of resampled samples

@@ -1,22 +1,11 @@
-* overload: recovery from 150 % of full scale on either input, for the
-* datasheet.  Vx = +0.25 V and Vy = +0.4 V (Vout = 0.1 V) hold from the
-* supply ramp; then each input in turn is driven to 150 % of full scale
-* (+-0.75 V) for 2 us and stepped back (10 ns edges), 10 us apart:
-*   X +0.75 V from 10 us, X -0.75 V from 20 us, Y +0.75 V from 30 us,
-*   Y -0.75 V from 40 us.
-* The final output is the mean over 9 ... 10 us, before any overload.  For each
-* event the bench prints the time from the step back until |Vout - final|
-* last falls through 1 % of the final output (rec_*_ns), and the error left
-* at the end of its window (left_*_pct, % of the final output), which
-* scripts/overload.tcl holds below 1 %.  The time step is at most 2 ns, which
-* bounds the resolution of a recovery time.  Each input is driven from its
-* common mode through 50 ohm a side.
+* overload: recovery from 150 % of full scale on either input
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param xcm=0.9 ycm=1.2
 vdd  vdd 0 pwl(0 0 1u {vdd})
 vdl  vdl 0 pwl(0 0 1u {vdd})
 vref vref 0 pwl(0 0 1u 1.2)
+* events 10 us apart: X +0.75, X -0.75, Y +0.75, Y -0.75 V, each 2 us
 vxd  dx 0 pwl(0 0 1u 0.25 10u 0.25 10.01u 0.75 12u 0.75 12.01u 0.25
 + 20u 0.25 20.01u -0.75 22u -0.75 22.01u 0.25)
 vyd  dy 0 pwl(0 0 1u 0.4 30u 0.4 30.01u 0.75 32u 0.75 32.01u 0.4
@@ -36,10 +25,13 @@ xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn)
 .control
+* The 2 ns step limit bounds the resolution of a recovery time.
 tran 1n 50u 0 2n uic
 let vo = v(outp) - v(outn)
 meas tran vfinal avg vo from=9u to=10u
 echo "vout_final_v = $&vfinal"
+* recovery: the last fall of |Vout - final| through 1 %; left: the mean
+* error over the window's last 0.5 us
 let err = abs(vo - vfinal)
 let tol = 0.01*abs(vfinal)
 * x_pos: released at 12.01u, window to 20u

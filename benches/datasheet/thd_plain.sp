@@ -1,10 +1,4 @@
-* thd_plain: the plain quad's X-port THD against level for the datasheet,
-* the curve without the predistortion.  As plain_quad (the quad's bases driven
-* by a plain differential voltage on the diodes' idle level, scaled by
-* 2*VT/(Ix*Rx) to the same small-signal K; Vy at +0.4 V DC), at 10 % to 100 %
-* of full scale.  Each level is a run of 6 us from all nodes at 0 V; its last
-* period, resampled at 1 ns, goes to thd_plain_<n> (n = level in tenths).
-* Prints out_amp_v_<n>, half the output's peak-to-peak over that period.
+* thd_plain: X-port THD of the plain quad against level
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param vy=0.4 ix=300u ycm=1.2 ax=0.2

@@ -1,9 +1,4 @@
-* thd_x: X-port THD against level for the datasheet.  As x_thd (Vx a 1 MHz
-* differential sine, Vy at +0.4 V DC, 50 ohm a side), at 10 % to 100 % of
-* full scale (0.05 to 0.5 V amplitude).  Each level is a run of 8 us from all
-* nodes at 0 V; its last period, resampled at 1 ns, goes to thd_x_<n>
-* (n = level in tenths) for scripts/plots.tcl, which takes its harmonics.
-* Prints out_amp_v_<n>, half the output's peak-to-peak over that period.
+* thd_x: X-port THD against level
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param vy=0.4 ax=0.2 xcm=0.9 ycm=1.2

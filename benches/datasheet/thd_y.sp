@@ -1,9 +1,4 @@
-* thd_y: Y-port THD against level for the datasheet.  As y_thd (Vy a 10 MHz
-* differential sine, Vx at +0.4 V DC, 50 ohm a side), at 20 % to 100 % of
-* full scale in steps of 20 % (a level takes about 6.5 minutes at y_thd's
-* 0.1 ns step, so five levels, not ten).  Each level is a run of 5 us from all nodes at 0 V; its last
-* period, resampled at 0.1 ns, goes to thd_y_<n> (n = level in tenths).
-* Prints out_amp_v_<n>, half the output's peak-to-peak over that period.
+* thd_y: Y-port THD against level
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param vx=0.4 ay=0.2 xcm=0.9 ycm=1.2
@@ -25,6 +20,7 @@ xln  outn vdl 0 outload
 .save v(outp) v(outn)
 .control
 set wr_singlescale
+* five levels only: each takes about 6.5 minutes at y_thd's 0.1 ns step
 foreach n 2 4 6 8 10
   let a = 0.025*$n
   alterparam ay = $&a

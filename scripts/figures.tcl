@@ -1,0 +1,25 @@
+# figures.tcl: "name = number" figures of a run log
+namespace eval figures {}
+
+# Each name asked for must be printed exactly once, as a finite number.
+proc figures::read {file names} {
+    if {![file readable $file]} { error "cannot read $file" }
+    set fh [open $file r]
+    set text [::read $fh]
+    close $fh
+
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} { continue }
+        if {$name ni $names} { continue }
+        if {[dict exists $found $name]} { error "$file: $name is printed twice" }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$file: '$line' holds no number"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} { error "$file: no figure $name" }
+    }
+    return $found
+}

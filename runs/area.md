@@ -23,5 +23,5 @@ Device area of the drawn core's cells: 8596 µm². Of the other cells: 12496 µm
 With the drawn core's area of 66468 µm² (core.area_um2):
 
 - the core's drawn area is 7.73 times its device area;
-- whole IP, core plus the other cells' bare device area (a floor): 78964 µm²;
-- whole IP, core plus the other cells' device area at the core's ratio: 163094 µm².
+- whole IP, core plus the other cells' bare device area (a floor): 78963 µm²;
+- whole IP, core plus the other cells' device area at the core's ratio: 163094 µm² (an upper estimate: the ratio also carries the core's npns, which the device sum leaves out).
