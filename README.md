@@ -42,7 +42,8 @@ boundaries: [doc/design.md](doc/design.md).
 
 From .ci/run on a clean clone of commit 99dcd62 on 2026-12-24 (1216 s wall,
 with `make plots` running beside it; later commits change documents, the
-datasheet generator and its tests), which ran `signoff run
+record and datasheet scripts and their tests, and comments in the datasheet
+decks), which ran `signoff run
 signoff/phoquad.toml` (its build/signoff/phoquad) and `signoff run
 signoff/core.toml`; both ended **SIGNOFF PASS**, and the Tcl tests passed
 (79). The table was generated from that run by `tclsh

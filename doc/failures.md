@@ -153,6 +153,11 @@ Fix: each curve deck prints a figure a level (the output amplitude, or the
 output at the ramp's end), thd_y runs five levels (20 % to 100 %) with
 `minutes = 45` in benches/datasheet/datasheet.toml.
 
+**The datasheet reader's test lost its input**: its made-up run folder,
+tests/cases/ds_run/spec/values.csv, was never committed, because .gitignore
+drops every spec/ folder (signoff's output), and a fresh checkout failed the
+test. Fix: .gitignore keeps spec/ folders under tests/cases/.
+
 ## Layout
 
 **LVS called the tail resistors open.** The tail rppd array's lower ends
