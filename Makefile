@@ -7,6 +7,7 @@
 #   make vce-table    every npn block's largest VCE and smallest VCB at every corner (R3) -> runs/
 #   make crossings    each block's shortest bench at the crossing corners (outside CI) -> runs/crossings.md
 #   make mismatch     24 fixed-seed mismatch samples at tt of dc_grid, x_thd, y_thd, x_ft -> runs/mismatch.md
+#   make trim-mismatch the trim bench on the same 24 samples, before and after, at 27, -40 and 85 C -> runs/trim_mismatch.md
 #   make plots        the datasheet's curves at tt (extracted core) -> doc/*.png, and doc/core_layout.png
 #   make overload     recovery from 150 % of full scale on either input, five corners -> runs/overload.md
 #   make area         device area of every leaf cell -> runs/area.md; with CORE_AREA_UM2=N (the drawn
@@ -23,7 +24,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETS     := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist typical test tcltest signoff sweep vce-table crossings mismatch linearity plots overload area datasheet clean
+.PHONY: all netlist typical test tcltest signoff sweep vce-table crossings mismatch trim-mismatch linearity plots overload area datasheet clean
 all: netlist
 
 netlist: $(NETS)
@@ -38,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch
 
 include layout/layout.mk
 
-typical: netlist
+typical: netlist layout
 	tclsh scripts/typical.tcl
 
 tcltest:
@@ -63,7 +64,7 @@ test: tcltest signoff
 sweep: netlist
 	tclsh scripts/sweep_predist.tcl
 
-vce-table: netlist
+vce-table: netlist layout
 	tclsh scripts/vce_table.tcl
 
 crossings: netlist layout
@@ -72,7 +73,10 @@ crossings: netlist layout
 mismatch: netlist layout
 	tclsh scripts/mismatch.tcl
 
-linearity: netlist
+trim-mismatch: netlist layout
+	tclsh scripts/trim_mismatch.tcl
+
+linearity: netlist layout
 	tclsh scripts/linearity.tcl
 
 plots: netlist layout doc/core_layout.png

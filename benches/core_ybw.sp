@@ -9,7 +9,7 @@ core_ybw: the core's Y-to-output -3 dB bandwidth, x = 0.64 DC, Vy = 0 V DC
 .param xa=0.64 ix=300u
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
-xc  vdd 0 bp bn yp yn outp outn ltg cm iby core
+xc  vdd 0 bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb core
 xo  vdd 0 cm ltg iocm ocmfb
 iby vdd iby 100u
 ioc vdd iocm 50u

@@ -15,7 +15,7 @@ xbamp  vdd vss vref fb pg_d ibamp biasamp
 xota   vdd vss xp xn a b ogp_d ogn_d cmc_l iota xota
 xxcm   vdd vss a b vcmx cmc_d ixcm xcmfb
 xxvi   vss ogp_l ogn_l a b bp bn ibx xvi
-xcore  vdd vss bp bn yp yn outp outn ltg_l cm iby core
+xcore  vdd vss bp bn yp yn outp outn ltg_l cm iby bpa bna bpb bnb core
 xocm   vdd vss cm ltg_d iocm ocmfb
 .ends loops
 

@@ -1,4 +1,7 @@
-* noise: output dynamic range over 20 MHz, Vx at +0.4 V, Vy at 0 (stretch row)
+* noise: output dynamic range over 20 MHz, Vx at +0.4 V, Vy at 0 (stretch row),
+* and again at Vy = +0.4 V, where each pair's base noise reaches the output
+* through the Y-odd term too: at the zero trim code and at both knobs at +63
+* and at -63 (dr_vy_code0_db, dr_vy_plus_db, dr_vy_minus_db).
 * .noise of v(outp,outn) from 1 kHz to 20 MHz (ngspice's default sparse
 * solver: KLU breaks .noise); dr_db = 20*log10(full-scale output rms over the
 * integrated output noise), full scale 0.25 V peak differential.
@@ -11,12 +14,16 @@
 .include spice/xgm.spice
 .include benches/fixture.spice
 .subckt phoquad_sch vdd vss vref xp xn yp yn outp outn
++ ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
 xbias  vdd vss ibx iby iota ixcm iocm vcmx pg fb ibamp bias
 xbamp  vdd vss vref fb pg ibamp biasamp
 xxgm   vdd vss xp xn bp bn vcmx iota ixcm ibx xgm
 xpd    vdd vss bp bn predist
 xygm   vdd vss yp yn ep en iby ygm
-xquad  vdd vss ltg bp bn ep en outp outn cm quad
+xquad  vdd vss ltg bp bn bpa bna bpb bnb ep en outp outn cm quad
+xtref  vdd vss ipa ina ipb inb trimref
+xtda   vdd vss ipa ina ta6 ta5 ta4 ta3 ta2 ta1 ta0 bpa bna bp bn trimdac
+xtdb   vdd vss ipb inb tb6 tb5 tb4 tb3 tb2 tb1 tb0 bpb bnb bp bn trimdac
 xocm   vdd vss cm ltg iocm ocmfb
 .ends phoquad_sch
 .param xcm=0.9 ycm=1.2
@@ -27,11 +34,25 @@ vxp  xps 0 {xcm+0.2}
 vxn  xns 0 {xcm-0.2}
 rxp  xps xp 50
 rxn  xns xn 50
-vyp  yps 0 dc {vdd-ycm} ac 1
-vyn  yns 0 {vdd-ycm}
+vyp  yp0 0 dc {vdd-ycm} ac 1
+vyn  yn0 0 {vdd-ycm}
+vyop yps yp0 dc 0
+vyon yns yn0 dc 0
 ryp  yps yp 50
 ryn  yns yn 50
-xdut vdd 0 vref xp xn yp yn outp outn phoquad_sch
+
+* trim codes: sign and magnitude of each knob as 0/1 levels, scaled to vdd;
+* a magnitude of 1 sets all six bits (code 63)
+vsgn sgn 0 dc 0
+vmag mag 0 dc 0
+bta6 ta6 0 v = v(vdd)*v(sgn)
+bta5 ta5 0 v = v(vdd)*v(mag)
+bta4 ta4 0 v = v(vdd)*v(mag)
+bta3 ta3 0 v = v(vdd)*v(mag)
+bta2 ta2 0 v = v(vdd)*v(mag)
+bta1 ta1 0 v = v(vdd)*v(mag)
+bta0 ta0 0 v = v(vdd)*v(mag)
+xdut vdd 0 vref xp xn yp yn outp outn ta6 ta5 ta4 ta3 ta2 ta1 ta0 ta6 ta5 ta4 ta3 ta2 ta1 ta0 phoquad_sch
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .control
@@ -48,5 +69,25 @@ let dr = 20*log10(0.25/sqrt(2)/vn)
 let vnu = vn*1e6
 echo "onoise_uvrms = $&vnu"
 echo "dr_db = $&dr"
+
+* Vy = +0.4 V at codes 0, +63 and -63 on both knobs (slots 0, 1, 2)
+alter vyop dc = 0.2
+alter vyon dc = -0.2
+foreach code 0 1 2
+  set figure = dr_vy_code0_db
+  if $code = 1
+    alter vsgn dc = 1
+    alter vmag dc = 1
+    set figure = dr_vy_plus_db
+  end
+  if $code = 2
+    alter vsgn dc = 0
+    alter vmag dc = 1
+    set figure = dr_vy_minus_db
+  end
+  noise v(outp,outn) vyp dec 20 1k 20meg 1
+  let drv = 20*log10(0.25/sqrt(2)/onoise_total)
+  echo "$figure = $&drv"
+end
 .endc
 .end

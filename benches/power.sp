@@ -15,7 +15,7 @@ vyp  yps 0 {vdd-ycm}
 vyn  yns 0 {vdd-ycm}
 ryp  yps yp 50
 ryn  yns yn 50
-xdut vdd 0 vref xp xn yp yn outp outn phoquad
+xdut vdd 0 vref xp xn yp yn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phoquad
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save i(vdd) i(vref) v(vdd)

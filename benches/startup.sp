@@ -21,8 +21,8 @@ rxpb  xc xpb 50
 rxnb  xc xnb 50
 rypb  yc ypb 50
 rynb  yc ynb 50
-xa    vdd 0 vrefa xpa xna ypa yna outpa outna phoquad
-xb    vdd 0 vrefb xpb xnb ypb ynb outpb outnb phoquad
+xa    vdd 0 vrefa xpa xna ypa yna outpa outna 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phoquad
+xb    vdd 0 vrefb xpb xnb ypb ynb outpb outnb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phoquad
 xlpa  outpa vdl 0 outload
 xlna  outna vdl 0 outload
 xlpb  outpb vdl 0 outload

@@ -21,7 +21,7 @@ vyp  yps 0 dc {vdd-ycm} ac 0.5
 vyn  yns 0 dc {vdd-ycm} ac 0.5 180
 ryp  yps yp 50
 ryn  yns yn 50
-xdut vdd 0 vref xp xn yp yn outp outn phoquad
+xdut vdd 0 vref xp xn yp yn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phoquad
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .control

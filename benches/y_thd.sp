@@ -22,7 +22,7 @@ vyp  yps yc sin(0 {ay} 10meg)
 vyn  yns yc sin(0 {-ay} 10meg)
 ryp  yps yp 50
 ryn  yns yn 50
-xdut vdd 0 vref xp xn yp yn outp outn phoquad
+xdut vdd 0 vref xp xn yp yn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phoquad
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn)

@@ -7,7 +7,10 @@ faults with a failing case (R1 to R5). A second reading of the first circuit
 as built gave R6 to R8. The change of the Y path to a fixed collector node was
 read before it was built, from the specification and doc/design.md alone
 (Y1 to Y4). The other rows are repairs asked of the first circuit and the
-findings of the crossing and mismatch runs.
+findings of the crossing and mismatch runs. R9 and T1 to T5 are one reader's
+findings on the mismatch run and the trim plan, worked by hand; TR1 to TR10
+came from a reviewer who read the specification, doc/design.md, R9, T1 to T5
+and the trim circuit's proposal only, before it was built.
 
 "Sign-off run" is the ``signoff run signoff/phoquad.toml`` of .ci/run on a
 clean clone of commit 99dcd62 (the drawn core's extracted netlist, C only,
@@ -108,5 +111,85 @@ layout" is the schematic sign-off run kept in runs/before_layout.
    * - M1
      - Mismatch: X-referred offset sigma 20.2 mV (worst 41.3 mV) gives x_thd down to −26.9 dBc (HD2) and product error up to 20.1 %FS at tt
      - serious (not a locked row under mismatch)
-     - open, listed in signoff/pending (mismatch-x-offset). Cause shown by analysis against the run (doc/failures.md, Mismatch): the kit's per-instance npn area draw in the diode pair and quad, scaled by the predistortion's atanh; needs about 20 times the instances or an X offset trim
-     - ``make mismatch`` (runs/mismatch.md, 24 samples, extracted core; the schematic's run gave sigma 24 mV, −27.3 dBc)
+     - Cause corrected by R9: each quad pair's own offset, not the X offset, sets the HD2 and the product error, and no X offset trim undoes it. Fix: the per-pair trim (R9, T1 to T5)
+     - ``make mismatch`` (runs/mismatch.md, 24 samples, extracted core); the split of each sample's grid (runs/mismatch_split.md, rms 14.6 mV even and 7.9 mV odd, as R9 says); ``make trim-mismatch`` (runs/trim_mismatch.md)
+   * - R9
+     - Each quad pair's own offset sets X THD under mismatch: the even term (εA − εB)(1 − x²), rms 14.6 mV of output, outweighs the X offset (7.9 mV at Vy = 0.4 V)
+     - serious
+     - one trim knob a pair, a voltage between that pair's bases (T1 to T5)
+     - runs/mismatch_split.md (the split, reproduced from a 24-sample run on the extracted core: the two terms together predict within 1.4 dB the HD2 of every sample whose HD2 is above −36 dBc, the X offset alone does not); the trim rows in CI and runs/trim_mismatch.md
+   * - T1
+     - A current at the X input or loads moves x only linearly, and a voltage on shared bases reaches only the Y-odd term
+     - serious
+     - each pair's bases split from the diode nodes through Rt, the trim current sourced at the base net and returned at the diode node
+     - trim_x_thd_27 and trim_product_27 (trim bench: curvatures at Vy = ±0.5 V nulled together); layout/core.tcl draws the four base nets, DRC and LVS clean (core run)
+   * - T2
+     - A fixed trim voltage leaves ε(1 − T0/T): −29 % of the offset at −40 °C
+     - serious
+     - PTAT trim current, VT·ln 8 over 8 rppd units, through Rt of the same unit
+     - trim_x_thd_m40 and trim_x_thd_85 with the codes found at 27 °C; trim_gain at every corner (trim_ref bench)
+   * - T3
+     - An offset-binary code has no zero and would cost the untrimmed rows up to 6 dB
+     - serious
+     - sign and 6 bits, sign-magnitude; zero magnitude switches every unit off
+     - every locked row at the zero code at every corner on the extracted core (sign-off run); trim_dac's step and range rows
+   * - T4
+     - The noise bench ran at Vy = 0 only, and large trim resistors would cost dynamic range
+     - minor
+     - Rt of 24 rppd units in parallel (22.4 Ω); 13 units (41 Ω) cost 0.75 dB (doc/failures.md, Trim)
+     - noise bench: dr_db at the zero code, and dr_vy_code0_db, dr_vy_plus_db, dr_vy_minus_db at Vy = 0.4 V (sign-off run)
+   * - T5
+     - Mismatch samples find no operating point, and DC points at Vx = 0 fold the X offset into the trim
+     - serious
+     - one staircase transient a pass with PWL code bits; the curvature in Vx at Vy = ±0.5 V; two codes a knob and a linear solve, then a second pass about the codes found
+     - trim bench (tools/trim.tcl, tests/trim.test); residual_even_mv and residual_odd_mv in runs/trim_mismatch.md
+   * - TR1
+     - The DAC's own noise at full code, times Rt, reaches the output as the base resistors' noise does
+     - major
+     - PMOS and NMOS unit arrays with long channels, each array's gate line RC-filtered
+     - noise bench at Vy = 0.4 V at codes 0, +63 and −63 (dr_vy_code0_db, dr_vy_plus_db, dr_vy_minus_db; sign-off run)
+   * - TR2
+     - A steering switch whose off side sits at another drain voltage makes the step depend on the sign
+     - major
+     - steering gates driven rail to rail from the sign and its complement; the search's second pass measures its gains about the codes found, stepped towards their own sign
+     - tests/trim.test (sign-dependent gains, both orders); trim rows over the mismatch samples
+   * - TR3
+     - The trim tracks 2VT only if I·Rt/VT is a resistor ratio and the mirrors hold their ratio
+     - major
+     - Rt and R1 from one rppd unit (4/8 µm); cascoded reference mirrors
+     - trim_gain at every corner (trim_ref bench)
+   * - TR4
+     - A source-to-return mismatch leaves current in the diodes, an X offset
+     - minor
+     - source and return arrays of the same unit count and switch sizing
+     - trim_dac bench: the current left in the diode node at ±63 (sign-off run)
+   * - TR5
+     - The DAC's unit and the bit weights were not defined
+     - minor
+     - unit I/2, the diode two units, bit k 2^k units, repeated instances
+     - trim_dac bench: step, full scale and DNL at every corner
+   * - TR6
+     - The PMOS source sits within about 0.75 V of vdd (85 °C, diode at low current)
+     - minor
+     - no cascode on the source array, switch and steering sized for tens of millivolts
+     - trim_dac bench at slow_hot (3.0 V, 85 °C): full scale within its row
+   * - TR7
+     - The trim reference has its own zero-current state
+     - minor
+     - start-up device that falls to a small fraction of I once the loop runs
+     - trim_ref bench at every corner: settle time from fast and slow supply ramps, and the start-up device's final current
+   * - TR8
+     - Power at full code
+     - minor
+     - the full-code current is about 0.8 mA for both knobs together at 3.3 V
+     - power row at the zero code (sign-off run); the full-code figure in the datasheet's trim section
+   * - TR9
+     - A trim search a sample costs minutes, so CI can hold only a few samples
+     - minor
+     - three fixed-seed samples in CI, run in parallel; all 24 in ``make trim-mismatch``
+     - CI wall time (closing note of the issue); runs/trim_mismatch.md
+   * - TR10
+     - Ports, model and datasheet did not carry the trim
+     - minor
+     - 14 trim ports on phoquad, four base ports on core and quad; the datasheet's trim section says which rows are trimmed. The real-number model has no trim and no pair offsets
+     - netlisting and every bench; the model's missing offsets and knobs are listed in signoff/pending (model-trim)

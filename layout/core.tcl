@@ -25,6 +25,8 @@ set rcWidth   [netParam quad XRCP w]
 set mltWidth  [netParam quad XMLT w]
 set mltLength [netParam quad XMLT l]
 set mltFingers [netParam quad XMLT ng]
+set trimLength [netParam quad {XRTPA[0]} l]
+set trimWidth  [netParam quad {XRTPA[0]} w]
 
 set ryLength  [netParam ygm XRY l]
 set ryWidth   [netParam ygm XRY w]
@@ -67,6 +69,27 @@ foreach inst {XRNR XRNG} {
     foreach key {w l} {
         if {[netParam ygm $inst $key] != [netParam ygm {XRTP[0]} $key]} {
             error "$inst $key differs from the tail's XRTP"
+        }
+    }
+}
+
+# The four trim banks share one array, so they must match in size and count
+proc netCount {cell prefix} {
+    set file [open build/xschem/$cell.spice]
+    set text [read $file]
+    close $file
+    return [regexp -all -line "^$prefix\\\[\[0-9\]+\\\] " $text]
+}
+set trimUnits [netCount quad XRTPA]
+if {$trimUnits % 2} { error "XRTPA has an odd unit count; each bank fills two rows" }
+set trimPerRow [expr {$trimUnits / 2}]
+foreach bank {XRTNA XRTPB XRTNB} {
+    if {[netCount quad $bank] != $trimUnits} {
+        error "$bank has not as many units as XRTPA"
+    }
+    foreach key {w l} {
+        if {[netParam quad "$bank\[0\]" $key] != [netParam quad {XRTPA[0]} $key]} {
+            error "$bank $key differs from XRTPA"
         }
     }
 }
@@ -186,6 +209,7 @@ set rlCell  [device rppd w $rlWidth l $rlLength bar 0 guard 0]
 set rcCell  [device rppd w $rcWidth l $rcLength bar 0 guard 0]
 set ryCell  [device rppd w $ryWidth l $ryLength bar 0 guard 0]
 set rtCell  [device rppd w $rtWidth l $rtLength bar 0 guard 0 nx 11]
+set trimCell [device rppd w $trimWidth l $trimLength bar 0 guard 0 nx [expr {$trimPerRow + 2}]]
 set mtCell  [device sg13_hv_nmos w [expr {$mtWidth / double($mtFingers)}] l $mtLength nf $mtFingers guard 0 viagate 0 botc 0]
 set mltCell [device sg13_hv_pmos w [expr {$mltWidth / double($mltFingers)}] l $mltLength nf $mltFingers guard 0 viagate 0 botc 0]
 
@@ -205,17 +229,18 @@ box values 0 0 0 0
 # ---------------------------------------------------------------------------
 # Quad and predistortion diodes
 #
-# Four quad rows of eight units about x = 0, then the diode row of twelve.
-# Rows hold one emitter net each (ep, en, en, ep); units alternate ABBAABBA
-# so that Q1..Q4 share one centroid.  Collector tracks run above each row
-# (outp nearest), base tracks below (bp nearest).
+# Four quad rows of eight units about x = 0, the trim resistors, then the
+# diode row of twelve.  Rows hold one emitter net each (ep, en, en, ep);
+# units alternate ABBAABBA so that Q1..Q4 share one centroid.  Collector
+# tracks run above each row (outp nearest), base tracks below (Q1 and Q4
+# nearest).
 # ---------------------------------------------------------------------------
 
 set quadY0 0.0
-set diodeY [expr {$quadY0 + 4 * $rowPitch}]
 set quadRows {{Q1 Q2} {Q4 Q3} {Q3 Q4} {Q2 Q1}}
 array set collectorOf {Q1 outp Q2 outn Q3 outp Q4 outn}
-array set baseOf      {Q1 bp   Q2 bn   Q3 bn   Q4 bp}
+array set baseOf      {Q1 bpa  Q2 bna  Q3 bnb  Q4 bpb}
+array set baseLevel   {Q1 0    Q2 1    Q3 1    Q4 0}
 set abba {A B B A A B B A}
 
 proc unitX {c n} { return [expr {($c - ($n - 1) / 2.0) * $::npnPitch}] }
@@ -229,6 +254,17 @@ set column(outp) [expr {$column(outn) + $riserWidth + $wideSpace}]
 set column(vdd)  [expr {$column(outp) + $riserWidth + $wideSpace}]
 set ringInner [expr {$column(vdd) + $riserWidth / 2.0 + 1.2}]
 set ringOuter [expr {$ringInner + 1.0}]
+
+# Base risers beside the quad rows, bpa bna bpb bnb from the inside on the
+# left and from the outside on the right, so that every base net's tracks
+# have one length
+set trimPitch [expr {$trimWidth + 0.48}]
+set baseEdge [expr {max([unitX 8 8] + 3.35, ($trimPerRow + 1) / 2.0 * $trimPitch + $trimWidth / 2.0) + 1.0}]
+foreach net {bpa bna bpb bnb} k {0 1 2 3} {
+    set baseColumn($net) [list \
+        [expr {-$baseEdge - $riserWidth / 2.0 - $k * ($riserWidth + $wideSpace)}] \
+        [expr {$baseEdge + $riserWidth / 2.0 + (3 - $k) * ($riserWidth + $wideSpace)}]]
+}
 
 proc riser {net y1 y2} {
     foreach side {-1 1} {
@@ -245,6 +281,14 @@ proc busTrack {net y} {
         landM3 [expr {$xc - $::riserWidth / 2.0}] [expr {$xc + $::riserWidth / 2.0}] $y
     }
 }
+proc baseTrack {net y} {
+    set half [expr {$::riserWidth / 2.0}]
+    lassign $::baseColumn($net) xl xr
+    track $y [expr {$xl - $half}] [expr {$xr + $half}]
+    foreach xc [list $xl $xr] {
+        landM3 [expr {$xc - $half}] [expr {$xc + $half}] $y
+    }
+}
 
 set quadXs {}
 for {set c 0} {$c < 8} {incr c} { lappend quadXs [unitX $c 8] }
@@ -256,7 +300,7 @@ for {set r 0} {$r < 4} {incr r} {
         set dev [expr {$kind eq "A" ? $devA : $devB}]
         npn $x $y
         collectorTo $x $y [above $y [expr {$collectorOf($dev) eq "outp" ? 0 : 1}]]
-        baseTo $x $y [below $y [expr {$baseOf($dev) eq "bp" ? 0 : 1}]]
+        baseTo $x $y [below $y $baseLevel($dev)]
     }
     emitterBar $quadXs $y
 
@@ -265,8 +309,9 @@ for {set r 0} {$r < 4} {incr r} {
 
     busTrack outp [above $y 0]
     busTrack outn [above $y 1]
-    busTrack bp [below $y 0]
-    busTrack bn [below $y 1]
+    foreach dev [list $devA $devB] {
+        baseTrack $baseOf($dev) [below $y $baseLevel($dev)]
+    }
 }
 
 # Quad emitter strap positions: ep takes the even gaps, en the odd ones.
@@ -275,9 +320,95 @@ for {set g 0} {$g < 7} {incr g} {
     lappend strapXs([expr {$g % 2 == 0 ? "ep" : "en"}]) [expr {[lindex $quadXs $g] + $npnPitch / 2.0}]
 }
 
+# ---------------------------------------------------------------------------
+# Trim resistors
+#
+# Eight rows of Rt units between the quad and the diodes, half a bank a row:
+# RTPA and RTPB in rows 0, 3, 4 and 7, RTNA and RTNB in rows 1, 2, 5 and 6.
+# A and B alternate along each row, mirrored about x = 0, so each row holds
+# as many of both and every bank is centred on the array.  Each row has its
+# base tracks on one side and its own plate track on the other, and a dummy
+# at each end.
+# ---------------------------------------------------------------------------
+
+# The base tracks repeat their order rather than mirror it, so that each
+# base net has one track next to its row and one beyond
+set trimGaps {{bpa bpb} {bp bna bnb} {bn bn} {bna bnb bp} {bpa bpb} {bp bna bnb} {bn bn} {bna bnb bp} {bpa bpb}}
+set trimRows {{p a} {n b} {n a} {p b} {p b} {n a} {n b} {p a}}   ;# diode side and the middle unit's pair
+set trimPad [expr {$trimLength / 2.0 + 0.425}]
+set trimHalf [expr {$trimWidth / 2.0 - 0.07}]
+set trimX0 [expr {-($trimPerRow + 1) / 2.0 * $trimPitch}]
+set lastChannel [tieLevel [expr {$quadY0 + 3 * $rowPitch}]]
+
+# Track levels and row centres, upwards from the last quad channel
+set y [expr {$lastChannel + 1.0 + $wideSpace}]
+foreach gap $trimGaps g {0 1 2 3 4 5 6 7 8} {
+    set trimLevels($g) {}
+    foreach net $gap {
+        lappend trimLevels($g) [list $net $y]
+        set y [expr {$y + $trackWidth + $wideSpace}]
+    }
+    if {$g < 8} {
+        set trimY($g) [expr {$y - $wideSpace + 0.3 + $trimPad}]
+        set y [expr {$trimY($g) + $trimPad + 0.3}]
+    }
+}
+set trimTop [expr {$y - $wideSpace}]
+
+foreach g {0 1 2 3 4 5 6 7 8} {
+    foreach track $trimLevels($g) {
+        lassign $track net level
+        if {$net in {bp bn}} {
+            busTrack $net $level
+            if {![info exists plateBottom($net)]} { set plateBottom($net) $level }
+        } else {
+            baseTrack $net $level
+        }
+    }
+}
+
+# A pad lands on the nearest track of its own nets
+proc nearestTrack {levels nets} {
+    foreach track $levels {
+        lassign $track net level
+        if {$net in $nets} { return $level }
+    }
+    error "no track for $nets"
+}
+
+foreach row $trimRows r {0 1 2 3 4 5 6 7} {
+    lassign $row side middle
+    set yc $trimY($r)
+    place $trimCell 0 $yc
+    for {set i 0} {$i < $trimPerRow} {incr i} {
+        set x [expr {$trimX0 + ($i + 1) * $trimPitch}]
+        set pair $middle
+        if {int(abs($i - ($trimPerRow - 1) / 2.0)) % 2} {
+            set pair [expr {$middle eq "a" ? "b" : "a"}]
+        }
+        set nets [list b$side$pair b$side]
+        set x1 [expr {$x - $trimHalf}]
+        set x2 [expr {$x + $trimHalf}]
+
+        set level [nearestTrack [lreverse $trimLevels($r)] $nets]
+        rect metal1 $x1 $level $x2 [expr {$yc - $trimLength / 2.0 - 0.055}]
+        landM1 $x1 $x2 $level
+        set level [nearestTrack $trimLevels([expr {$r + 1}]) $nets]
+        rect metal1 $x1 [expr {$yc + $trimLength / 2.0 + 0.055}] $x2 [expr {$level + $trackWidth}]
+        landM1 $x1 $x2 $level
+    }
+}
+
+# Dummies shorted under one metal1 strip a side, down to the channel's tie
+foreach x [list $trimX0 [expr {-$trimX0}]] {
+    rect metal1 [expr {$x - $trimHalf}] $lastChannel [expr {$x + $trimHalf}] [expr {$trimY(7) + $trimPad}]
+}
+
 # Diode row: bases and collectors at vdd, emitters up to the bp plate or
 # down to the bn plate.  Both plates are tapped at both ends, where the
-# quad's base risers meet them, so the bases see the diodes' mean emitter.
+# risers from the trim rows meet them, so the bases see the diodes' mean
+# emitter.  The bn plate clears the base risers' tops.
+set diodeY [expr {$trimTop + $wideSpace + $plateWidth + 3.9}]
 set diodeXs {}
 for {set c 0} {$c < 12} {incr c} { lappend diodeXs [unitX $c 12] }
 set diodeAbba {A B B A A B B A A B B A}
@@ -320,8 +451,9 @@ foreach y [list [above $diodeY 0] [below $diodeY 0]] {
 # Substrate ties: one stripe in every channel and a ring round the array
 set arrayBottom [expr {[below $quadY0 1] - 1.6}]
 set arrayTop    [expr {[tieLevel $diodeY] + 1.0}]
-for {set r -1} {$r <= 4} {incr r} {
-    set yt [expr {$r < 0 ? $arrayBottom : [tieLevel [expr {$quadY0 + $r * $rowPitch}]]}]
+set tieYs [list $arrayBottom [tieLevel $diodeY]]
+for {set r 0} {$r < 4} {incr r} { lappend tieYs [tieLevel [expr {$quadY0 + $r * $rowPitch}]] }
+foreach yt $tieYs {
     ptap -$ringOuter $yt $ringOuter [expr {$yt + 1.0}]
 }
 ptap -$ringOuter $arrayBottom -$ringInner $arrayTop
@@ -1012,8 +1144,13 @@ ptap $ringInner $tieRt $ringOuter $arrayBottom
 
 # Risers
 set riserBottom [expr {[below $quadY0 1] - 0.2}]
-riser bn   $riserBottom $bnPlateHigh
-riser bp   $riserBottom $bpPlateHigh
+riser bn   $plateBottom(bn) $bnPlateHigh
+riser bp   $plateBottom(bp) $bpPlateHigh
+foreach net {bpa bna bpb bnb} {
+    foreach xc $baseColumn($net) {
+        rect metal3 [expr {$xc - $riserWidth / 2.0}] $riserBottom [expr {$xc + $riserWidth / 2.0}] $trimTop
+    }
+}
 riser outn [above $quadY0 0] $outnTop
 riser outp [above $quadY0 0] $outpTop
 riser vdd  [expr {$msTie(B) - 0.5}] $vddTop
@@ -1031,6 +1168,9 @@ pin vss metal1 [expr {-$ringOuter + 0.5}] [expr {$arrayBottom + 0.5}]
 # reach the quad bases and upset the ohmic balance
 pin bp metal4 -$column(bp) [expr {($bpPlateLow + $bpPlateHigh) / 2.0}]
 pin bn metal4 -$column(bn) [expr {($bnPlateLow + $bnPlateHigh) / 2.0}]
+foreach net {bpa bna bpb bnb} {
+    pin $net metal3 [lindex $baseColumn($net) 0] [expr {$trimTop - 1.0}]
+}
 pin outp metal3 -$column(outp) [expr {[above $quadY0 0] + 1.0}]
 pin outn metal3 -$column(outn) [expr {[above $quadY0 0] + 1.0}]
 pin vdd metal3 -$column(vdd) [expr {[below $diodeY 0] + 1.0}]

@@ -9,7 +9,7 @@ set corners {tt slow_cold slow_hot fast_cold fast_hot}
 set vdd {tt 3.3 slow_cold 3.0 slow_hot 3.0 fast_cold 3.6 fast_hot 3.6}
 # benches whose core is the schematic (their decks say why); the model bench
 # compares the model with the transistors on the extracted core
-set schematic_benches {noise plain_quad}
+set schematic_benches {noise plain_quad trim_ref trim_dac}
 
 namespace eval datasheet {}
 
@@ -229,6 +229,8 @@ proc datasheet::main {argv} {
         dict set fill ELECTRICAL [datasheet::electrical $run signoff/phoquad.limits.toml]
         set mismatch runs/mismatch.md
         dict set fill MISMATCH "From runs/mismatch.md (`make mismatch`, [datasheet::record_date $mismatch], 24 fixed-seed samples at tt, extracted core):\n\n[datasheet::record_table $mismatch {## Figures}]\n\nThe X-referred offset is an open finding (signoff/pending, mismatch-x-offset; doc/failures.md, Mismatch): it sets the X THD and product error under mismatch, which the locked rows judge without mismatch."
+        set trim runs/trim_mismatch.md
+        dict set fill TRIM "The project's own rows, from the same run:\n\n[datasheet::electrical $run signoff/phoquad.toml]\nAll 24 samples, from runs/trim_mismatch.md (`make trim-mismatch`, [datasheet::record_date $trim], tt, extracted core), the worst sample before and after trim:\n\n[datasheet::record_table $trim {## Worst sample}]"
         set ol [datasheet::overload runs/overload.md]
         set beyond [datasheet::beyond $run]
         append beyond [format "| Overload recovery from 150 %% of full scale on X, to 1 %% of the final output, slowest of the five corners | %.0f ns | runs/overload.md (\`make overload\`, %s), extracted core |\n" [dict get $ol x] [datasheet::record_date runs/overload.md]]

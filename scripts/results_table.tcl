@@ -4,7 +4,8 @@
 #   tclsh scripts/results_table.tcl RUN_FOLDER ?BEFORE_FOLDER?
 # RUN_FOLDER is a signoff run's --out folder (e.g. build/signoff/phoquad), or a
 # folder holding copies of its table.md and values.csv.  The row names come
-# from signoff/phoquad.limits.toml (name and about of each [[spec]]).  Prints a
+# from signoff/phoquad.limits.toml and signoff/phoquad.toml (name and about
+# of each [[spec]]).  Prints a
 # markdown table: row, limit, tt figure, worst corner and figure (for a row
 # with no limit, its range), status, netlist; with BEFORE_FOLDER (a run of the
 # schematic before the layout, e.g. runs/before_layout), that run's tt and
@@ -14,7 +15,7 @@ set run [lindex $argv 0]
 set before [lindex $argv 1]
 # benches whose core is the schematic even where the core's layout is listed
 # (see their comments); every other bench simulates the extracted core
-set schematic_benches {noise plain_quad}
+set schematic_benches {noise plain_quad trim_ref trim_dac}
 
 proc spec_file {folder name} {
     if {[file exists $folder/spec/$name]} { return $folder/spec/$name }
@@ -26,17 +27,20 @@ proc slurp {path} {
     set t [read $fh]; close $fh; return $t
 }
 
-# name <- about, from the locked table
+# name <- about, from the locked table and the project's own rows
 set names {}
 set benches {}
-set name ""
-foreach line [split [slurp signoff/phoquad.limits.toml] \n] {
-    if {[regexp {^name = "([^"]+)"} $line -> name]} { continue }
-    if {$name ne "" && [regexp {^about = "([^"]+)"} $line -> about]} {
-        dict set names $about $name
-    }
-    if {$name ne "" && [regexp {^figure = "([^."]+)\.} $line -> bench]} {
-        dict set benches $name $bench
+foreach file {signoff/phoquad.limits.toml signoff/phoquad.toml} {
+    set name ""
+    foreach line [split [slurp $file] \n] {
+        if {[regexp {^\[} $line]} { set name ""; continue }
+        if {[regexp {^name = "([^"]+)"} $line -> name]} { continue }
+        if {$name ne "" && [regexp {^about = "([^"]+)"} $line -> about]} {
+            dict set names $about $name
+        }
+        if {$name ne "" && [regexp {^figure = "([^."]+)\.} $line -> bench]} {
+            dict set benches $name $bench
+        }
     }
 }
 
@@ -64,7 +68,7 @@ proc rows {folder} {
         set cells [lmap c $cells {string trim [string map {"\x01" "|"} $c]}]
         if {[llength $cells] != 8} { puts stderr "results_table.tcl: a row of table.md has [llength $cells] cells: $line"; exit 1 }
         lassign $cells about limit worst unit where least greatest status
-        if {![dict exists $names $about]} { puts stderr "results_table.tcl: no row of the locked table is about: $about"; exit 1 }
+        if {![dict exists $names $about]} { puts stderr "results_table.tcl: no row of the locked table or the configuration is about: $about"; exit 1 }
         set row [dict get $names $about]
         set t [expr {[dict exists $tt $row] ? "[dict get $tt $row] $unit" : "—"}]
         set w [expr {$worst ne "" ? "$worst $unit ($where)" : "—"}]

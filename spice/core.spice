@@ -5,8 +5,11 @@
 * V(outp,outn) = 2 RL Iy x y = K Vx Vy, K = 2 RL / (Ix Rx Ry_eff) = 1/V.
 * ltg and cm are ports so that ocmfb joins at the top and the CM loop
 * breaks at ltg; iby is the Y bias current (100 uA, sourced into the cell).
-.subckt core vdd vss bp bn yp yn outp outn ltg cm iby
+* bpa bna (pair A, on ep) and bpb bnb (pair B, on en) are the quad's own
+* base nets, each fed from bp or bn through its trim resistor; the trim
+* DACs push their current into them and take it back at bp and bn.
+.subckt core vdd vss bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb
 xpd  vdd vss bp bn predist
 xyg  vdd vss yp yn ep en iby ygm
-xq   vdd vss ltg bp bn ep en outp outn cm quad
+xq   vdd vss ltg bp bn bpa bna bpb bnb ep en outp outn cm quad
 .ends core

@@ -6,7 +6,7 @@ core block bench: output CM loop phase margin (broken at ltg) and Y bandwidth
 .include spice/core.spice
 .param xa=0.64 ix=300u
 vdd vdd 0 {vdd}
-xc  vdd 0 bp bn yp yn outp outn ltg cm iby core
+xc  vdd 0 bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb core
 xo  vdd 0 cm ltgo iocm ocmfb
 vi  ltg ltgo dc 0 ac 1
 ii  0 ltg dc 0 ac 0

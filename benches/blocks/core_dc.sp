@@ -10,7 +10,7 @@ core block bench: K, output common mode, npn VCE/VCB and supply current (DC step
 .param ix=300u ixrx=0.625
 vdd vdd 0 pwl(0 0 1u {vdd})
 vc  vdd vddc 0
-xc  vddc 0 bp bn yp yn outp outn ltg cm iby core
+xc  vddc 0 bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb core
 xo  vddc 0 cm ltg iocm ocmfb
 iby vdd iby pwl(0 0 1u 100u)
 ioc vdd iocm pwl(0 0 1u 50u)

@@ -5,7 +5,7 @@ core block bench: X-port THD (x = 0.64 sin at 1 MHz, Vy = +0.4 V DC)
 .param fx=1e6 xa=0.64 vy=0.4 ix=300u
 vdd vdd 0 pwl(0 0 1u {vdd})
 vc  vdd vddc 0
-xc  vddc 0 bp bn yp yn outp outn ltg cm iby core
+xc  vddc 0 bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb core
 xo  vddc 0 cm ltg iocm ocmfb
 iby vdd iby pwl(0 0 1u 100u)
 ioc vdd iocm pwl(0 0 1u 50u)

@@ -8,7 +8,7 @@ core block bench: X-port THD against the predistortion diode count nd (R1 sweep)
 vdd vdd 0 pwl(0 0 1u {vdd})
 vc  vdd vddc 0
 xyg vddc 0 yp yn ep en iby ygm
-xq  vddc 0 ltg bp bn ep en outp outn cm quad
+xq  vddc 0 ltg bp bn bpa bna bpb bnb ep en outp outn cm quad
 xdp1 vddc vddc bp 0 npn13G2 Nx=1
 xdn1 vddc vddc bn 0 npn13G2 Nx=1
 xdp2 vddc vddc bp 0 npn13G2 Nx=1

@@ -5,7 +5,7 @@ core block bench: Y-port THD (Vy 0.4 V amplitude at 10 MHz, x = 0.64 DC)
 .param fy=10e6 ya=0.4 xa=0.64 ix=300u
 vdd vdd 0 pwl(0 0 1u {vdd})
 vc  vdd vddc 0
-xc  vddc 0 bp bn yp yn outp outn ltg cm iby core
+xc  vddc 0 bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb core
 xo  vddc 0 cm ltg iocm ocmfb
 iby vdd iby pwl(0 0 1u 100u)
 ioc vdd iocm pwl(0 0 1u 50u)

@@ -14,7 +14,7 @@ xpd vddc 0 bp bn predist
 xyg vddc 0 yp yn epy eny iby ygm
 vep ep epy 0
 ven en eny 0
-xq  vddc 0 ltg bp bn ep en outp outn cm quad
+xq  vddc 0 ltg bp bn bpa bna bpb bnb ep en outp outn cm quad
 xo  vddc 0 cm ltg iocm ocmfb
 iby vdd iby pwl(0 0 1u 100u)
 ioc vdd iocm pwl(0 0 1u 50u)

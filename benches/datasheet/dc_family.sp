@@ -17,7 +17,7 @@ rxp  xps xp 50
 rxn  xns xn 50
 ryp  yps yp 50
 ryn  yns yn 50
-xdut vdd 0 vref xp xn yp yn outp outn phoquad
+xdut vdd 0 vref xp xn yp yn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phoquad
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn) v(dx)

@@ -15,7 +15,7 @@ xbias  vdd 0 ibx iby iota ixcm iocm vcmx pg fb ibamp bias
 xbamp  vdd 0 vref fb pg ibamp biasamp
 xpd    vdd 0 bpd bnd predist
 xygm   vdd 0 yp yn ep en iby ygm
-xquad  vdd 0 ltg bp bn ep en outp outn cm quad
+xquad  vdd 0 ltg bp bn bpa bna bpb bnb ep en outp outn cm quad
 xocm   vdd 0 cm ltg iocm ocmfb
 * Ix in each diode from the bench, and the plain base drive: ax a side times
 * 2*VT/(Ix*Rx) at the corner's temperature (Ix*Rx = 0.625 V)

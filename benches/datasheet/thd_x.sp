@@ -13,7 +13,7 @@ vyp  yps 0 pwl(0 0 1u {vdd-ycm+vy/2})
 vyn  yns 0 pwl(0 0 1u {vdd-ycm-vy/2})
 ryp  yps yp 50
 ryn  yns yn 50
-xdut vdd 0 vref xp xn yp yn outp outn phoquad
+xdut vdd 0 vref xp xn yp yn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phoquad
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn)

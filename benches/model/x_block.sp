@@ -30,11 +30,17 @@ xbamp  vdd 0 vref fb pg ibamp biasamp
 xxgm   vdd 0 xp xn fp fn vcmx iota ixcm ibx xgm
 vip    bp fp 0
 vin    bn fn 0
-xcore  vdd 0 bp bn yp yn outp outn ltg cm iby core
+xcore  vdd 0 bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb core
 xocm   vdd 0 cm ltg iocm ocmfb
 xlp    outp vdl 0 outload
 xln    outn vdl 0 outload
 
+* a PWL corner at every stop time: ngspice's 'stop when time =' can step
+* past a time that no source makes a breakpoint, and the points then slip
+vbrk brk 0 pwl(0 0 5.8u 0 5.805u 1 5.81u 0 7.8u 0 7.805u 1 7.81u 0
++ 9.8u 0 9.805u 1 9.81u 0 11.8u 0 11.805u 1 11.81u 0 13.8u 0 13.805u 1 13.81u 0
++ 15.8u 0 15.805u 1 15.81u 0 17.8u 0 17.805u 1 17.81u 0 19.8u 0 19.805u 1 19.81u 0
++ 21.8u 0 21.805u 1 21.81u 0 23.8u 0 23.805u 1 23.81u 0 25.8u 0 25.805u 1 25.81u 0)
 .save v(dx) i(vip) i(vin)
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ ryn  yns yn 50
 * bias, core and output CM loop as in the multiplier
 xbias  vdd 0 ibx iby iota ixcm iocm vcmx pg fb ibamp bias
 xbamp  vdd 0 vref fb pg ibamp biasamp
-xcore  vdd 0 bp bn yp yn outp outn ltg cm iby core
+xcore  vdd 0 bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb core
 xocm   vdd 0 cm ltg iocm ocmfb
 xlp    outp vdl 0 outload
 xln    outn vdl 0 outload
@@ -45,6 +45,16 @@ rlx  ibx 0 8k
 rlo  iota 0 16k
 rlc  ixcm 0 32k
 
+* a PWL corner at every stop time: ngspice's 'stop when time =' can step
+* past a time that no source makes a breakpoint, and the points then slip
+vbrk brk 0 pwl(0 0 5.8u 0 5.805u 1 5.81u 0 7.8u 0 7.805u 1 7.81u 0
++ 9.8u 0 9.805u 1 9.81u 0 11.8u 0 11.805u 1 11.81u 0 13.8u 0 13.805u 1 13.81u 0
++ 15.8u 0 15.805u 1 15.81u 0 17.8u 0 17.805u 1 17.81u 0 19.8u 0 19.805u 1 19.81u 0
++ 21.8u 0 21.805u 1 21.81u 0 23.8u 0 23.805u 1 23.81u 0 25.8u 0 25.805u 1 25.81u 0
++ 27.8u 0 27.805u 1 27.81u 0 29.8u 0 29.805u 1 29.81u 0 31.8u 0 31.805u 1 31.81u 0
++ 33.8u 0 33.805u 1 33.81u 0 35.8u 0 35.805u 1 35.81u 0 37.8u 0 37.805u 1 37.81u 0
++ 39.8u 0 39.805u 1 39.81u 0 41.8u 0 41.805u 1 41.81u 0 43.8u 0 43.805u 1 43.81u 0
++ 45.8u 0 45.805u 1 45.81u 0 47.8u 0 47.805u 1 47.81u 0)
 .save v(xa) v(dy) v(outp) v(outn)
 .control
 set num_threads=1

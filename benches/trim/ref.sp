@@ -1,0 +1,129 @@
+* trimref: PTAT current, its tracking of VT, supply rejection and start-up
+.param ton=1u tslow=1m tstep=400u
+
+* three copies: a 1 us supply ramp, a 1 ms ramp, and a 3.0 V to 3.6 V step
+vddf vddf 0 pwl(0 0 {ton} {vdd})
+vdds vdds 0 pwl(0 0 {tslow} {vdd})
+vddv vddv 0 pwl(0 0 {ton} 3.0 {tstep} 3.0 {tstep+10u} 3.6)
+xf vddf 0 fpa fna fpb fnb trimref
+xs vdds 0 spa sna spb snb trimref
+xv vddv 0 vpa vna vpb vnb trimref
+
+* loads: trimdac's diodes (two degenerated units each)
+.subckt pload d sup
+xr0 sup r0 0 rppd w=0.5u l=60u m=1 b=0
+xr1 sup r1 0 rppd w=0.5u l=60u m=1 b=0
+xm0 d d r0 sup sg13_hv_pmos w=16u l=2u ng=1 m=1
+xm1 d d r1 sup sg13_hv_pmos w=16u l=2u ng=1 m=1
+.ends
+.subckt nload d
+xr0 r0 0 0 rppd w=0.5u l=120u m=1 b=0
+xr1 r1 0 0 rppd w=0.5u l=120u m=1 b=0
+xm0 d d r0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
+xm1 d d r1 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
+.ends
+
+vmfa la fpa 0
+vmfb lb fpb 0
+vmfc fna lc 0
+vmfd fnb ld 0
+xla la vddf pload
+xlb lb vddf pload
+xlc lc nload
+xld ld nload
+vms ls spa 0
+xls ls vdds pload
+xlsb spb vdds pload
+xlsc sna nload
+xlsd snb nload
+vmv lv vpa 0
+xlv lv vddv pload
+xlvb vpb vddv pload
+xlvc vna nload
+xlvd vnb nload
+
+* R1 at this corner: a bench copy of its 8 units
+vr r1t 0 1
+xr1a r1t q7 0 rppd w=4u l=8u m=1 b=0
+xr1b q7 q6 0 rppd w=4u l=8u m=1 b=0
+xr1c q6 q5 0 rppd w=4u l=8u m=1 b=0
+xr1d q5 q4 0 rppd w=4u l=8u m=1 b=0
+xr1e q4 q3 0 rppd w=4u l=8u m=1 b=0
+xr1f q3 q2 0 rppd w=4u l=8u m=1 b=0
+xr1g q2 q1 0 rppd w=4u l=8u m=1 b=0
+xr1h q1 0 0 rppd w=4u l=8u m=1 b=0
+btk tk 0 v=temper+273.15
+
+* start-up injector: a bench copy of MSU driven from the cell's sn and pc,
+* because the cell's own device current can't be probed by name
+esn snr 0 xf.sn 0 1
+epc pcr 0 xf.pc 0 1
+vmsu pcr pcm 0
+xsur 0 snr pcm vddf sg13_hv_pmos w=1u l=10u ng=1 m=1
+
+.control
+set num_threads=1
+tran 20n 1.3m 0 0.1u uic
+let n = length(time) - 1
+let r1 = -1/i(vr)[n]
+let vt = 1.380649e-23*v(tk)[n]/1.602176634e-19
+
+* I and I R1 / VT at the corner's temperature
+let i_f = i(vmfa)
+let iff = i_f[n]
+let g = iff*r1/(vt*ln(8))
+let trim_gain_pct = 100*(g - 1)
+let i_corner_ua = iff/1u
+let ina = i(vmfc)
+let out_match_pct = 100*(iff/ina[n] - 1)
+let ipb = i(vmfb)
+let pair_match_pct = 100*(iff/ipb[n] - 1)
+
+* supply step: I just before it and at the end
+let idx = vector(length(time))
+let k = vecmax((time lt 390u)*idx)
+let iv = i(vmv)
+let supply_pct = 100*(iv[n]/iv[k] - 1)
+
+* settling to 1 %, from the end of each ramp (0 if it settles during the ramp)
+let i_s = i(vms)
+let ifs = i_s[n]
+let ef = abs(i_f/iff - 1)
+let es = abs(i_s/ifs - 1)
+let settle_fast_us = (vecmax((ef gt 0.01)*time) - 1u)/1u
+let settle_slow_us = (vecmax((es gt 0.01)*time) - 1m)/1u
+if settle_fast_us < 0
+  let settle_fast_us = 0
+end
+if settle_slow_us < 0
+  let settle_slow_us = 0
+end
+let vs = v(vdds)
+let vdd_settled_v = vs[vecmax((es gt 0.01)*idx)]
+let isu = i(vmsu)
+let startup_frac_pct = 100*abs(isu[n])/iff
+
+echo "i_corner_ua = $&i_corner_ua"
+echo "trim_gain_pct = $&trim_gain_pct"
+echo "out_match_pct = $&out_match_pct"
+echo "pair_match_pct = $&pair_match_pct"
+echo "supply_pct = $&supply_pct"
+echo "settle_fast_us = $&settle_fast_us"
+echo "settle_slow_us = $&settle_slow_us"
+echo "vdd_settled_v = $&vdd_settled_v"
+echo "startup_frac_pct = $&startup_frac_pct"
+
+* the same at 27 C: I there, and the drift of I R1 / VT from it
+option temp=27
+tran 20n 50u 0 0.1u uic
+let n = length(time) - 1
+let r1 = -1/i(vr)[n]
+let vt = 1.380649e-23*v(tk)[n]/1.602176634e-19
+let i27 = i(vmfa)[n]
+let i_ua = i27/1u
+let g27 = i27*r1/(vt*ln(8))
+let trim_drift_pct = 100*(tran1.g/g27 - 1)
+echo "i_ua = $&i_ua"
+echo "trim_drift_pct = $&trim_drift_pct"
+.endc
+.end

@@ -30,12 +30,18 @@ kit's devices: npn13G2, sg13_hv MOS, rppd and cmim.
         (Y pair + Ry, degenerated tails; each collector fed by its own   [ocmfb]
          PMOS source and held by a common-gate PMOS, then degenerated
          NMOS fold mirrors into the quad emitters)
+
+ ta6..ta0, tb6..tb0 --> [trimdac] x2 <-- [trimref]   each quad pair's bases sit on
+   (sign, magnitude)     PTAT current   I = VT ln 8/R1  their own nets, tied to bp/bn
+                         into one base net of its pair through Rt; the current
+                         returns at bp or bn, so the diodes carry none of it
 ```
 
 Leaf cells (xschem, `xschem/`): xota, xcmfb, xvi (the X transconductor,
 `spice/xgm.spice`); predist, ygm, quad (the core, `spice/core.spice`); ocmfb;
-biasamp, bias. The top level is `spice/phoquad.spice`
-(`phoquad vdd vss vref xp xn yp yn outp outn`). Ports, bias currents and loop
+biasamp, bias; trimref, trimdac (the per-pair trim). The top level is
+`spice/phoquad.spice` (`phoquad vdd vss vref xp xn yp yn outp outn ta6 ... ta0
+tb6 ... tb0`; all trim bits low is no trim). Ports, bias currents and loop
 boundaries: [doc/design.md](doc/design.md).
 
 ## Results
@@ -144,6 +150,7 @@ runs/ (outside CI):
 | `make vce-table` | every npn block's VCE and VCB at every corner, at full scale and at 1.5× full scale |
 | `make crossings` | each block's shortest bench at the crossing corners |
 | `make mismatch` | 24 fixed-seed samples at tt of dc_grid, x_thd, y_thd, x_ft |
+| `make trim-mismatch` | the trim bench on the same 24 samples, with x_thd and the product error before and after trim at 27, −40 and 85 °C (runs/trim_mismatch.md) |
 | `make linearity` | the real-number model's 41 × 41 DC map and THD against level, with and without the predistortion, at tt, fast_hot and slow_hot |
 | `make overload` | recovery from 150 % of full scale on either input, at the five corners |
 | `make area` | device area of every leaf cell (`CORE_AREA_UM2=N` adds the whole IP's estimate) |
@@ -154,15 +161,15 @@ runs/ (outside CI):
 
 | Path | What |
 |---|---|
-| xschem/ | the nine leaf cells, one a file |
+| xschem/ | the eleven leaf cells, one a file |
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`), extblock.py (rppd markers), png.py (picture), layout.mk |
 | spice/ | the levels above, hand-written: xgm, core, phoquad |
 | model/ | phoquad.sv, the real-number model, and its Icarus testbench |
-| benches/ | the sign-off benches (plain ngspice decks), their fixture and the loop-gain probe; benches/model/ the model's block decks and DC grid; benches/datasheet/ the curve and overload decks (datasheet.toml); benches/crossings/ the crossing corners; benches/blocks/ the block benches used while designing |
-| tools/ | product measurements: thd.tcl (THD from ngspice's fourier table), vce.tcl (largest npn VCE over the DC grid); model.tcl (the model bench: block runs, fit.tcl's fit, the model against the transistors) |
+| benches/ | the sign-off benches (plain ngspice decks), their fixture and the loop-gain probe; benches/model/ the model's block decks and DC grid; benches/datasheet/ the curve and overload decks (datasheet.toml); benches/crossings/ the crossing corners; benches/blocks/ the block benches used while designing; benches/trim/ the trim cells' benches and the trim search deck |
+| tools/ | product measurements: thd.tcl (THD from ngspice's fourier table), vce.tcl (largest npn VCE over the DC grid); model.tcl (the model bench: block runs, fit.tcl's fit, the model against the transistors); trim.tcl (the trim bench: finds a sample's trim codes from DC points at 27 °C, then runs x_thd's stimulus and the DC grid at them at 27, −40 and 85 °C) |
 | tests/ | tcltest tests of the tools; tests/cases/ their inputs |
 | signoff/ | phoquad.toml (the configuration), core.toml (the drawn core: DRC, LVS, its own row), phoquad.limits.toml (the specification's locked table, an equal copy), pending (open items) |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
-| scripts/ | Tcl run scripts: typical, the predistortion sweep, the VCE table, crossings, mismatch, linearity, overload, area, plots (with plots.gp), the README's results table and the datasheet |
+| scripts/ | Tcl run scripts: typical, the predistortion sweep, the VCE table, crossings, mismatch, the mismatch split (split.tcl), the trimmed mismatch run, linearity, overload, area, plots (with plots.gp), the README's results table and the datasheet |
 | runs/ | recorded sweeps and tables, each saying the command that made it; linearity_map_CORNER.csv the model's whole 41 × 41 DC map; before_layout the schematic sign-off run before the layout |
 | doc/ | datasheet.md (generated from datasheet.in.md), design.md (blocks and ports), design_review.rst (design-review findings and their tests), failures.md (design-failure log), the datasheet's PNG plots |

@@ -64,6 +64,8 @@ the output common-mode amplifier and the bias stay schematic in this release.
 | xp, xn | input | common mode 0.9 V, ±0.5 V differential full scale | PMOS OTA gates, no DC current |
 | yp, yn | input | common mode vdd − 1.2 V, ±0.5 V differential full scale | npn bases, about 1.3 µA each |
 | outp, outn | output | common mode about vdd − 0.75 V (Beyond the table), ±0.125 V each at full scale | drives 1 pF and an emitter follower each (the benches' load) |
+| ta6..ta0 | input | vss or vdd, static | trim code of quad pair A: ta6 the sign (high for positive), ta5..ta0 the magnitude, ta5 the MSB; all low is no trim |
+| tb6..tb0 | input | vss or vdd, static | trim code of quad pair B, likewise |
 
 ## Operating conditions
 
@@ -116,6 +118,38 @@ with junction areas and estimated wire loads; "model" is the real-number model.
 | Parameter | Figure | Source and run |
 |---|---|---|
 @BEYOND@
+
+## Trim
+
+Under mismatch each quad pair's own offset, not the X offset, sets the X THD
+and the product error: the kit draws every npn instance's area with 10 %
+sigma, and the pair offsets reach the output as an even term in Vx that no X
+offset trim removes (doc/design_review.rst, R9). Each pair therefore has a
+trim knob, a PTAT current pushed into one of the pair's two base nets and taken
+back at its diode node, so it sets a voltage between that pair's bases and
+nothing else. The trim is static: the codes are found once at 27 °C, as on a
+tester, and hold over temperature because the trim voltage is a fixed
+multiple of VT, as the offsets are.
+
+| Item | Value |
+|---|---|
+| Code | sign and magnitude, 7 bits a pair (ta6..ta0, tb6..tb0); all low is exactly no current |
+| Step | I·Rt/2 with I = VT·ln 8/R1 and Rt, R1 of one rppd unit; about 0.14 mV at 27 °C (trim_step below) |
+| Range | ±63 steps, about ±9 mV at 27 °C (trim_range below) |
+| Power | no current at the zero code; at full code on both knobs about 0.8 mA more from vdd |
+
+The search (tools/trim.tcl) measures DC points only. At Vy = ±0.5 V it takes
+the curvature of Vout in Vx (the mean of Vout at Vx = ±0.4 V less Vout at
+Vx = 0), which holds the two pair-offset terms and none of the X, load and Y
+offsets. It measures the curvatures at the zero code and with each knob at 32,
+solves for the codes that null both, and repeats about those codes with each
+knob stepped 16 towards its own sign. A tester can use the same points.
+
+The rows below judge X THD and the product error with the codes found at
+27 °C; the locked rows above are judged at the zero code, untrimmed. K and the
+X feedthrough are not trimmed.
+
+@TRIM@
 
 ## Curves
 

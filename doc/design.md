@@ -20,10 +20,12 @@ emitter nodes `ep` (from `yp`'s side) and `en`.
 | xvi | vss og_p og_n a b bp bn ibx | NMOS followers (gates og_p/og_n, sources a/b, drains bp/bn), Rx between a and b, cascoded Ix sinks = 3 × ibx each |
 | predist | vdd vss bp bn | diode-connected npn13G2 pair, bases and collectors at vdd, emitters bp/bn |
 | ygm | vdd vss yp yn ep en iby | Y pair with Ry, degenerated tails (4 × iby each); each collector fed by its own PMOS source Ib = 2·Iy and held by a common-gate PMOS, which passes Iy ∓ iy into a degenerated NMOS fold mirror sinking the quad emitter (see "The Y path" below) |
-| quad | vdd vss ltg bp bn ep en outp outn cm | Gilbert quad, rppd loads RL from the load top `lt`, the PMOS feeding `lt` (gate `ltg`), resistive CM sense `cm` |
+| quad | vdd vss ltg bp bn bpa bna bpb bnb ep en outp outn cm | Gilbert quad, rppd loads RL from the load top `lt`, the PMOS feeding `lt` (gate `ltg`), resistive CM sense `cm`; each pair's bases on their own nets (pair A on ep: `bpa`, `bna`; pair B on en: `bpb`, `bnb`), each tied to its diode node `bp` or `bn` through Rt |
 | ocmfb | vdd vss cm ltg iocm | compares `cm` with vdd − 0.70 V (made inside from its bias current through rppd) and drives `ltg` |
 | biasamp | vdd vss inp inn out ibamp | two-stage op amp; `ibamp` its bias current |
 | bias | vdd vss ibx iby iota ixcm iocm vcmx | Rref, pass device (gate `pg`, driven by biasamp), cascode mirrors, the 0.9 V X common-mode reference, start-up |
+| trimref | vdd vss ipa ina ipb inb | PTAT reference for the trim, I = VT·ln 8/R1, with its own start-up; sinks I from `ipa`, `ipb` and sources I into `ina`, `inb` |
+| trimdac | vdd vss ip in s m5 m4 m3 m2 m1 m0 tp tn dp dn | one pair's sign-magnitude trim DAC: a PMOS array (diode `ip`) sources code·I/2 into `tp` (s high) or `tn`, and an NMOS array (diode `in`) takes the same current back from `dp` (s high) or `dn` |
 
 The bias block instantiates no cell; `biasamp` joins it at the level above
 through the nets `pg` (pass gate, the bias loop's break point), `fb` (top of
@@ -50,9 +52,12 @@ resistor ratio.
 
 - `spice/xgm.spice`: `xgm vdd vss xp xn bp bn vcmx iota ixcm ibx`
   (xota, xcmfb, xvi; inner nets a b og_p og_n cmc)
-- `spice/core.spice`: `core vdd vss bp bn yp yn outp outn ltg cm iby`
+- `spice/core.spice`: `core vdd vss bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb`
   (predist, ygm, quad; inner nets ep en)
-- `spice/phoquad.spice`: `phoquad vdd vss vref xp xn yp yn outp outn`
+- `spice/phoquad.spice`: `phoquad vdd vss vref xp xn yp yn outp outn ta6 ta5
+  ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0` (the blocks above, trimref,
+  and one trimdac a pair: `xtda` on bpa/bna with its return at bp/bn, `xtdb`
+  on bpb/bnb)
 
 Each feedback loop crosses exactly one leaf boundary on a named net: the X
 loop at og_p/og_n, the X common-mode loop at cmc, the output common-mode loop
@@ -94,6 +99,43 @@ first path's PMOS fold mirror, a weak-inversion diode with about 2.4 pF of
 gate on the collector node, cost 8 to 10 dB of Y THD at 10 MHz. That mirror
 is gone. The change was reviewed before it was built (doc/design_review.rst,
 Y1 to Y4).
+
+## The per-pair trim
+
+Each quad pair has its own offset, and the mismatch run showed that these
+set X THD under mismatch (doc/design_review.rst, R9): with εA for the pair on
+ep, εB for the pair on en and εD for the diodes, in units of 2VT, the output
+carries Iy(1 − x²)·[(εA − εB) + y(εA + εB + 2εD)]. Only a voltage inside each
+pair's own base loop cancels its offset, so each pair's bases are split from
+the diode nodes. Every base net reaches its diode node through Rt, 24 rppd
+units of 4/8 µm in parallel (22.4 Ω), and the pair's DAC pushes its current
+into one base net and takes it back at that net's diode node, so the diodes
+carry none of it. The trim voltage is code·(I/2)·Rt.
+
+| Knob | Pins | Base nets | Sign high | Sign low |
+|---|---|---|---|---|
+| A (pair on ep: Q1, Q2) | ta6 (sign), ta5..ta0 (magnitude) | bpa, bna | raises bpa over bp | raises bna over bn |
+| B (pair on en: Q4, Q3) | tb6 (sign), tb5..tb0 (magnitude) | bpb, bnb | raises bpb over bp | raises bnb over bn |
+
+The code is sign and magnitude, so all bits low is exactly no current, and the
+locked rows are judged there. The current is PTAT: trimref makes I = VT·ln 8/R1
+with R1 eight of the same rppd units in series, so I·Rt/VT is a ratio of one
+resistor unit's counts and the trim holds its value in units of VT from −40 to
+85 °C. The offsets are constant in those units, so codes found at 27 °C hold
+when hot and cold. The step is about 0.14 mV and the range about ±8.8 mV at
+27 °C. Rt started at 13 units (41 Ω), which cost 0.75 dB of dynamic range
+(doc/failures.md, Trim).
+
+The codes are found from DC points, as a tester would find them (tools/trim.tcl,
+the `trim` bench). The curvature of Vout in Vx at Vy = ±0.5 V is
+(εA − εB) ± 0.5(εA + εB + 2εD) times a gain, free of the X transconductor's,
+the load's and the Y pair's offsets. The bench measures it at the zero code and
+with each knob at 32, solves the 2 × 2 linear system for the codes that null
+both, and then measures again about those codes, each knob stepped by 16
+towards its own sign, so that a sign-dependent gain is taken from the side
+the codes lie on. The multiplier finds no operating point under mismatch, so
+every point comes from one staircase transient from 0 V with the code bits as
+PWL sources.
 
 ## Changes from the plan
 

@@ -158,6 +158,16 @@ tests/cases/ds_run/spec/values.csv, was never committed, because .gitignore
 drops every spec/ folder (signoff's output), and a fresh checkout failed the
 test. Fix: .gitignore keeps spec/ folders under tests/cases/.
 
+**A DC grid point slipped by one** in the trim bench's grid at −40 °C (a
+mismatch sample on the extracted core, at its trim codes): ngspice's
+`stop when time = 29.8u` never fired, every later point was read at the next
+stop, and the product error read 151 %FS. Cause: the stop condition is
+tested on accepted time points, and a step can pass a stop time that no
+source makes a breakpoint. Fix: each staircase deck (dc_grid, the trim search
+and the model's block decks) carries a PWL source with a corner at every stop
+time, so a time point lands on each; the same deck then read all 25 stops and
+the right grid.
+
 ## Layout
 
 **LVS called the tail resistors open.** The tail rppd array's lower ends
@@ -197,6 +207,55 @@ bandwidth and feedthrough benches, not noise, to the extracted core.
 cell: the bench instantiates predist and quad on their own, and signoff gave
 it no such subcircuits. Fix: predist, ygm and quad are listed from their
 schematics beside the drawn core, for plain_quad and noise.
+
+## Trim
+
+**Trim resistors of 41 Ω cost 0.75 dB of dynamic range.** With Rt at 13
+units (41.3 Ω) the noise bench at tt read dr_db = 68.68 dB against 69.43 dB
+before the bases were split; with the same resistors cut to a tenth it read
+69.33 dB, so the loss is theirs. Cause: each pair's base noise reaches the
+output through the even term (1 − x²)(nA − nB), which does not cancel at
+Vy = 0 as a shared-base trim's would, and the hand estimate of about 47 Ω for
+0.5 dB left that out. Fix: Rt of 24 units in parallel (22.4 Ω), with trimref's
+R1 cut from 14 units to 8 so that the step stays near 0.14 mV; 20 units read
+68.93 dB, 0.5 dB down. (Noise bench with an ideal stand-in DAC, schematic
+core; the run with the real cells is in the README.)
+
+**Four rows of 20 trim units shorted every base net to bp** (LVS of the
+core): the rows grew wider than the gap between the base risers. Fix: eight
+rows of half a bank each, rows 0, 3, 4 and 7 for the bp side and 1, 2, 5 and 6
+for bn, A and B alternating along each row.
+
+**The trim search found no cells.** A command bench's $SIGNOFF_HEADER holds
+the models and corner only, not the .include of the leaf netlists that a deck
+bench's header carries. Fix: the search deck and the decks that tools/trim.tcl
+derives include cells.spice (the run folder's copy of $SIGNOFF_NETLIST)
+themselves.
+
+**The trimmed x_thd read −50.3 dBc with the DAC where an ideal current gave
+−58.4 dBc** (trim bench, tt, one mismatch sample, extracted core). The
+harmonics fell off slowly, as a ramp's do. Cause: each DAC array's gate
+filter, 390 kΩ into the array's own gate capacitance, corners at 55 kHz at
+small codes (2.9 µs), so the trim current was still settling in the search's
+2 µs holds after each code change and in x_thd's window 6 µs after power-up.
+Fix: 39 kΩ (0.3 µs at small codes). The bench's noise point at Vy = 0.4 V reads
+64.0 dB with both knobs at full code against 65.5 dB at the zero code (tt);
+the trim holds static in use, so the faster filter only buys settling.
+
+**The DAC bench stopped at tt** ("timestep too small" in trimref's 8× npn)
+once the filters were faster. Fix: 1 µs bit edges in the bench in place of
+0.1 µs; the staircase holds each code for 20 µs.
+
+**The untrimmed x_thd lost 2.2 dB with the DAC in place** (tt, extracted
+core: −58.15 dBc against −60.34 dBc before the trim, HD2 −66.9 dBc where there
+had been none; with an ideal DAC in its place −59.72 dBc and no HD2, so Rt's
+own share is 0.6 dB). Cause: each bit's switch sat ahead of the steering, so
+at the zero code the steering device chosen by the sign bit tied a floating
+node, with all the switches' and steering devices' junctions, to one base net
+(bna, bnb) and one diode node (bn) and not to the other side. Fix: each bit's
+switch after the steering, on both outputs, so that with the bit off every one
+of tp, tn, dp and dn sees one off switch. Tried on the schematic core at tt
+by editing the netlist first: HD2 gone, x_thd −59.85 dBc.
 
 ## Mismatch
 
