@@ -1,24 +1,27 @@
 #!/usr/bin/env tclsh
 # trim_mismatch.tcl: the trim bench on signoff's 24 fixed-seed samples at tt, and
 # the untrimmed x_thd and dc_grid on the same samples at 27, -40 and 85 C;
-# writes runs/trim_mismatch.md
+# writes runs/trim_mismatch.md.  With the argument "record", only the record.
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 set samples 24
 set jobs 5
+set jobs_before 3
 set temperatures {27 -40 85}
 set trimmed build/signoff/trim_mismatch
 set untrimmed build/signoff/trim_mismatch_before
 set commands [list \
     [list signoff sim signoff/phoquad.toml trim --corner tt --samples $samples -j $jobs --out $trimmed] \
-    [list signoff sim signoff/phoquad.toml x_thd dc_grid --corner tt --samples $samples -j $jobs \
+    [list signoff sim signoff/phoquad.toml x_thd dc_grid --corner tt --samples $samples -j $jobs_before \
         --at temp=[join $temperatures ,] --out $untrimmed]]
 
+set record_only [expr {[lindex $argv 0] eq "record"}]
 foreach command $commands {
+    if {$record_only} { break }
     puts [join $command]
+    # a sample that fails is written into the record as a miss below
     if {[catch {exec {*}$command >@stdout 2>@stderr} message]} {
-        puts stderr "trim_mismatch.tcl: [lindex $command 2] run failed: $message"
-        exit 1
+        puts stderr "trim_mismatch.tcl: [lindex $command 2] ended with an error: $message"
     }
 }
 
@@ -35,6 +38,7 @@ foreach column {thd_before thd_after product_before product_after} {
     foreach temperature $temperatures { dict set worst $column $temperature -1e9 }
 }
 set misses 0
+set failed {}
 for {set n 1} {$n <= $samples} {incr n} {
     set log $trimmed/spec/trim/tt_sample_$n/command.log
     set names {code_a code_b residual_even_mv residual_odd_mv}
@@ -42,7 +46,19 @@ for {set n 1} {$n <= $samples} {incr n} {
         set t [string map {- m} $temperature]
         lappend names thd_dbc_$t product_err_pct_$t
     }
-    set after [figures::read $log $names]
+    if {[catch {figures::read $log $names} after]} {
+        # no figures: the search itself failed; its last line says why
+        set reason "no figures"
+        if {[file readable $log]} {
+            set fh [open $log]
+            set lines [split [string trim [read $fh]] \n]
+            close $fh
+            set reason [lindex $lines end]
+        }
+        lappend failed "sample $n: [string map {| /} $reason]"
+        incr misses
+        continue
+    }
 
     set row [list $n [dict get $after code_a] [dict get $after code_b]]
     set miss 0
@@ -78,6 +94,11 @@ puts $fh "x_thd's stimulus and the DC grid at those codes at 27, -40 and 85 C. T
 puts $fh "the x_thd and dc_grid benches at the zero code on the same samples. Limits: x_thd at most"
 puts $fh "-45 dBc at every temperature; the product error at most 3 %FS at 27 C and 10 %FS at -40 and 85 C.\n"
 puts $fh "Samples that miss a limit after trim: $misses of $samples.\n"
+if {[llength $failed]} {
+    puts $fh "Samples whose trim bench gave no figures (counted as misses):\n"
+    foreach line $failed { puts $fh "- $line" }
+    puts $fh ""
+}
 puts $fh "## Worst sample\n"
 puts $fh "| Figure | 27 C | -40 C | 85 C |"
 puts $fh "|---|---|---|---|"

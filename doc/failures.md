@@ -284,6 +284,19 @@ mismatch, and the untrimmed mismatch row (X feedthrough, 42.1 dB worst) is
 met; the datasheet states the offset and the THD under mismatch
 (signoff/pending, mismatch-x-offset).
 
+**The cause above was half of it** (design review R9). With each quad pair's
+own offset εA (on ep), εB (on en) and the diodes' εD in units of 2VT, the
+output carries Iy(1 − x²)·[(εA − εB) + y(εA + εB + 2εD)]. The first term is
+even in x and does not scale with Vy, and no X offset trim removes it; the
+second is the X-referred offset. Splitting each of the 24 samples' DC grids
+(runs/mismatch_split.md, a fresh run of the same configuration) gave an rms
+of 14.6 mV of output for the even term at Vy = 0 and 7.9 mV for the odd term
+at Vy = 0.4 V, and the two together predict the HD2 of every sample above
+−36 dBc within 1.4 dB (samples 6 and 20: −26.2 and −28.6 dBc predicted,
+−26.9 and −28.5 simulated); for milder samples other HD2 sources show, up
+to 6.5 dB apart. Fix: the per-pair trim (doc/design.md, The per-pair trim);
+its record is runs/trim_mismatch.md.
+
 ## Crossings
 
 **The stability benches lost their operating point at three crossings** with
