@@ -40,268 +40,242 @@ C {sg13g2_pr/rppd.sym} 20 -840 0 0 {name=RPU0 w=0.5u l=60u model=rppd body=vss s
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -740 0 0 {name=MPU0 w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 20 -795 0 0 {name=l5 lab=rp0}
 C {lab_pin.sym} 20 -740 0 1 {name=l6 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=MPP0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -640 0 0 {name=MPN0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 70 -685 0 0 {name=l7 lab=pd0}
-C {lab_pin.sym} -20 -640 0 0 {name=l8 lab=sb}
-C {lab_pin.sym} 120 -640 0 0 {name=l9 lab=s}
-C {lab_pin.sym} 20 -640 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 160 -640 0 1 {name=l11 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -520 0 0 {name=MPSP0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -520 0 0 {name=MPSN0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -520 0 0 {name=l12 lab=mb0}
-C {lab_pin.sym} 120 -520 0 0 {name=l13 lab=mb0}
-C {lab_pin.sym} 20 -520 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} 160 -520 0 1 {name=l15 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MNSP0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 -200 0 0 {name=MNSN0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l16 lab=m0}
-C {lab_pin.sym} 120 -200 0 0 {name=l17 lab=m0}
-C {lab_pin.sym} 20 -200 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 160 -200 0 1 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=MNP0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 -80 0 0 {name=MNN0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -80 0 0 {name=l20 lab=s}
-C {lab_pin.sym} 120 -80 0 0 {name=l21 lab=sb}
-C {lab_pin.sym} 20 -80 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 160 -80 0 1 {name=l23 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=MPS0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 20 -690 0 0 {name=l7 lab=pd0}
+C {lab_pin.sym} -20 -640 0 0 {name=l8 lab=mb0}
+C {lab_pin.sym} 20 -640 0 1 {name=l9 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -520 0 0 {name=MPP0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -520 0 0 {name=MPN0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 70 -565 0 0 {name=l10 lab=ps0}
+C {lab_pin.sym} -20 -520 0 0 {name=l11 lab=sb}
+C {lab_pin.sym} 120 -520 0 0 {name=l12 lab=s}
+C {lab_pin.sym} 20 -520 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 160 -520 0 1 {name=l14 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MNP0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 -200 0 0 {name=MNN0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l15 lab=s}
+C {lab_pin.sym} 120 -200 0 0 {name=l16 lab=sb}
+C {lab_pin.sym} 20 -200 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 160 -200 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=MNS0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 70 -155 0 0 {name=l19 lab=ns0}
+C {lab_pin.sym} -20 -80 0 0 {name=l20 lab=m0}
+C {lab_pin.sym} 20 -80 0 1 {name=l21 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 20 0 0 {name=MNU0 w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 70 -35 0 0 {name=l24 lab=nd0}
-C {lab_pin.sym} 20 20 0 1 {name=l25 lab=vss}
+C {lab_wire.sym} 20 -30 0 0 {name=l22 lab=nd0}
+C {lab_pin.sym} 20 20 0 1 {name=l23 lab=vss}
 C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=RNU0 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 20 65 0 0 {name=l26 lab=rn0}
+C {lab_wire.sym} 20 65 0 0 {name=l24 lab=rn0}
 T {bit 0: 1 unit} 40 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 360 -840 0 0 {name=RPU1[1:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -740 0 0 {name=MPU1[1:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 360 -795 0 0 {name=l27 lab=rp1[1:0]}
-C {lab_pin.sym} 360 -740 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -640 0 0 {name=MPP1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -640 0 0 {name=MPN1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 410 -685 0 0 {name=l29 lab=pd1}
-C {lab_pin.sym} 320 -640 0 0 {name=l30 lab=sb}
-C {lab_pin.sym} 460 -640 0 0 {name=l31 lab=s}
-C {lab_pin.sym} 360 -640 0 1 {name=l32 lab=vdd}
-C {lab_pin.sym} 500 -640 0 1 {name=l33 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -520 0 0 {name=MPSP1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -520 0 0 {name=MPSN1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -520 0 0 {name=l34 lab=mb1}
-C {lab_pin.sym} 460 -520 0 0 {name=l35 lab=mb1}
-C {lab_pin.sym} 360 -520 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 500 -520 0 1 {name=l37 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -200 0 0 {name=MNSP1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 -200 0 0 {name=MNSN1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -200 0 0 {name=l38 lab=m1}
-C {lab_pin.sym} 460 -200 0 0 {name=l39 lab=m1}
-C {lab_pin.sym} 360 -200 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 500 -200 0 1 {name=l41 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -80 0 0 {name=MNP1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 -80 0 0 {name=MNN1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -80 0 0 {name=l42 lab=s}
-C {lab_pin.sym} 460 -80 0 0 {name=l43 lab=sb}
-C {lab_pin.sym} 360 -80 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} 500 -80 0 1 {name=l45 lab=vss}
+C {lab_wire.sym} 360 -795 0 0 {name=l25 lab=rp1[1:0]}
+C {lab_pin.sym} 360 -740 0 1 {name=l26 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -640 0 0 {name=MPS1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 360 -690 0 0 {name=l27 lab=pd1}
+C {lab_pin.sym} 320 -640 0 0 {name=l28 lab=mb1}
+C {lab_pin.sym} 360 -640 0 1 {name=l29 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -520 0 0 {name=MPP1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -520 0 0 {name=MPN1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 410 -565 0 0 {name=l30 lab=ps1}
+C {lab_pin.sym} 320 -520 0 0 {name=l31 lab=sb}
+C {lab_pin.sym} 460 -520 0 0 {name=l32 lab=s}
+C {lab_pin.sym} 360 -520 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 500 -520 0 1 {name=l34 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -200 0 0 {name=MNP1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -200 0 0 {name=MNN1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -200 0 0 {name=l35 lab=s}
+C {lab_pin.sym} 460 -200 0 0 {name=l36 lab=sb}
+C {lab_pin.sym} 360 -200 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 500 -200 0 1 {name=l38 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -80 0 0 {name=MNS1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 410 -155 0 0 {name=l39 lab=ns1}
+C {lab_pin.sym} 320 -80 0 0 {name=l40 lab=m1}
+C {lab_pin.sym} 360 -80 0 1 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 20 0 0 {name=MNU1[1:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 410 -35 0 0 {name=l46 lab=nd1}
-C {lab_pin.sym} 360 20 0 1 {name=l47 lab=vss}
+C {lab_wire.sym} 360 -30 0 0 {name=l42 lab=nd1}
+C {lab_pin.sym} 360 20 0 1 {name=l43 lab=vss}
 C {sg13g2_pr/rppd.sym} 360 120 0 0 {name=RNU1[1:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 360 65 0 0 {name=l48 lab=rn1[1:0]}
+C {lab_wire.sym} 360 65 0 0 {name=l44 lab=rn1[1:0]}
 T {bit 1: 2 units} 380 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -840 0 0 {name=RPU2[3:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -740 0 0 {name=MPU2[3:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 700 -795 0 0 {name=l49 lab=rp2[3:0]}
-C {lab_pin.sym} 700 -740 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -640 0 0 {name=MPP2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -640 0 0 {name=MPN2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 750 -685 0 0 {name=l51 lab=pd2}
-C {lab_pin.sym} 660 -640 0 0 {name=l52 lab=sb}
-C {lab_pin.sym} 800 -640 0 0 {name=l53 lab=s}
-C {lab_pin.sym} 700 -640 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 840 -640 0 1 {name=l55 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -520 0 0 {name=MPSP2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -520 0 0 {name=MPSN2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -520 0 0 {name=l56 lab=mb2}
-C {lab_pin.sym} 800 -520 0 0 {name=l57 lab=mb2}
-C {lab_pin.sym} 700 -520 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 840 -520 0 1 {name=l59 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 -200 0 0 {name=MNSP2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -200 0 0 {name=MNSN2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -200 0 0 {name=l60 lab=m2}
-C {lab_pin.sym} 800 -200 0 0 {name=l61 lab=m2}
-C {lab_pin.sym} 700 -200 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 840 -200 0 1 {name=l63 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 -80 0 0 {name=MNP2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -80 0 0 {name=MNN2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -80 0 0 {name=l64 lab=s}
-C {lab_pin.sym} 800 -80 0 0 {name=l65 lab=sb}
-C {lab_pin.sym} 700 -80 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 840 -80 0 1 {name=l67 lab=vss}
+C {lab_wire.sym} 700 -795 0 0 {name=l45 lab=rp2[3:0]}
+C {lab_pin.sym} 700 -740 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -640 0 0 {name=MPS2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 700 -690 0 0 {name=l47 lab=pd2}
+C {lab_pin.sym} 660 -640 0 0 {name=l48 lab=mb2}
+C {lab_pin.sym} 700 -640 0 1 {name=l49 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -520 0 0 {name=MPP2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -520 0 0 {name=MPN2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 750 -565 0 0 {name=l50 lab=ps2}
+C {lab_pin.sym} 660 -520 0 0 {name=l51 lab=sb}
+C {lab_pin.sym} 800 -520 0 0 {name=l52 lab=s}
+C {lab_pin.sym} 700 -520 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 840 -520 0 1 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 -200 0 0 {name=MNP2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -200 0 0 {name=MNN2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -200 0 0 {name=l55 lab=s}
+C {lab_pin.sym} 800 -200 0 0 {name=l56 lab=sb}
+C {lab_pin.sym} 700 -200 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 840 -200 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 -80 0 0 {name=MNS2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 750 -155 0 0 {name=l59 lab=ns2}
+C {lab_pin.sym} 660 -80 0 0 {name=l60 lab=m2}
+C {lab_pin.sym} 700 -80 0 1 {name=l61 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 20 0 0 {name=MNU2[3:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 750 -35 0 0 {name=l68 lab=nd2}
-C {lab_pin.sym} 700 20 0 1 {name=l69 lab=vss}
+C {lab_wire.sym} 700 -30 0 0 {name=l62 lab=nd2}
+C {lab_pin.sym} 700 20 0 1 {name=l63 lab=vss}
 C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RNU2[3:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 700 65 0 0 {name=l70 lab=rn2[3:0]}
+C {lab_wire.sym} 700 65 0 0 {name=l64 lab=rn2[3:0]}
 T {bit 2: 4 units} 720 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 -840 0 0 {name=RPU3[7:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -740 0 0 {name=MPU3[7:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1040 -795 0 0 {name=l71 lab=rp3[7:0]}
-C {lab_pin.sym} 1040 -740 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -640 0 0 {name=MPP3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -640 0 0 {name=MPN3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1090 -685 0 0 {name=l73 lab=pd3}
-C {lab_pin.sym} 1000 -640 0 0 {name=l74 lab=sb}
-C {lab_pin.sym} 1140 -640 0 0 {name=l75 lab=s}
-C {lab_pin.sym} 1040 -640 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} 1180 -640 0 1 {name=l77 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -520 0 0 {name=MPSP3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -520 0 0 {name=MPSN3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 -520 0 0 {name=l78 lab=mb3}
-C {lab_pin.sym} 1140 -520 0 0 {name=l79 lab=mb3}
-C {lab_pin.sym} 1040 -520 0 1 {name=l80 lab=vdd}
-C {lab_pin.sym} 1180 -520 0 1 {name=l81 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -200 0 0 {name=MNSP3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -200 0 0 {name=MNSN3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -200 0 0 {name=l82 lab=m3}
-C {lab_pin.sym} 1140 -200 0 0 {name=l83 lab=m3}
-C {lab_pin.sym} 1040 -200 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 1180 -200 0 1 {name=l85 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -80 0 0 {name=MNP3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -80 0 0 {name=MNN3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -80 0 0 {name=l86 lab=s}
-C {lab_pin.sym} 1140 -80 0 0 {name=l87 lab=sb}
-C {lab_pin.sym} 1040 -80 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 1180 -80 0 1 {name=l89 lab=vss}
+C {lab_wire.sym} 1040 -795 0 0 {name=l65 lab=rp3[7:0]}
+C {lab_pin.sym} 1040 -740 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -640 0 0 {name=MPS3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1040 -690 0 0 {name=l67 lab=pd3}
+C {lab_pin.sym} 1000 -640 0 0 {name=l68 lab=mb3}
+C {lab_pin.sym} 1040 -640 0 1 {name=l69 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -520 0 0 {name=MPP3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -520 0 0 {name=MPN3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1090 -565 0 0 {name=l70 lab=ps3}
+C {lab_pin.sym} 1000 -520 0 0 {name=l71 lab=sb}
+C {lab_pin.sym} 1140 -520 0 0 {name=l72 lab=s}
+C {lab_pin.sym} 1040 -520 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1180 -520 0 1 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -200 0 0 {name=MNP3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -200 0 0 {name=MNN3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 -200 0 0 {name=l75 lab=s}
+C {lab_pin.sym} 1140 -200 0 0 {name=l76 lab=sb}
+C {lab_pin.sym} 1040 -200 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1180 -200 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -80 0 0 {name=MNS3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 1090 -155 0 0 {name=l79 lab=ns3}
+C {lab_pin.sym} 1000 -80 0 0 {name=l80 lab=m3}
+C {lab_pin.sym} 1040 -80 0 1 {name=l81 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 20 0 0 {name=MNU3[7:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1090 -35 0 0 {name=l90 lab=nd3}
-C {lab_pin.sym} 1040 20 0 1 {name=l91 lab=vss}
+C {lab_wire.sym} 1040 -30 0 0 {name=l82 lab=nd3}
+C {lab_pin.sym} 1040 20 0 1 {name=l83 lab=vss}
 C {sg13g2_pr/rppd.sym} 1040 120 0 0 {name=RNU3[7:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 1040 65 0 0 {name=l92 lab=rn3[7:0]}
+C {lab_wire.sym} 1040 65 0 0 {name=l84 lab=rn3[7:0]}
 T {bit 3: 8 units} 1060 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1380 -840 0 0 {name=RPU4[15:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -740 0 0 {name=MPU4[15:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1380 -795 0 0 {name=l93 lab=rp4[15:0]}
-C {lab_pin.sym} 1380 -740 0 1 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -640 0 0 {name=MPP4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -640 0 0 {name=MPN4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1430 -685 0 0 {name=l95 lab=pd4}
-C {lab_pin.sym} 1340 -640 0 0 {name=l96 lab=sb}
-C {lab_pin.sym} 1480 -640 0 0 {name=l97 lab=s}
-C {lab_pin.sym} 1380 -640 0 1 {name=l98 lab=vdd}
-C {lab_pin.sym} 1520 -640 0 1 {name=l99 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -520 0 0 {name=MPSP4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -520 0 0 {name=MPSN4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 -520 0 0 {name=l100 lab=mb4}
-C {lab_pin.sym} 1480 -520 0 0 {name=l101 lab=mb4}
-C {lab_pin.sym} 1380 -520 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 1520 -520 0 1 {name=l103 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -200 0 0 {name=MNSP4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNSN4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 -200 0 0 {name=l104 lab=m4}
-C {lab_pin.sym} 1480 -200 0 0 {name=l105 lab=m4}
-C {lab_pin.sym} 1380 -200 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 1520 -200 0 1 {name=l107 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -80 0 0 {name=MNP4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -80 0 0 {name=MNN4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 -80 0 0 {name=l108 lab=s}
-C {lab_pin.sym} 1480 -80 0 0 {name=l109 lab=sb}
-C {lab_pin.sym} 1380 -80 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 1520 -80 0 1 {name=l111 lab=vss}
+C {lab_wire.sym} 1380 -795 0 0 {name=l85 lab=rp4[15:0]}
+C {lab_pin.sym} 1380 -740 0 1 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -640 0 0 {name=MPS4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1380 -690 0 0 {name=l87 lab=pd4}
+C {lab_pin.sym} 1340 -640 0 0 {name=l88 lab=mb4}
+C {lab_pin.sym} 1380 -640 0 1 {name=l89 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -520 0 0 {name=MPP4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -520 0 0 {name=MPN4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1430 -565 0 0 {name=l90 lab=ps4}
+C {lab_pin.sym} 1340 -520 0 0 {name=l91 lab=sb}
+C {lab_pin.sym} 1480 -520 0 0 {name=l92 lab=s}
+C {lab_pin.sym} 1380 -520 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 1520 -520 0 1 {name=l94 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -200 0 0 {name=MNP4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNN4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -200 0 0 {name=l95 lab=s}
+C {lab_pin.sym} 1480 -200 0 0 {name=l96 lab=sb}
+C {lab_pin.sym} 1380 -200 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1520 -200 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -80 0 0 {name=MNS4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 1430 -155 0 0 {name=l99 lab=ns4}
+C {lab_pin.sym} 1340 -80 0 0 {name=l100 lab=m4}
+C {lab_pin.sym} 1380 -80 0 1 {name=l101 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 20 0 0 {name=MNU4[15:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1430 -35 0 0 {name=l112 lab=nd4}
-C {lab_pin.sym} 1380 20 0 1 {name=l113 lab=vss}
+C {lab_wire.sym} 1380 -30 0 0 {name=l102 lab=nd4}
+C {lab_pin.sym} 1380 20 0 1 {name=l103 lab=vss}
 C {sg13g2_pr/rppd.sym} 1380 120 0 0 {name=RNU4[15:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 1380 65 0 0 {name=l114 lab=rn4[15:0]}
+C {lab_wire.sym} 1380 65 0 0 {name=l104 lab=rn4[15:0]}
 T {bit 4: 16 units} 1400 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1720 -840 0 0 {name=RPU5[31:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -740 0 0 {name=MPU5[31:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1720 -795 0 0 {name=l115 lab=rp5[31:0]}
-C {lab_pin.sym} 1720 -740 0 1 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -640 0 0 {name=MPP5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 -640 0 0 {name=MPN5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1770 -685 0 0 {name=l117 lab=pd5}
-C {lab_pin.sym} 1680 -640 0 0 {name=l118 lab=sb}
-C {lab_pin.sym} 1820 -640 0 0 {name=l119 lab=s}
-C {lab_pin.sym} 1720 -640 0 1 {name=l120 lab=vdd}
-C {lab_pin.sym} 1860 -640 0 1 {name=l121 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -520 0 0 {name=MPSP5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 -520 0 0 {name=MPSN5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -520 0 0 {name=l122 lab=mb5}
-C {lab_pin.sym} 1820 -520 0 0 {name=l123 lab=mb5}
-C {lab_pin.sym} 1720 -520 0 1 {name=l124 lab=vdd}
-C {lab_pin.sym} 1860 -520 0 1 {name=l125 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -200 0 0 {name=MNSP5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -200 0 0 {name=MNSN5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -200 0 0 {name=l126 lab=m5}
-C {lab_pin.sym} 1820 -200 0 0 {name=l127 lab=m5}
-C {lab_pin.sym} 1720 -200 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} 1860 -200 0 1 {name=l129 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -80 0 0 {name=MNP5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -80 0 0 {name=MNN5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -80 0 0 {name=l130 lab=s}
-C {lab_pin.sym} 1820 -80 0 0 {name=l131 lab=sb}
-C {lab_pin.sym} 1720 -80 0 1 {name=l132 lab=vss}
-C {lab_pin.sym} 1860 -80 0 1 {name=l133 lab=vss}
+C {lab_wire.sym} 1720 -795 0 0 {name=l105 lab=rp5[31:0]}
+C {lab_pin.sym} 1720 -740 0 1 {name=l106 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -640 0 0 {name=MPS5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1720 -690 0 0 {name=l107 lab=pd5}
+C {lab_pin.sym} 1680 -640 0 0 {name=l108 lab=mb5}
+C {lab_pin.sym} 1720 -640 0 1 {name=l109 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -520 0 0 {name=MPP5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1840 -520 0 0 {name=MPN5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1770 -565 0 0 {name=l110 lab=ps5}
+C {lab_pin.sym} 1680 -520 0 0 {name=l111 lab=sb}
+C {lab_pin.sym} 1820 -520 0 0 {name=l112 lab=s}
+C {lab_pin.sym} 1720 -520 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1860 -520 0 1 {name=l114 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -200 0 0 {name=MNP5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -200 0 0 {name=MNN5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -200 0 0 {name=l115 lab=s}
+C {lab_pin.sym} 1820 -200 0 0 {name=l116 lab=sb}
+C {lab_pin.sym} 1720 -200 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 1860 -200 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -80 0 0 {name=MNS5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 1770 -155 0 0 {name=l119 lab=ns5}
+C {lab_pin.sym} 1680 -80 0 0 {name=l120 lab=m5}
+C {lab_pin.sym} 1720 -80 0 1 {name=l121 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 20 0 0 {name=MNU5[31:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1770 -35 0 0 {name=l134 lab=nd5}
-C {lab_pin.sym} 1720 20 0 1 {name=l135 lab=vss}
+C {lab_wire.sym} 1720 -30 0 0 {name=l122 lab=nd5}
+C {lab_pin.sym} 1720 20 0 1 {name=l123 lab=vss}
 C {sg13g2_pr/rppd.sym} 1720 120 0 0 {name=RNU5[31:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 1720 65 0 0 {name=l136 lab=rn5[31:0]}
+C {lab_wire.sym} 1720 65 0 0 {name=l124 lab=rn5[31:0]}
 T {bit 5: 32 units} 1740 -460 0 0 0.2 0.2 {}
-C {lab_wire.sym} -430 -790 0 0 {name=l137 lab=pg}
-C {lab_wire.sym} -430 70 0 0 {name=l138 lab=ng}
+C {lab_wire.sym} -430 -790 0 0 {name=l125 lab=pg}
+C {lab_wire.sym} -430 70 0 0 {name=l126 lab=ng}
 C {sg13g2_pr/sg13_hv_pmos.sym} -760 320 0 0 {name=MISP w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -760 420 0 0 {name=MISN w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -680 370 0 1 {name=l139 lab=sb}
-C {lab_pin.sym} -740 290 0 1 {name=l140 lab=vdd}
-C {lab_pin.sym} -740 450 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} -740 320 0 1 {name=l142 lab=vdd}
-C {lab_pin.sym} -740 420 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} -680 370 0 1 {name=l127 lab=sb}
+C {lab_pin.sym} -740 290 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} -740 450 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} -740 320 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} -740 420 0 1 {name=l131 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -430 320 0 0 {name=MIM5P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -430 420 0 0 {name=MIM5N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -350 370 0 1 {name=l144 lab=mb5}
-C {lab_pin.sym} -410 290 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} -410 450 0 1 {name=l146 lab=vss}
-C {lab_pin.sym} -410 320 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} -410 420 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} -350 370 0 1 {name=l132 lab=mb5}
+C {lab_pin.sym} -410 290 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} -410 450 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} -410 320 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} -410 420 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 320 0 0 {name=MIM4P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 420 0 0 {name=MIM4N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 370 0 1 {name=l149 lab=mb4}
-C {lab_pin.sym} -80 290 0 1 {name=l150 lab=vdd}
-C {lab_pin.sym} -80 450 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} -80 320 0 1 {name=l152 lab=vdd}
-C {lab_pin.sym} -80 420 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} -20 370 0 1 {name=l137 lab=mb4}
+C {lab_pin.sym} -80 290 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} -80 450 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} -80 320 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} -80 420 0 1 {name=l141 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 230 320 0 0 {name=MIM3P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 230 420 0 0 {name=MIM3N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 310 370 0 1 {name=l154 lab=mb3}
-C {lab_pin.sym} 250 290 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 250 450 0 1 {name=l156 lab=vss}
-C {lab_pin.sym} 250 320 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 250 420 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 310 370 0 1 {name=l142 lab=mb3}
+C {lab_pin.sym} 250 290 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 250 450 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 250 320 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 250 420 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 320 0 0 {name=MIM2P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 420 0 0 {name=MIM2N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 370 0 1 {name=l159 lab=mb2}
-C {lab_pin.sym} 580 290 0 1 {name=l160 lab=vdd}
-C {lab_pin.sym} 580 450 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 580 320 0 1 {name=l162 lab=vdd}
-C {lab_pin.sym} 580 420 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 640 370 0 1 {name=l147 lab=mb2}
+C {lab_pin.sym} 580 290 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 580 450 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 580 320 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 580 420 0 1 {name=l151 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 890 320 0 0 {name=MIM1P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 890 420 0 0 {name=MIM1N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 370 0 1 {name=l164 lab=mb1}
-C {lab_pin.sym} 910 290 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 910 450 0 1 {name=l166 lab=vss}
-C {lab_pin.sym} 910 320 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 910 420 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 970 370 0 1 {name=l152 lab=mb1}
+C {lab_pin.sym} 910 290 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 910 450 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 910 320 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 910 420 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 320 0 0 {name=MIM0P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 420 0 0 {name=MIM0N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 1 {name=l169 lab=mb0}
-C {lab_pin.sym} 1240 290 0 1 {name=l170 lab=vdd}
-C {lab_pin.sym} 1240 450 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 1240 320 0 1 {name=l172 lab=vdd}
-C {lab_pin.sym} 1240 420 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 1300 370 0 1 {name=l157 lab=mb0}
+C {lab_pin.sym} 1240 290 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 1240 450 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1240 320 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 1240 420 0 1 {name=l161 lab=vss}
 T {Unit: PMOS 16/2 over 31 kohm (0.2 V), NMOS 8/4 over 62 kohm (0.4 V); a unit carries I/2 = 6.3 uA at 27 C.} -900 520 0 0 0.2 0.2 {}
 T {The source side must fit in about 0.7 V (tp near vdd - 0.75 V at 85 C), so its degeneration is 0.2 V.} -900 540 0 0 0.2 0.2 {}
 T {Switches and steering: 4 um (PMOS) or 2 um (NMOS) of width a unit at L 0.5 um, about 25 mV each at full scale and 85 C.} -900 560 0 0 0.2 0.2 {}
-T {Each bit's switch sits on both outputs, after the steering: with the bit off, tp, tn, dp and dn each see only an off switch,} -900 580 0 0 0.2 0.2 {}
-T {so the zero code loads the four nets alike (one switch ahead of the steering cost the untrimmed x_thd 1.6 dB).} -900 600 0 0 0.2 0.2 {}
 N -580 -870 -580 -900 {lab=vdd}
 N -580 -810 -580 -770 {lab=rpd[1:0]}
 N -620 -740 -640 -740 {lab=ip}
@@ -328,22 +302,20 @@ N 20 -870 20 -900 {lab=vdd}
 N 20 -810 20 -770 {lab=rp0}
 N -20 -740 -40 -740 {lab=pg}
 N -40 -740 -40 -790 {lab=pg}
-N 20 -710 20 -685 {lab=pd0}
-N 20 -685 20 -670 {lab=pd0}
-N 20 -685 160 -685 {lab=pd0}
-N 160 -685 160 -670 {lab=pd0}
-N 20 -610 20 -550 {lab=ptp0}
-N 160 -610 160 -550 {lab=ptn0}
+N 20 -710 20 -670 {lab=pd0}
+N 20 -610 20 -565 {lab=ps0}
+N 20 -565 20 -550 {lab=ps0}
+N 20 -565 160 -565 {lab=ps0}
+N 160 -565 160 -550 {lab=ps0}
 N 20 -490 20 -440 {lab=tp}
 N 160 -490 160 -400 {lab=tn}
 N 20 -230 20 -320 {lab=dp}
 N 160 -230 160 -280 {lab=dn}
-N 20 -170 20 -110 {lab=ndp0}
-N 160 -170 160 -110 {lab=ndn0}
-N 160 -50 160 -35 {lab=nd0}
-N 160 -35 20 -35 {lab=nd0}
-N 20 -50 20 -35 {lab=nd0}
-N 20 -35 20 -10 {lab=nd0}
+N 160 -170 160 -155 {lab=ns0}
+N 160 -155 20 -155 {lab=ns0}
+N 20 -170 20 -155 {lab=ns0}
+N 20 -155 20 -110 {lab=ns0}
+N 20 -50 20 -10 {lab=nd0}
 N -20 20 -40 20 {lab=ng}
 N -40 20 -40 70 {lab=ng}
 N 20 50 20 90 {lab=rn0}
@@ -352,22 +324,20 @@ N 360 -870 360 -900 {lab=vdd}
 N 360 -810 360 -770 {lab=rp1[1:0]}
 N 320 -740 300 -740 {lab=pg}
 N 300 -740 300 -790 {lab=pg}
-N 360 -710 360 -685 {lab=pd1}
-N 360 -685 360 -670 {lab=pd1}
-N 360 -685 500 -685 {lab=pd1}
-N 500 -685 500 -670 {lab=pd1}
-N 360 -610 360 -550 {lab=ptp1}
-N 500 -610 500 -550 {lab=ptn1}
+N 360 -710 360 -670 {lab=pd1}
+N 360 -610 360 -565 {lab=ps1}
+N 360 -565 360 -550 {lab=ps1}
+N 360 -565 500 -565 {lab=ps1}
+N 500 -565 500 -550 {lab=ps1}
 N 360 -490 360 -440 {lab=tp}
 N 500 -490 500 -400 {lab=tn}
 N 360 -230 360 -320 {lab=dp}
 N 500 -230 500 -280 {lab=dn}
-N 360 -170 360 -110 {lab=ndp1}
-N 500 -170 500 -110 {lab=ndn1}
-N 500 -50 500 -35 {lab=nd1}
-N 500 -35 360 -35 {lab=nd1}
-N 360 -50 360 -35 {lab=nd1}
-N 360 -35 360 -10 {lab=nd1}
+N 500 -170 500 -155 {lab=ns1}
+N 500 -155 360 -155 {lab=ns1}
+N 360 -170 360 -155 {lab=ns1}
+N 360 -155 360 -110 {lab=ns1}
+N 360 -50 360 -10 {lab=nd1}
 N 320 20 300 20 {lab=ng}
 N 300 20 300 70 {lab=ng}
 N 360 50 360 90 {lab=rn1[1:0]}
@@ -376,22 +346,20 @@ N 700 -870 700 -900 {lab=vdd}
 N 700 -810 700 -770 {lab=rp2[3:0]}
 N 660 -740 640 -740 {lab=pg}
 N 640 -740 640 -790 {lab=pg}
-N 700 -710 700 -685 {lab=pd2}
-N 700 -685 700 -670 {lab=pd2}
-N 700 -685 840 -685 {lab=pd2}
-N 840 -685 840 -670 {lab=pd2}
-N 700 -610 700 -550 {lab=ptp2}
-N 840 -610 840 -550 {lab=ptn2}
+N 700 -710 700 -670 {lab=pd2}
+N 700 -610 700 -565 {lab=ps2}
+N 700 -565 700 -550 {lab=ps2}
+N 700 -565 840 -565 {lab=ps2}
+N 840 -565 840 -550 {lab=ps2}
 N 700 -490 700 -440 {lab=tp}
 N 840 -490 840 -400 {lab=tn}
 N 700 -230 700 -320 {lab=dp}
 N 840 -230 840 -280 {lab=dn}
-N 700 -170 700 -110 {lab=ndp2}
-N 840 -170 840 -110 {lab=ndn2}
-N 840 -50 840 -35 {lab=nd2}
-N 840 -35 700 -35 {lab=nd2}
-N 700 -50 700 -35 {lab=nd2}
-N 700 -35 700 -10 {lab=nd2}
+N 840 -170 840 -155 {lab=ns2}
+N 840 -155 700 -155 {lab=ns2}
+N 700 -170 700 -155 {lab=ns2}
+N 700 -155 700 -110 {lab=ns2}
+N 700 -50 700 -10 {lab=nd2}
 N 660 20 640 20 {lab=ng}
 N 640 20 640 70 {lab=ng}
 N 700 50 700 90 {lab=rn2[3:0]}
@@ -400,22 +368,20 @@ N 1040 -870 1040 -900 {lab=vdd}
 N 1040 -810 1040 -770 {lab=rp3[7:0]}
 N 1000 -740 980 -740 {lab=pg}
 N 980 -740 980 -790 {lab=pg}
-N 1040 -710 1040 -685 {lab=pd3}
-N 1040 -685 1040 -670 {lab=pd3}
-N 1040 -685 1180 -685 {lab=pd3}
-N 1180 -685 1180 -670 {lab=pd3}
-N 1040 -610 1040 -550 {lab=ptp3}
-N 1180 -610 1180 -550 {lab=ptn3}
+N 1040 -710 1040 -670 {lab=pd3}
+N 1040 -610 1040 -565 {lab=ps3}
+N 1040 -565 1040 -550 {lab=ps3}
+N 1040 -565 1180 -565 {lab=ps3}
+N 1180 -565 1180 -550 {lab=ps3}
 N 1040 -490 1040 -440 {lab=tp}
 N 1180 -490 1180 -400 {lab=tn}
 N 1040 -230 1040 -320 {lab=dp}
 N 1180 -230 1180 -280 {lab=dn}
-N 1040 -170 1040 -110 {lab=ndp3}
-N 1180 -170 1180 -110 {lab=ndn3}
-N 1180 -50 1180 -35 {lab=nd3}
-N 1180 -35 1040 -35 {lab=nd3}
-N 1040 -50 1040 -35 {lab=nd3}
-N 1040 -35 1040 -10 {lab=nd3}
+N 1180 -170 1180 -155 {lab=ns3}
+N 1180 -155 1040 -155 {lab=ns3}
+N 1040 -170 1040 -155 {lab=ns3}
+N 1040 -155 1040 -110 {lab=ns3}
+N 1040 -50 1040 -10 {lab=nd3}
 N 1000 20 980 20 {lab=ng}
 N 980 20 980 70 {lab=ng}
 N 1040 50 1040 90 {lab=rn3[7:0]}
@@ -424,22 +390,20 @@ N 1380 -870 1380 -900 {lab=vdd}
 N 1380 -810 1380 -770 {lab=rp4[15:0]}
 N 1340 -740 1320 -740 {lab=pg}
 N 1320 -740 1320 -790 {lab=pg}
-N 1380 -710 1380 -685 {lab=pd4}
-N 1380 -685 1380 -670 {lab=pd4}
-N 1380 -685 1520 -685 {lab=pd4}
-N 1520 -685 1520 -670 {lab=pd4}
-N 1380 -610 1380 -550 {lab=ptp4}
-N 1520 -610 1520 -550 {lab=ptn4}
+N 1380 -710 1380 -670 {lab=pd4}
+N 1380 -610 1380 -565 {lab=ps4}
+N 1380 -565 1380 -550 {lab=ps4}
+N 1380 -565 1520 -565 {lab=ps4}
+N 1520 -565 1520 -550 {lab=ps4}
 N 1380 -490 1380 -440 {lab=tp}
 N 1520 -490 1520 -400 {lab=tn}
 N 1380 -230 1380 -320 {lab=dp}
 N 1520 -230 1520 -280 {lab=dn}
-N 1380 -170 1380 -110 {lab=ndp4}
-N 1520 -170 1520 -110 {lab=ndn4}
-N 1520 -50 1520 -35 {lab=nd4}
-N 1520 -35 1380 -35 {lab=nd4}
-N 1380 -50 1380 -35 {lab=nd4}
-N 1380 -35 1380 -10 {lab=nd4}
+N 1520 -170 1520 -155 {lab=ns4}
+N 1520 -155 1380 -155 {lab=ns4}
+N 1380 -170 1380 -155 {lab=ns4}
+N 1380 -155 1380 -110 {lab=ns4}
+N 1380 -50 1380 -10 {lab=nd4}
 N 1340 20 1320 20 {lab=ng}
 N 1320 20 1320 70 {lab=ng}
 N 1380 50 1380 90 {lab=rn4[15:0]}
@@ -448,22 +412,20 @@ N 1720 -870 1720 -900 {lab=vdd}
 N 1720 -810 1720 -770 {lab=rp5[31:0]}
 N 1680 -740 1660 -740 {lab=pg}
 N 1660 -740 1660 -790 {lab=pg}
-N 1720 -710 1720 -685 {lab=pd5}
-N 1720 -685 1720 -670 {lab=pd5}
-N 1720 -685 1860 -685 {lab=pd5}
-N 1860 -685 1860 -670 {lab=pd5}
-N 1720 -610 1720 -550 {lab=ptp5}
-N 1860 -610 1860 -550 {lab=ptn5}
+N 1720 -710 1720 -670 {lab=pd5}
+N 1720 -610 1720 -565 {lab=ps5}
+N 1720 -565 1720 -550 {lab=ps5}
+N 1720 -565 1860 -565 {lab=ps5}
+N 1860 -565 1860 -550 {lab=ps5}
 N 1720 -490 1720 -440 {lab=tp}
 N 1860 -490 1860 -400 {lab=tn}
 N 1720 -230 1720 -320 {lab=dp}
 N 1860 -230 1860 -280 {lab=dn}
-N 1720 -170 1720 -110 {lab=ndp5}
-N 1860 -170 1860 -110 {lab=ndn5}
-N 1860 -50 1860 -35 {lab=nd5}
-N 1860 -35 1720 -35 {lab=nd5}
-N 1720 -50 1720 -35 {lab=nd5}
-N 1720 -35 1720 -10 {lab=nd5}
+N 1860 -170 1860 -155 {lab=ns5}
+N 1860 -155 1720 -155 {lab=ns5}
+N 1720 -170 1720 -155 {lab=ns5}
+N 1720 -155 1720 -110 {lab=ns5}
+N 1720 -50 1720 -10 {lab=nd5}
 N 1680 20 1660 20 {lab=ng}
 N 1660 20 1660 70 {lab=ng}
 N 1720 50 1720 90 {lab=rn5[31:0]}

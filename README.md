@@ -113,10 +113,13 @@ table's owner copy sits beside the project, so the lock check compared it:
 
 ![core layout](doc/core_layout.png)
 
-`layout/core.tcl` draws predist, ygm and quad as one cell, 66,468 µm²
-(core.area_um2). The quad is four rows of eight units whose emitter rows
-(ep, en, en, ep) and ABBA columns share one centroid, the diode units are
-interleaved in one row, the 50 Y pair units sit about one centre with Ry in
+`layout/core.tcl` draws predist, ygm and quad as one cell, 80,771 µm²
+(core.area_um2; 66,468 µm² before the trim's split bases). The quad is four
+rows of eight units whose emitter rows (ep, en, en, ep) and ABBA columns share
+one centroid, each pair's base tracks run on their own nets (bpa and bna on
+the ep rows, bpb and bnb on the en rows), the 96 trim resistor units lie in
+eight rows between the quad and the diodes with both pairs' banks alternating
+and mirrored about the axis, the diode units are interleaved in one row, the 50 Y pair units sit about one centre with Ry in
 the middle, and the collector sources, tails and fold mirrors are
 interdigitated arrays with dummies at their ends. `signoff run
 signoff/core.toml` (same CI run) passed: zero DRC errors, an LVS match, the

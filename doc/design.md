@@ -123,9 +123,7 @@ with R1 eight of the same rppd units in series, so I·Rt/VT is a ratio of one
 resistor unit's counts and the trim holds its value in units of VT from −40 to
 85 °C. The offsets are constant in those units, so codes found at 27 °C hold
 when hot and cold. The step is 0.144 mV and the range ±9.05 mV at 27 °C (the
-trim_dac bench at tt, schematic, in the sign-off run named in the README).
-Each bit's switch follows the steering, on both outputs, so that at the zero
-code the four nets each see one off switch and nothing else. Rt started at 13 units (41 Ω), which cost 0.75 dB of dynamic range
+trim_dac bench at tt, schematic, in the sign-off run named in the README). Rt started at 13 units (41 Ω), which cost 0.75 dB of dynamic range
 (doc/failures.md, Trim).
 
 The codes are found from DC points, as a tester would find them (tools/trim.tcl,

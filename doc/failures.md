@@ -246,16 +246,21 @@ the trim holds static in use, so the faster filter only buys settling.
 once the filters were faster. Fix: 1 µs bit edges in the bench in place of
 0.1 µs; the staircase holds each code for 20 µs.
 
-**The untrimmed x_thd lost 2.2 dB with the DAC in place** (tt, extracted
-core: −58.15 dBc against −60.34 dBc before the trim, HD2 −66.9 dBc where there
-had been none; with an ideal DAC in its place −59.72 dBc and no HD2, so Rt's
-own share is 0.6 dB). Cause: each bit's switch sat ahead of the steering, so
-at the zero code the steering device chosen by the sign bit tied a floating
-node, with all the switches' and steering devices' junctions, to one base net
-(bna, bnb) and one diode node (bn) and not to the other side. Fix: each bit's
-switch after the steering, on both outputs, so that with the bit off every one
-of tp, tn, dp and dn sees one off switch. Tried on the schematic core at tt
-by editing the netlist first: HD2 gone, x_thd −59.85 dBc.
+**The untrimmed x_thd loses 2.2 dB with the DAC in place, not mended**
+(tt, extracted core: −58.15 dBc against −60.34 dBc before the trim, HD2
+−66.9 dBc where there had been none; with an ideal DAC in its place −59.72 dBc
+and no HD2, so Rt's own share is 0.6 dB). Cause: each bit's switch sits ahead
+of the steering, so at the zero code the steering device chosen by the sign
+bit ties a floating node, with all the switches' and steering devices'
+junctions, to one base net (bna, bnb) and one diode node (bn) and not to the
+other side. Tried: each bit's switch after the steering, on both outputs.
+On the schematic core at tt the HD2 went and x_thd read −59.85 dBc, and on
+the extracted core −59.53 dBc, but in the sign-off run the operating point
+then failed in y_bw, x_bw, power and noise at several corners and the DAC
+bench at slow_cold: with the bit off, the node between an off steering device
+and an off switch floats. Reverted; the locked x_thd is still met with
+13 dB to spare. The cure wanted is the reordered switch with that node held
+(for example both steering devices off at the zero magnitude); open.
 
 ## Mismatch
 
