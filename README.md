@@ -46,6 +46,31 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
+The per-pair trim (later commits, doc/design.md "The per-pair trim") changed
+the circuit after the run below, and no whole sign-off run of the trimmed
+design has passed yet (signoff/pending). The table is therefore the design
+before the trim. From the one CI run of the trimmed design that reached its
+trim rows (a clean clone of commit b5eacb4, extracted core), the project's own
+trim rows were met on its three fixed-seed samples at tt:
+
+| Row | Limit | Worst of 3 samples | Netlist |
+|---|---|---|---|
+| trim_x_thd_27 | at most -45 dBc | -56.949 dBc (sample 3) | extracted core |
+| trim_x_thd_m40 | at most -45 dBc | -57.604 dBc (sample 3) | extracted core |
+| trim_x_thd_85 | at most -45 dBc | -55.954 dBc (sample 2) | extracted core |
+| trim_product_27 | at most 3 %FS | 2.2732 %FS (sample 1) | extracted core |
+| trim_product_m40 | at most 10 %FS | 2.6956 %FS (sample 1) | extracted core |
+| trim_product_85 | at most 10 %FS | 3.5596 %FS (sample 1) | extracted core |
+
+That run's DAC (the switch after the steering) failed the operating point of
+y_bw, x_bw, power and noise at several corners and was reverted; the
+reverted DAC costs the untrimmed x_thd 2.2 dB at tt (doc/failures.md, Trim).
+The 24-sample trim record (`make trim-mismatch`) has not been made. With the
+reverted DAC, `signoff sim signoff/phoquad.toml y_bw x_bw power noise
+trim_dac` on commit 2c7f9bb met y_bw (109.3 MHz worst, slow_hot), x_bw
+(27.9 MHz, slow_hot), power (14.69 mW) and every trim_dac row at every
+corner; noise found no operating point at fast_cold and fast_hot.
+
 From .ci/run on a clean clone of commit 99dcd62 on 2026-12-24 (1216 s wall,
 with `make plots` running beside it; later commits change documents, the
 record and datasheet scripts and their tests, and comments in the datasheet
