@@ -144,27 +144,29 @@ proc trim::bits {code} {
     return $levels
 }
 
-# Worst |Vout - Vx*Vy| over dc_grid's grid lines, in % of 0.25 V, and the
-# even term in Vx at Vy = 0 and the odd term in Vy at Vx = 0 (mV).
+# dc_grid's own product error (%FS), and from its grid lines the even term in
+# Vx at Vy = 0 and the odd term in Vy at Vx = 0 (mV)
 proc trim::grid_figures {text} {
     set points {}
+    set product {}
     foreach line [split $text \n] {
+        if {[regexp {^product_err_pct = (\S+)\s*$} $line -> value]} {
+            if {![is_number $value] || $product ne ""} { error "grid log: '$line' is not one number" }
+            set product $value
+            continue
+        }
         if {![regexp {^grid } $line]} { continue }
         if {![regexp {^grid vx=(\S+) vy=(\S+) vout=(\S+)} $line -> x y vo] || ![is_number $vo]} {
             error "grid log: '$line' does not parse"
         }
         dict set points [list [expr {double($x)}] [expr {double($y)}]] $vo
     }
+    if {$product eq ""} { error "grid log: no product_err_pct" }
     if {[dict size $points] != 25} { error "grid log: [dict size $points] points, wanted 25" }
-    set worst 0.0
-    dict for {point vo} $points {
-        lassign $point x y
-        set worst [expr {max($worst, abs($vo - $x*$y))}]
-    }
     set even [expr {([dict get $points {0.5 0.0}] + [dict get $points {-0.5 0.0}])/2
                     - [dict get $points {0.0 0.0}]}]
     set odd [expr {([dict get $points {0.0 0.5}] - [dict get $points {0.0 -0.5}])/2}]
-    return [list [expr {100*$worst/0.25}] [expr {1e3*$even}] [expr {1e3*$odd}]]
+    return [list $product [expr {1e3*$even}] [expr {1e3*$odd}]]
 }
 
 proc trim::read_file {path} {
