@@ -21,9 +21,9 @@ xxgm   vdd vss xp xn bp bn vcmx iota ixcm ibx xgm
 xpd    vdd vss bp bn predist
 xygm   vdd vss yp yn ep en iby ygm
 xquad  vdd vss ltg bp bn bpa bna bpb bnb ep en outp outn cm quad
-xtref  vdd vss ipa ina ipb inb trimref
-xtda   vdd vss ipa ina ta6 ta5 ta4 ta3 ta2 ta1 ta0 bpa bna bp bn trimdac
-xtdb   vdd vss ipb inb tb6 tb5 tb4 tb3 tb2 tb1 tb0 bpb bnb bp bn trimdac
+xtref  vdd vss ipa ipb trimref
+xtda   vdd vss ipa ta6 ta5 ta4 ta3 ta2 ta1 ta0 bpa bna bp bn trimdac
+xtdb   vdd vss ipb tb6 tb5 tb4 tb3 tb2 tb1 tb0 bpb bnb bp bn trimdac
 xocm   vdd vss cm ltg iocm ocmfb
 .ends phoquad_sch
 .param xcm=0.9 ycm=1.2

@@ -18,7 +18,8 @@
 * output common mode through the load-top PMOS gate ltg.  Each quad pair has
 * its own base nets (bpa/bna, bpb/bnb), fed from bp/bn through its trim
 * resistors; its trim DAC pushes a PTAT current into one of them and takes it
-* back at bp or bn, so the diodes carry none of it.
+* back at bp or bn, so the diodes carry none of it.  trimref hands each DAC
+* its PTAT current on one net (ipa, ipb); the DAC makes its own return from it.
 .include spice/xgm.spice
 .include spice/core.spice
 
@@ -31,9 +32,9 @@ xbamp  vdd vss vref fb pg ibamp biasamp
 xxgm   vdd vss xp xn bp bn vcmx iota ixcm ibx xgm
 xcore  vdd vss bp bn yp yn outp outn ltg cm iby bpa bna bpb bnb core
 * per-pair trim: PTAT reference and one DAC a pair
-xtref  vdd vss ipa ina ipb inb trimref
-xtda   vdd vss ipa ina ta6 ta5 ta4 ta3 ta2 ta1 ta0 bpa bna bp bn trimdac
-xtdb   vdd vss ipb inb tb6 tb5 tb4 tb3 tb2 tb1 tb0 bpb bnb bp bn trimdac
+xtref  vdd vss ipa ipb trimref
+xtda   vdd vss ipa ta6 ta5 ta4 ta3 ta2 ta1 ta0 bpa bna bp bn trimdac
+xtdb   vdd vss ipb tb6 tb5 tb4 tb3 tb2 tb1 tb0 bpb bnb bp bn trimdac
 * output common-mode loop
 xocm   vdd vss cm ltg iocm ocmfb
 .ends phoquad

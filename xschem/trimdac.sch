@@ -10,14 +10,13 @@ T {I_t = (m5..m0) I/2; s high: into tp and back out of dp, s low: into tn and ba
 C {iopin.sym} -900 -900 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -900 200 0 1 {name=p2 lab=vss}
 C {iopin.sym} -900 -650 0 1 {name=p3 lab=ip}
-C {iopin.sym} -900 -40 0 1 {name=p4 lab=in}
 C {ipin.sym} -840 370 0 0 {name=p5 lab=s}
-C {ipin.sym} -510 370 0 0 {name=p6 lab=m5}
-C {ipin.sym} -180 370 0 0 {name=p7 lab=m4}
-C {ipin.sym} 150 370 0 0 {name=p8 lab=m3}
-C {ipin.sym} 480 370 0 0 {name=p9 lab=m2}
-C {ipin.sym} 810 370 0 0 {name=p10 lab=m1}
-C {ipin.sym} 1140 370 0 0 {name=p11 lab=m0}
+C {ipin.sym} -840 560 0 0 {name=p6 lab=m5}
+C {ipin.sym} -840 600 0 0 {name=p7 lab=m4}
+C {ipin.sym} -840 640 0 0 {name=p8 lab=m3}
+C {ipin.sym} -840 680 0 0 {name=p9 lab=m2}
+C {ipin.sym} -840 720 0 0 {name=p10 lab=m1}
+C {ipin.sym} -840 760 0 0 {name=p11 lab=m0}
 C {iopin.sym} 2080 -440 0 0 {name=p12 lab=tp}
 C {iopin.sym} 2080 -400 0 0 {name=p13 lab=tn}
 C {iopin.sym} 2080 -320 0 0 {name=p14 lab=dp}
@@ -40,29 +39,21 @@ C {sg13g2_pr/rppd.sym} 20 -840 0 0 {name=RPU0 w=0.5u l=60u model=rppd body=vss s
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -740 0 0 {name=MPU0 w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 20 -795 0 0 {name=l5 lab=rp0}
 C {lab_pin.sym} 20 -740 0 1 {name=l6 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=MPS0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 20 -690 0 0 {name=l7 lab=pd0}
-C {lab_pin.sym} -20 -640 0 0 {name=l8 lab=mb0}
-C {lab_pin.sym} 20 -640 0 1 {name=l9 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -520 0 0 {name=MPP0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -520 0 0 {name=MPN0 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 70 -565 0 0 {name=l10 lab=ps0}
-C {lab_pin.sym} -20 -520 0 0 {name=l11 lab=sb}
-C {lab_pin.sym} 120 -520 0 0 {name=l12 lab=s}
+C {lab_pin.sym} -20 -520 0 0 {name=l11 lab=gtp[0]}
+C {lab_pin.sym} 120 -520 0 0 {name=l12 lab=gtn[0]}
 C {lab_pin.sym} 20 -520 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 160 -520 0 1 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MNP0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -200 0 0 {name=MNN0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l15 lab=s}
-C {lab_pin.sym} 120 -200 0 0 {name=l16 lab=sb}
+C {lab_pin.sym} -20 -200 0 0 {name=l15 lab=gdp[0]}
+C {lab_pin.sym} 120 -200 0 0 {name=l16 lab=gdn[0]}
 C {lab_pin.sym} 20 -200 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 160 -200 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=MNS0 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 70 -155 0 0 {name=l19 lab=ns0}
-C {lab_pin.sym} -20 -80 0 0 {name=l20 lab=m0}
-C {lab_pin.sym} 20 -80 0 1 {name=l21 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 20 0 0 {name=MNU0 w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 20 -30 0 0 {name=l22 lab=nd0}
 C {lab_pin.sym} 20 20 0 1 {name=l23 lab=vss}
 C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=RNU0 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 20 65 0 0 {name=l24 lab=rn0}
@@ -71,29 +62,21 @@ C {sg13g2_pr/rppd.sym} 360 -840 0 0 {name=RPU1[1:0] w=0.5u l=60u model=rppd body
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -740 0 0 {name=MPU1[1:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 360 -795 0 0 {name=l25 lab=rp1[1:0]}
 C {lab_pin.sym} 360 -740 0 1 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -640 0 0 {name=MPS1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 360 -690 0 0 {name=l27 lab=pd1}
-C {lab_pin.sym} 320 -640 0 0 {name=l28 lab=mb1}
-C {lab_pin.sym} 360 -640 0 1 {name=l29 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -520 0 0 {name=MPP1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -520 0 0 {name=MPN1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 410 -565 0 0 {name=l30 lab=ps1}
-C {lab_pin.sym} 320 -520 0 0 {name=l31 lab=sb}
-C {lab_pin.sym} 460 -520 0 0 {name=l32 lab=s}
+C {lab_pin.sym} 320 -520 0 0 {name=l31 lab=gtp[1]}
+C {lab_pin.sym} 460 -520 0 0 {name=l32 lab=gtn[1]}
 C {lab_pin.sym} 360 -520 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 500 -520 0 1 {name=l34 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -200 0 0 {name=MNP1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -200 0 0 {name=MNN1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -200 0 0 {name=l35 lab=s}
-C {lab_pin.sym} 460 -200 0 0 {name=l36 lab=sb}
+C {lab_pin.sym} 320 -200 0 0 {name=l35 lab=gdp[1]}
+C {lab_pin.sym} 460 -200 0 0 {name=l36 lab=gdn[1]}
 C {lab_pin.sym} 360 -200 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 500 -200 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -80 0 0 {name=MNS1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 410 -155 0 0 {name=l39 lab=ns1}
-C {lab_pin.sym} 320 -80 0 0 {name=l40 lab=m1}
-C {lab_pin.sym} 360 -80 0 1 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 20 0 0 {name=MNU1[1:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 360 -30 0 0 {name=l42 lab=nd1}
 C {lab_pin.sym} 360 20 0 1 {name=l43 lab=vss}
 C {sg13g2_pr/rppd.sym} 360 120 0 0 {name=RNU1[1:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 360 65 0 0 {name=l44 lab=rn1[1:0]}
@@ -102,29 +85,21 @@ C {sg13g2_pr/rppd.sym} 700 -840 0 0 {name=RPU2[3:0] w=0.5u l=60u model=rppd body
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -740 0 0 {name=MPU2[3:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 700 -795 0 0 {name=l45 lab=rp2[3:0]}
 C {lab_pin.sym} 700 -740 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -640 0 0 {name=MPS2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 700 -690 0 0 {name=l47 lab=pd2}
-C {lab_pin.sym} 660 -640 0 0 {name=l48 lab=mb2}
-C {lab_pin.sym} 700 -640 0 1 {name=l49 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -520 0 0 {name=MPP2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 -520 0 0 {name=MPN2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 750 -565 0 0 {name=l50 lab=ps2}
-C {lab_pin.sym} 660 -520 0 0 {name=l51 lab=sb}
-C {lab_pin.sym} 800 -520 0 0 {name=l52 lab=s}
+C {lab_pin.sym} 660 -520 0 0 {name=l51 lab=gtp[2]}
+C {lab_pin.sym} 800 -520 0 0 {name=l52 lab=gtn[2]}
 C {lab_pin.sym} 700 -520 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 840 -520 0 1 {name=l54 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 -200 0 0 {name=MNP2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 -200 0 0 {name=MNN2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -200 0 0 {name=l55 lab=s}
-C {lab_pin.sym} 800 -200 0 0 {name=l56 lab=sb}
+C {lab_pin.sym} 660 -200 0 0 {name=l55 lab=gdp[2]}
+C {lab_pin.sym} 800 -200 0 0 {name=l56 lab=gdn[2]}
 C {lab_pin.sym} 700 -200 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 840 -200 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 -80 0 0 {name=MNS2 w=8u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 750 -155 0 0 {name=l59 lab=ns2}
-C {lab_pin.sym} 660 -80 0 0 {name=l60 lab=m2}
-C {lab_pin.sym} 700 -80 0 1 {name=l61 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 20 0 0 {name=MNU2[3:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 700 -30 0 0 {name=l62 lab=nd2}
 C {lab_pin.sym} 700 20 0 1 {name=l63 lab=vss}
 C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RNU2[3:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 700 65 0 0 {name=l64 lab=rn2[3:0]}
@@ -133,29 +108,21 @@ C {sg13g2_pr/rppd.sym} 1040 -840 0 0 {name=RPU3[7:0] w=0.5u l=60u model=rppd bod
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -740 0 0 {name=MPU3[7:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1040 -795 0 0 {name=l65 lab=rp3[7:0]}
 C {lab_pin.sym} 1040 -740 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -640 0 0 {name=MPS3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1040 -690 0 0 {name=l67 lab=pd3}
-C {lab_pin.sym} 1000 -640 0 0 {name=l68 lab=mb3}
-C {lab_pin.sym} 1040 -640 0 1 {name=l69 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -520 0 0 {name=MPP3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -520 0 0 {name=MPN3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1090 -565 0 0 {name=l70 lab=ps3}
-C {lab_pin.sym} 1000 -520 0 0 {name=l71 lab=sb}
-C {lab_pin.sym} 1140 -520 0 0 {name=l72 lab=s}
+C {lab_pin.sym} 1000 -520 0 0 {name=l71 lab=gtp[3]}
+C {lab_pin.sym} 1140 -520 0 0 {name=l72 lab=gtn[3]}
 C {lab_pin.sym} 1040 -520 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1180 -520 0 1 {name=l74 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -200 0 0 {name=MNP3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -200 0 0 {name=MNN3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -200 0 0 {name=l75 lab=s}
-C {lab_pin.sym} 1140 -200 0 0 {name=l76 lab=sb}
+C {lab_pin.sym} 1000 -200 0 0 {name=l75 lab=gdp[3]}
+C {lab_pin.sym} 1140 -200 0 0 {name=l76 lab=gdn[3]}
 C {lab_pin.sym} 1040 -200 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1180 -200 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -80 0 0 {name=MNS3 w=16u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 1090 -155 0 0 {name=l79 lab=ns3}
-C {lab_pin.sym} 1000 -80 0 0 {name=l80 lab=m3}
-C {lab_pin.sym} 1040 -80 0 1 {name=l81 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 20 0 0 {name=MNU3[7:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1040 -30 0 0 {name=l82 lab=nd3}
 C {lab_pin.sym} 1040 20 0 1 {name=l83 lab=vss}
 C {sg13g2_pr/rppd.sym} 1040 120 0 0 {name=RNU3[7:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1040 65 0 0 {name=l84 lab=rn3[7:0]}
@@ -164,29 +131,21 @@ C {sg13g2_pr/rppd.sym} 1380 -840 0 0 {name=RPU4[15:0] w=0.5u l=60u model=rppd bo
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -740 0 0 {name=MPU4[15:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1380 -795 0 0 {name=l85 lab=rp4[15:0]}
 C {lab_pin.sym} 1380 -740 0 1 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -640 0 0 {name=MPS4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1380 -690 0 0 {name=l87 lab=pd4}
-C {lab_pin.sym} 1340 -640 0 0 {name=l88 lab=mb4}
-C {lab_pin.sym} 1380 -640 0 1 {name=l89 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -520 0 0 {name=MPP4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -520 0 0 {name=MPN4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1430 -565 0 0 {name=l90 lab=ps4}
-C {lab_pin.sym} 1340 -520 0 0 {name=l91 lab=sb}
-C {lab_pin.sym} 1480 -520 0 0 {name=l92 lab=s}
+C {lab_pin.sym} 1340 -520 0 0 {name=l91 lab=gtp[4]}
+C {lab_pin.sym} 1480 -520 0 0 {name=l92 lab=gtn[4]}
 C {lab_pin.sym} 1380 -520 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1520 -520 0 1 {name=l94 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -200 0 0 {name=MNP4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNN4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 -200 0 0 {name=l95 lab=s}
-C {lab_pin.sym} 1480 -200 0 0 {name=l96 lab=sb}
+C {lab_pin.sym} 1340 -200 0 0 {name=l95 lab=gdp[4]}
+C {lab_pin.sym} 1480 -200 0 0 {name=l96 lab=gdn[4]}
 C {lab_pin.sym} 1380 -200 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1520 -200 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -80 0 0 {name=MNS4 w=32u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 1430 -155 0 0 {name=l99 lab=ns4}
-C {lab_pin.sym} 1340 -80 0 0 {name=l100 lab=m4}
-C {lab_pin.sym} 1380 -80 0 1 {name=l101 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 20 0 0 {name=MNU4[15:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1380 -30 0 0 {name=l102 lab=nd4}
 C {lab_pin.sym} 1380 20 0 1 {name=l103 lab=vss}
 C {sg13g2_pr/rppd.sym} 1380 120 0 0 {name=RNU4[15:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1380 65 0 0 {name=l104 lab=rn4[15:0]}
@@ -195,29 +154,21 @@ C {sg13g2_pr/rppd.sym} 1720 -840 0 0 {name=RPU5[31:0] w=0.5u l=60u model=rppd bo
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -740 0 0 {name=MPU5[31:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1720 -795 0 0 {name=l105 lab=rp5[31:0]}
 C {lab_pin.sym} 1720 -740 0 1 {name=l106 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -640 0 0 {name=MPS5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1720 -690 0 0 {name=l107 lab=pd5}
-C {lab_pin.sym} 1680 -640 0 0 {name=l108 lab=mb5}
-C {lab_pin.sym} 1720 -640 0 1 {name=l109 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -520 0 0 {name=MPP5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1840 -520 0 0 {name=MPN5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1770 -565 0 0 {name=l110 lab=ps5}
-C {lab_pin.sym} 1680 -520 0 0 {name=l111 lab=sb}
-C {lab_pin.sym} 1820 -520 0 0 {name=l112 lab=s}
+C {lab_pin.sym} 1680 -520 0 0 {name=l111 lab=gtp[5]}
+C {lab_pin.sym} 1820 -520 0 0 {name=l112 lab=gtn[5]}
 C {lab_pin.sym} 1720 -520 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1860 -520 0 1 {name=l114 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -200 0 0 {name=MNP5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -200 0 0 {name=MNN5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -200 0 0 {name=l115 lab=s}
-C {lab_pin.sym} 1820 -200 0 0 {name=l116 lab=sb}
+C {lab_pin.sym} 1680 -200 0 0 {name=l115 lab=gdp[5]}
+C {lab_pin.sym} 1820 -200 0 0 {name=l116 lab=gdn[5]}
 C {lab_pin.sym} 1720 -200 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 1860 -200 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -80 0 0 {name=MNS5 w=64u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 1770 -155 0 0 {name=l119 lab=ns5}
-C {lab_pin.sym} 1680 -80 0 0 {name=l120 lab=m5}
-C {lab_pin.sym} 1720 -80 0 1 {name=l121 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 20 0 0 {name=MNU5[31:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1720 -30 0 0 {name=l122 lab=nd5}
 C {lab_pin.sym} 1720 20 0 1 {name=l123 lab=vss}
 C {sg13g2_pr/rppd.sym} 1720 120 0 0 {name=RNU5[31:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1720 65 0 0 {name=l124 lab=rn5[31:0]}
@@ -226,56 +177,10 @@ C {lab_wire.sym} -430 -790 0 0 {name=l125 lab=pg}
 C {lab_wire.sym} -430 70 0 0 {name=l126 lab=ng}
 C {sg13g2_pr/sg13_hv_pmos.sym} -760 320 0 0 {name=MISP w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -760 420 0 0 {name=MISN w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -680 370 0 1 {name=l127 lab=sb}
 C {lab_pin.sym} -740 290 0 1 {name=l128 lab=vdd}
 C {lab_pin.sym} -740 450 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} -740 320 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} -740 420 0 1 {name=l131 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -430 320 0 0 {name=MIM5P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -430 420 0 0 {name=MIM5N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -350 370 0 1 {name=l132 lab=mb5}
-C {lab_pin.sym} -410 290 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} -410 450 0 1 {name=l134 lab=vss}
-C {lab_pin.sym} -410 320 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} -410 420 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 320 0 0 {name=MIM4P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 420 0 0 {name=MIM4N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 370 0 1 {name=l137 lab=mb4}
-C {lab_pin.sym} -80 290 0 1 {name=l138 lab=vdd}
-C {lab_pin.sym} -80 450 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} -80 320 0 1 {name=l140 lab=vdd}
-C {lab_pin.sym} -80 420 0 1 {name=l141 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 230 320 0 0 {name=MIM3P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 230 420 0 0 {name=MIM3N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 310 370 0 1 {name=l142 lab=mb3}
-C {lab_pin.sym} 250 290 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 250 450 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} 250 320 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 250 420 0 1 {name=l146 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 320 0 0 {name=MIM2P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 420 0 0 {name=MIM2N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 370 0 1 {name=l147 lab=mb2}
-C {lab_pin.sym} 580 290 0 1 {name=l148 lab=vdd}
-C {lab_pin.sym} 580 450 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 580 320 0 1 {name=l150 lab=vdd}
-C {lab_pin.sym} 580 420 0 1 {name=l151 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 890 320 0 0 {name=MIM1P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 890 420 0 0 {name=MIM1N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 370 0 1 {name=l152 lab=mb1}
-C {lab_pin.sym} 910 290 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 910 450 0 1 {name=l154 lab=vss}
-C {lab_pin.sym} 910 320 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 910 420 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 320 0 0 {name=MIM0P w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 420 0 0 {name=MIM0N w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 1 {name=l157 lab=mb0}
-C {lab_pin.sym} 1240 290 0 1 {name=l158 lab=vdd}
-C {lab_pin.sym} 1240 450 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 1240 320 0 1 {name=l160 lab=vdd}
-C {lab_pin.sym} 1240 420 0 1 {name=l161 lab=vss}
-T {Unit: PMOS 16/2 over 31 kohm (0.2 V), NMOS 8/4 over 62 kohm (0.4 V); a unit carries I/2 = 6.3 uA at 27 C.} -900 520 0 0 0.2 0.2 {}
-T {The source side must fit in about 0.7 V (tp near vdd - 0.75 V at 85 C), so its degeneration is 0.2 V.} -900 540 0 0 0.2 0.2 {}
-T {Switches and steering: 4 um (PMOS) or 2 um (NMOS) of width a unit at L 0.5 um, about 25 mV each at full scale and 85 C.} -900 560 0 0 0.2 0.2 {}
 N -580 -870 -580 -900 {lab=vdd}
 N -580 -810 -580 -770 {lab=rpd[1:0]}
 N -620 -740 -640 -740 {lab=ip}
@@ -294,7 +199,6 @@ N -640 20 -640 -30 {lab=in}
 N -640 -30 -580 -30 {lab=in}
 N -580 -10 -580 -30 {lab=in}
 N -580 -30 -580 -40 {lab=in}
-N -900 -40 -580 -40 {lab=in}
 N -580 -40 -480 -40 {lab=in}
 N -480 -40 -480 0 {lab=in}
 N -480 60 -480 70 {lab=ng}
@@ -302,7 +206,7 @@ N 20 -870 20 -900 {lab=vdd}
 N 20 -810 20 -770 {lab=rp0}
 N -20 -740 -40 -740 {lab=pg}
 N -40 -740 -40 -790 {lab=pg}
-N 20 -710 20 -670 {lab=pd0}
+N 20 -710 20 -610 {lab=ps0}
 N 20 -610 20 -565 {lab=ps0}
 N 20 -565 20 -550 {lab=ps0}
 N 20 -565 160 -565 {lab=ps0}
@@ -314,8 +218,7 @@ N 160 -230 160 -280 {lab=dn}
 N 160 -170 160 -155 {lab=ns0}
 N 160 -155 20 -155 {lab=ns0}
 N 20 -170 20 -155 {lab=ns0}
-N 20 -155 20 -110 {lab=ns0}
-N 20 -50 20 -10 {lab=nd0}
+N 20 -155 20 -10 {lab=ns0}
 N -20 20 -40 20 {lab=ng}
 N -40 20 -40 70 {lab=ng}
 N 20 50 20 90 {lab=rn0}
@@ -324,7 +227,7 @@ N 360 -870 360 -900 {lab=vdd}
 N 360 -810 360 -770 {lab=rp1[1:0]}
 N 320 -740 300 -740 {lab=pg}
 N 300 -740 300 -790 {lab=pg}
-N 360 -710 360 -670 {lab=pd1}
+N 360 -710 360 -610 {lab=ps1}
 N 360 -610 360 -565 {lab=ps1}
 N 360 -565 360 -550 {lab=ps1}
 N 360 -565 500 -565 {lab=ps1}
@@ -336,8 +239,7 @@ N 500 -230 500 -280 {lab=dn}
 N 500 -170 500 -155 {lab=ns1}
 N 500 -155 360 -155 {lab=ns1}
 N 360 -170 360 -155 {lab=ns1}
-N 360 -155 360 -110 {lab=ns1}
-N 360 -50 360 -10 {lab=nd1}
+N 360 -155 360 -10 {lab=ns1}
 N 320 20 300 20 {lab=ng}
 N 300 20 300 70 {lab=ng}
 N 360 50 360 90 {lab=rn1[1:0]}
@@ -346,7 +248,7 @@ N 700 -870 700 -900 {lab=vdd}
 N 700 -810 700 -770 {lab=rp2[3:0]}
 N 660 -740 640 -740 {lab=pg}
 N 640 -740 640 -790 {lab=pg}
-N 700 -710 700 -670 {lab=pd2}
+N 700 -710 700 -610 {lab=ps2}
 N 700 -610 700 -565 {lab=ps2}
 N 700 -565 700 -550 {lab=ps2}
 N 700 -565 840 -565 {lab=ps2}
@@ -358,8 +260,7 @@ N 840 -230 840 -280 {lab=dn}
 N 840 -170 840 -155 {lab=ns2}
 N 840 -155 700 -155 {lab=ns2}
 N 700 -170 700 -155 {lab=ns2}
-N 700 -155 700 -110 {lab=ns2}
-N 700 -50 700 -10 {lab=nd2}
+N 700 -155 700 -10 {lab=ns2}
 N 660 20 640 20 {lab=ng}
 N 640 20 640 70 {lab=ng}
 N 700 50 700 90 {lab=rn2[3:0]}
@@ -368,7 +269,7 @@ N 1040 -870 1040 -900 {lab=vdd}
 N 1040 -810 1040 -770 {lab=rp3[7:0]}
 N 1000 -740 980 -740 {lab=pg}
 N 980 -740 980 -790 {lab=pg}
-N 1040 -710 1040 -670 {lab=pd3}
+N 1040 -710 1040 -610 {lab=ps3}
 N 1040 -610 1040 -565 {lab=ps3}
 N 1040 -565 1040 -550 {lab=ps3}
 N 1040 -565 1180 -565 {lab=ps3}
@@ -380,8 +281,7 @@ N 1180 -230 1180 -280 {lab=dn}
 N 1180 -170 1180 -155 {lab=ns3}
 N 1180 -155 1040 -155 {lab=ns3}
 N 1040 -170 1040 -155 {lab=ns3}
-N 1040 -155 1040 -110 {lab=ns3}
-N 1040 -50 1040 -10 {lab=nd3}
+N 1040 -155 1040 -10 {lab=ns3}
 N 1000 20 980 20 {lab=ng}
 N 980 20 980 70 {lab=ng}
 N 1040 50 1040 90 {lab=rn3[7:0]}
@@ -390,7 +290,7 @@ N 1380 -870 1380 -900 {lab=vdd}
 N 1380 -810 1380 -770 {lab=rp4[15:0]}
 N 1340 -740 1320 -740 {lab=pg}
 N 1320 -740 1320 -790 {lab=pg}
-N 1380 -710 1380 -670 {lab=pd4}
+N 1380 -710 1380 -610 {lab=ps4}
 N 1380 -610 1380 -565 {lab=ps4}
 N 1380 -565 1380 -550 {lab=ps4}
 N 1380 -565 1520 -565 {lab=ps4}
@@ -402,8 +302,7 @@ N 1520 -230 1520 -280 {lab=dn}
 N 1520 -170 1520 -155 {lab=ns4}
 N 1520 -155 1380 -155 {lab=ns4}
 N 1380 -170 1380 -155 {lab=ns4}
-N 1380 -155 1380 -110 {lab=ns4}
-N 1380 -50 1380 -10 {lab=nd4}
+N 1380 -155 1380 -10 {lab=ns4}
 N 1340 20 1320 20 {lab=ng}
 N 1320 20 1320 70 {lab=ng}
 N 1380 50 1380 90 {lab=rn4[15:0]}
@@ -412,7 +311,7 @@ N 1720 -870 1720 -900 {lab=vdd}
 N 1720 -810 1720 -770 {lab=rp5[31:0]}
 N 1680 -740 1660 -740 {lab=pg}
 N 1660 -740 1660 -790 {lab=pg}
-N 1720 -710 1720 -670 {lab=pd5}
+N 1720 -710 1720 -610 {lab=ps5}
 N 1720 -610 1720 -565 {lab=ps5}
 N 1720 -565 1720 -550 {lab=ps5}
 N 1720 -565 1860 -565 {lab=ps5}
@@ -424,8 +323,7 @@ N 1860 -230 1860 -280 {lab=dn}
 N 1860 -170 1860 -155 {lab=ns5}
 N 1860 -155 1720 -155 {lab=ns5}
 N 1720 -170 1720 -155 {lab=ns5}
-N 1720 -155 1720 -110 {lab=ns5}
-N 1720 -50 1720 -10 {lab=nd5}
+N 1720 -155 1720 -10 {lab=ns5}
 N 1680 20 1660 20 {lab=ng}
 N 1660 20 1660 70 {lab=ng}
 N 1720 50 1720 90 {lab=rn5[31:0]}
@@ -438,64 +336,21 @@ N -800 420 -780 420 {lab=s}
 N -740 350 -740 370 {lab=sb}
 N -740 370 -740 390 {lab=sb}
 N -740 370 -680 370 {lab=sb}
-N -510 370 -470 370 {lab=m5}
-N -450 320 -470 320 {lab=m5}
-N -470 320 -470 370 {lab=m5}
-N -470 370 -470 420 {lab=m5}
-N -470 420 -450 420 {lab=m5}
-N -410 350 -410 370 {lab=mb5}
-N -410 370 -410 390 {lab=mb5}
-N -410 370 -350 370 {lab=mb5}
-N -180 370 -140 370 {lab=m4}
-N -120 320 -140 320 {lab=m4}
-N -140 320 -140 370 {lab=m4}
-N -140 370 -140 420 {lab=m4}
-N -140 420 -120 420 {lab=m4}
-N -80 350 -80 370 {lab=mb4}
-N -80 370 -80 390 {lab=mb4}
-N -80 370 -20 370 {lab=mb4}
-N 150 370 190 370 {lab=m3}
-N 210 320 190 320 {lab=m3}
-N 190 320 190 370 {lab=m3}
-N 190 370 190 420 {lab=m3}
-N 190 420 210 420 {lab=m3}
-N 250 350 250 370 {lab=mb3}
-N 250 370 250 390 {lab=mb3}
-N 250 370 310 370 {lab=mb3}
-N 480 370 520 370 {lab=m2}
-N 540 320 520 320 {lab=m2}
-N 520 320 520 370 {lab=m2}
-N 520 370 520 420 {lab=m2}
-N 520 420 540 420 {lab=m2}
-N 580 350 580 370 {lab=mb2}
-N 580 370 580 390 {lab=mb2}
-N 580 370 640 370 {lab=mb2}
-N 810 370 850 370 {lab=m1}
-N 870 320 850 320 {lab=m1}
-N 850 320 850 370 {lab=m1}
-N 850 370 850 420 {lab=m1}
-N 850 420 870 420 {lab=m1}
-N 910 350 910 370 {lab=mb1}
-N 910 370 910 390 {lab=mb1}
-N 910 370 970 370 {lab=mb1}
-N 1140 370 1180 370 {lab=m0}
-N 1200 320 1180 320 {lab=m0}
-N 1180 320 1180 370 {lab=m0}
-N 1180 370 1180 420 {lab=m0}
-N 1180 420 1200 420 {lab=m0}
-N 1240 350 1240 370 {lab=mb0}
-N 1240 370 1240 390 {lab=mb0}
-N 1240 370 1300 370 {lab=mb0}
 N -900 -900 -580 -900 {lab=vdd}
 N -900 200 -580 200 {lab=vss}
-N -480 -790 -40 -790 {lab=pg}
-N -480 70 -40 70 {lab=ng}
+N -480 -790 -340 -790 {lab=pg}
+N -340 -790 -40 -790 {lab=pg}
+N -480 70 -220 70 {lab=ng}
+N -220 70 -40 70 {lab=ng}
 N 20 -440 360 -440 {lab=tp}
 N 160 -400 500 -400 {lab=tn}
 N 20 -320 360 -320 {lab=dp}
 N 160 -280 500 -280 {lab=dn}
-N -580 -900 20 -900 {lab=vdd}
-N -580 200 20 200 {lab=vss}
+N -580 -900 -280 -900 {lab=vdd}
+N -280 -900 -160 -900 {lab=vdd}
+N -160 -900 20 -900 {lab=vdd}
+N -580 200 -160 200 {lab=vss}
+N -160 200 20 200 {lab=vss}
 N -40 -790 300 -790 {lab=pg}
 N -40 70 300 70 {lab=ng}
 N 360 -440 700 -440 {lab=tp}
@@ -536,3 +391,176 @@ N 1040 -900 1380 -900 {lab=vdd}
 N 1380 -900 1720 -900 {lab=vdd}
 N 1040 200 1380 200 {lab=vss}
 N 1380 200 1720 200 {lab=vss}
+C {lab_pin.sym} -680 370 0 1 {name=l127 lab=sb}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 380 0 0 {name=MDAP[5:0] w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 380 0 1 {name=l201 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -280 380 0 0 {name=MDBP[5:0] w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 380 0 1 {name=l202 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 480 0 0 {name=MDCP[5:0] w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 480 0 1 {name=l203 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 570 0 0 {name=MDDP[5:0] w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 570 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 400 0 0 {name=MDIP[5:0] w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 400 0 1 {name=l205 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 500 0 0 {name=MDJP[5:0] w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 500 0 1 {name=l206 lab=vss}
+N -380 350 -380 330 {lab=vdd}
+N -260 350 -260 330 {lab=vdd}
+N -80 370 -80 330 {lab=vdd}
+N -380 330 -260 330 {lab=vdd}
+N -260 330 -80 330 {lab=vdd}
+C {lab_pin.sym} -380 330 0 0 {name=l207 lab=vdd}
+N -380 600 -380 630 {lab=vss}
+N -80 530 -80 630 {lab=vss}
+N -380 630 -80 630 {lab=vss}
+C {lab_pin.sym} -380 630 0 0 {name=l208 lab=vss}
+N -420 380 -440 380 {lab=s}
+N -440 380 -440 430 {lab=s}
+N -440 430 -440 480 {lab=s}
+N -440 480 -420 480 {lab=s}
+N -460 430 -440 430 {lab=s}
+C {lab_pin.sym} -460 430 0 0 {name=l209 lab=s}
+N -300 380 -320 380 {lab=m5,m4,m3,m2,m1,m0}
+C {lab_pin.sym} -320 380 0 0 {name=l210 lab=m5,m4,m3,m2,m1,m0}
+N -420 570 -440 570 {lab=m5,m4,m3,m2,m1,m0}
+C {lab_pin.sym} -440 570 0 0 {name=l211 lab=m5,m4,m3,m2,m1,m0}
+N -380 410 -380 440 {lab=gtp[5:0]}
+N -260 410 -260 440 {lab=gtp[5:0]}
+N -380 440 -260 440 {lab=gtp[5:0]}
+N -380 440 -380 450 {lab=gtp[5:0]}
+N -260 440 -140 440 {lab=gtp[5:0]}
+C {lab_wire.sym} -200 440 0 0 {name=l212 lab=gtp[5:0]}
+N -380 510 -380 540 {lab=xp[5:0]}
+C {lab_wire.sym} -380 525 0 0 {name=l213 lab=xp[5:0]}
+N -140 440 -140 400 {lab=gtp[5:0]}
+N -140 400 -120 400 {lab=gtp[5:0]}
+N -140 440 -140 500 {lab=gtp[5:0]}
+N -140 500 -120 500 {lab=gtp[5:0]}
+N -80 430 -80 450 {lab=gdp[5:0]}
+N -80 450 -80 470 {lab=gdp[5:0]}
+N -80 450 20 450 {lab=gdp[5:0]}
+C {lab_pin.sym} 20 450 0 1 {name=l214 lab=gdp[5:0]}
+T {NAND(s, m), then its inverse} -440 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 380 0 0 {name=MDAN[5:0] w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 380 0 1 {name=l215 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 380 0 0 {name=MDBN[5:0] w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 380 0 1 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 480 0 0 {name=MDCN[5:0] w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 480 0 1 {name=l217 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 570 0 0 {name=MDDN[5:0] w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MDIN[5:0] w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 400 0 1 {name=l219 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=MDJN[5:0] w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 500 0 1 {name=l220 lab=vss}
+N 320 350 320 330 {lab=vdd}
+N 440 350 440 330 {lab=vdd}
+N 620 370 620 330 {lab=vdd}
+N 320 330 440 330 {lab=vdd}
+N 440 330 620 330 {lab=vdd}
+C {lab_pin.sym} 320 330 0 0 {name=l221 lab=vdd}
+N 320 600 320 630 {lab=vss}
+N 620 530 620 630 {lab=vss}
+N 320 630 620 630 {lab=vss}
+C {lab_pin.sym} 320 630 0 0 {name=l222 lab=vss}
+N 280 380 260 380 {lab=sb}
+N 260 380 260 430 {lab=sb}
+N 260 430 260 480 {lab=sb}
+N 260 480 280 480 {lab=sb}
+N 240 430 260 430 {lab=sb}
+C {lab_pin.sym} 240 430 0 0 {name=l223 lab=sb}
+N 400 380 380 380 {lab=m5,m4,m3,m2,m1,m0}
+C {lab_pin.sym} 380 380 0 0 {name=l224 lab=m5,m4,m3,m2,m1,m0}
+N 280 570 260 570 {lab=m5,m4,m3,m2,m1,m0}
+C {lab_pin.sym} 260 570 0 0 {name=l225 lab=m5,m4,m3,m2,m1,m0}
+N 320 410 320 440 {lab=gtn[5:0]}
+N 440 410 440 440 {lab=gtn[5:0]}
+N 320 440 440 440 {lab=gtn[5:0]}
+N 320 440 320 450 {lab=gtn[5:0]}
+N 440 440 560 440 {lab=gtn[5:0]}
+C {lab_wire.sym} 500 440 0 0 {name=l226 lab=gtn[5:0]}
+N 320 510 320 540 {lab=xn[5:0]}
+C {lab_wire.sym} 320 525 0 0 {name=l227 lab=xn[5:0]}
+N 560 440 560 400 {lab=gtn[5:0]}
+N 560 400 580 400 {lab=gtn[5:0]}
+N 560 440 560 500 {lab=gtn[5:0]}
+N 560 500 580 500 {lab=gtn[5:0]}
+N 620 430 620 450 {lab=gdn[5:0]}
+N 620 450 620 470 {lab=gdn[5:0]}
+N 620 450 720 450 {lab=gdn[5:0]}
+C {lab_pin.sym} 720 450 0 1 {name=l228 lab=gdn[5:0]}
+T {NAND(sb, m), then its inverse} 260 660 0 0 0.2 0.2 {}
+T {Decoder: hv devices of about 1 um, static levels; they only drive the steering gates (about 0.3 pF at bit 5).} -460 730 0 0 0.2 0.2 {}
+T {NAND NMOS 2 um, two in series; inverter PMOS 2 um for roughly equal edges.} -460 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -280 -840 0 0 {name=RPR[1:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -740 0 0 {name=MPR[1:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -740 0 1 {name=l229 lab=vdd}
+N -280 -870 -280 -900 {lab=vdd}
+N -280 -810 -280 -770 {lab=rpr[1:0]}
+C {lab_wire.sym} -280 -795 0 0 {name=l230 lab=rpr[1:0]}
+N -320 -740 -340 -740 {lab=pg}
+N -340 -740 -340 -790 {lab=pg}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -620 0 0 {name=MPC w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -620 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} -320 -620 0 0 {name=l232 lab=cb}
+N -280 -710 -280 -650 {lab=pr}
+C {lab_wire.sym} -280 -680 0 0 {name=l233 lab=pr}
+N -280 -590 -280 -40 {lab=in}
+N -480 -40 -280 -40 {lab=in}
+T {MPR: two array units on pg, the NMOS diode current} -560 -1000 0 0 0.2 0.2 {}
+T {MPC 8/1 holds pr near the base nets,} -620 -530 0 0 0.2 0.2 {}
+T {where the array drains sit} -620 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 -680 0 0 {name=MXB w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -680 0 1 {name=l235 lab=vdd}
+N -160 -710 -160 -900 {lab=vdd}
+N -160 -650 -160 -640 {lab=ce}
+N -160 -640 -160 -590 {lab=ce}
+N -200 -680 -220 -680 {lab=ce}
+N -220 -680 -220 -640 {lab=ce}
+N -220 -640 -160 -640 {lab=ce}
+C {lab_wire.sym} -160 -620 0 0 {name=l236 lab=ce}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 -560 0 0 {name=MCB w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -560 0 1 {name=l237 lab=vdd}
+N -200 -560 -220 -560 {lab=cb}
+N -220 -560 -220 -510 {lab=cb}
+N -220 -510 -160 -510 {lab=cb}
+N -160 -530 -160 -510 {lab=cb}
+N -160 -510 -160 -10 {lab=cb}
+C {lab_wire.sym} -160 -300 0 0 {name=l238 lab=cb}
+C {sg13g2_pr/sg13_hv_nmos.sym} -180 20 0 0 {name=MNB w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -160 20 0 1 {name=l239 lab=vss}
+C {sg13g2_pr/rppd.sym} -160 120 0 0 {name=RNB w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -160 50 -160 90 {lab=rnb}
+N -160 150 -160 200 {lab=vss}
+N -200 20 -220 20 {lab=ng}
+N -220 20 -220 70 {lab=ng}
+T {MXB, MCB 4/1 (MCB half of MPC), one NMOS unit:} -150 -385 0 0 0.2 0.2 {}
+T {cb = vdd - 2 VSG at I/2, so pr sits near vdd - 0.7 V} -150 -365 0 0 0.2 0.2 {}
+T {Unit: PMOS 16/2 over 31 kohm (0.2 V), NMOS 8/4 over 62 kohm (0.4 V); a unit carries I/2 = 6.3 uA at 27 C.} -900 860 0 0 0.2 0.2 {}
+T {The source side must fit in about 0.6 V (tp near vdd - 0.64 V at 85 C), so its degeneration is 0.2 V.} -900 880 0 0 0.2 0.2 {}
+T {Steering: 4 um (PMOS) or 2 um (NMOS) of width a unit at L 0.5 um, about 25 mV at full scale and 85 C.} -900 900 0 0 0.2 0.2 {}
+T {An off bit has both steering devices off, so its unit holds its own drain at the rail and adds no current.} -900 920 0 0 0.2 0.2 {}
+T {Estimated wire loads (cparasitic)} 700 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 960 0 0 {name=CW0 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 700 930 0 0 {name=l240 lab=pg}
+C {lab_pin.sym} 700 990 0 0 {name=l241 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 960 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 820 930 0 0 {name=l242 lab=ng}
+C {lab_pin.sym} 820 990 0 0 {name=l243 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 960 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 940 930 0 0 {name=l244 lab=in}
+C {lab_pin.sym} 940 990 0 0 {name=l245 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1060 960 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1060 930 0 0 {name=l246 lab=tp}
+C {lab_pin.sym} 1060 990 0 0 {name=l247 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1180 960 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1180 930 0 0 {name=l248 lab=tn}
+C {lab_pin.sym} 1180 990 0 0 {name=l249 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 960 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1300 930 0 0 {name=l250 lab=dp}
+C {lab_pin.sym} 1300 990 0 0 {name=l251 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1420 960 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1420 930 0 0 {name=l252 lab=dn}
+C {lab_pin.sym} 1420 990 0 0 {name=l253 lab=vss}
+C {lab_wire.sym} -280 -300 0 0 {name=l300 lab=in}
+C {lab_wire.sym} -160 70 0 0 {name=l301 lab=rnb}

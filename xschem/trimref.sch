@@ -6,13 +6,11 @@ S {}
 E {}
 T {Origin: this file's text was first typed out from a device list by a short scratch script (not kept); the .sch is the source and is edited directly.} -860 -1120 0 0 0.2 0.2 {}
 T {trimref: PTAT current for the pair trim, I = VT ln 8 / R1, one copy on each output} -860 -960 0 0 0.35 0.35 {}
-T {ipa, ipb sink I from a trimdac's PMOS diode; ina, inb source I into its NMOS diode} -860 -910 0 0 0.25 0.25 {}
+T {ipa, ipb sink I from a trimdac's PMOS diode} -860 -910 0 0 0.25 0.25 {}
 C {iopin.sym} -860 -700 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -860 260 0 1 {name=p2 lab=vss}
 C {iopin.sym} 2640 -360 0 0 {name=p3 lab=ipa}
-C {iopin.sym} 2640 -440 0 0 {name=p4 lab=ina}
 C {iopin.sym} 2640 -320 0 0 {name=p5 lab=ipb}
-C {iopin.sym} 2640 -400 0 0 {name=p6 lab=inb}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 -600 0 0 {name=MSC w=32u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -600 0 1 {name=l1 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -700 -300 0 0 {name=MSL w=0.5u l=160u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -85,14 +83,6 @@ C {lab_wire.sym} 1820 -120 0 0 {name=l32 lab=db}
 C {lab_pin.sym} 1820 -190 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1820 -70 0 1 {name=l34 lab=vss}
 T {NMOS mirror 24/6 (144 um2, for matching), cascodes 16/1} 1040 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -600 0 0 {name=MPB w=32u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -600 0 1 {name=l35 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -480 0 0 {name=MPBC w=32u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -480 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=MPA w=32u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -600 0 1 {name=l37 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -480 0 0 {name=MPAC w=32u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -480 0 1 {name=l38 lab=vdd}
 T {PMOS mirror 32/4 (128 um2 a device, for matching), cascodes 32/1} 40 -800 0 0 0.2 0.2 {}
 N -680 -630 -680 -700 {lab=vdd}
 N -720 -600 -740 -600 {lab=pg}
@@ -166,22 +156,6 @@ N 1820 -40 1820 20 {lab=vss}
 N 1820 -220 1820 -320 {lab=ipb}
 N 1820 -320 2640 -320 {lab=ipb}
 N 1960 20 1960 260 {lab=vss}
-N 2120 -630 2120 -700 {lab=vdd}
-N 2080 -600 2060 -600 {lab=pg}
-N 2060 -600 2060 -660 {lab=pg}
-N 2120 -570 2120 -510 {lab=mb}
-N 2080 -480 2060 -480 {lab=pc}
-N 2060 -480 2060 -540 {lab=pc}
-N 2120 -450 2120 -400 {lab=inb}
-N 2120 -400 2640 -400 {lab=inb}
-N 2420 -630 2420 -700 {lab=vdd}
-N 2380 -600 2360 -600 {lab=pg}
-N 2360 -600 2360 -660 {lab=pg}
-N 2420 -570 2420 -510 {lab=ma}
-N 2380 -480 2360 -480 {lab=pc}
-N 2360 -480 2360 -540 {lab=pc}
-N 2420 -450 2420 -440 {lab=ina}
-N 2420 -440 2640 -440 {lab=ina}
 N -680 -570 -680 -400 {lab=sn}
 N -680 -400 -680 -330 {lab=sn}
 N 120 -450 120 -380 {lab=nx}
@@ -219,9 +193,22 @@ N 520 -540 760 -540 {lab=pc}
 N 580 -700 1080 -700 {lab=vdd}
 N 740 -660 1020 -660 {lab=pg}
 N 760 -540 1020 -540 {lab=pc}
-N 1080 -700 2120 -700 {lab=vdd}
-N 2120 -700 2420 -700 {lab=vdd}
-N 1020 -660 2060 -660 {lab=pg}
-N 2060 -660 2360 -660 {lab=pg}
-N 1020 -540 2060 -540 {lab=pc}
-N 2060 -540 2360 -540 {lab=pc}
+T {Estimated wire loads (cparasitic)} -820 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -800 440 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -800 410 0 0 {name=l400 lab=pg}
+C {lab_pin.sym} -800 470 0 0 {name=l401 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -680 440 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -680 410 0 0 {name=l402 lab=pc}
+C {lab_pin.sym} -680 470 0 0 {name=l403 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -560 440 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -560 410 0 0 {name=l404 lab=nc}
+C {lab_pin.sym} -560 470 0 0 {name=l405 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -440 440 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} -440 410 0 0 {name=l406 lab=nd}
+C {lab_pin.sym} -440 470 0 0 {name=l407 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -320 440 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -320 410 0 0 {name=l408 lab=ipa}
+C {lab_pin.sym} -320 470 0 0 {name=l409 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -200 440 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -200 410 0 0 {name=l410 lab=ipb}
+C {lab_pin.sym} -200 470 0 0 {name=l411 lab=vss}
