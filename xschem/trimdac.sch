@@ -340,8 +340,7 @@ N -900 -900 -580 -900 {lab=vdd}
 N -900 200 -580 200 {lab=vss}
 N -480 -790 -340 -790 {lab=pg}
 N -340 -790 -40 -790 {lab=pg}
-N -480 70 -220 70 {lab=ng}
-N -220 70 -40 70 {lab=ng}
+N -480 70 -40 70 {lab=ng}
 N 20 -440 360 -440 {lab=tp}
 N 160 -400 500 -400 {lab=tn}
 N 20 -320 360 -320 {lab=dp}
@@ -525,17 +524,13 @@ N -200 -560 -220 -560 {lab=cb}
 N -220 -560 -220 -510 {lab=cb}
 N -220 -510 -160 -510 {lab=cb}
 N -160 -530 -160 -510 {lab=cb}
-N -160 -510 -160 -10 {lab=cb}
+N -160 -510 -160 90 {lab=cb}
 C {lab_wire.sym} -160 -300 0 0 {name=l238 lab=cb}
-C {sg13g2_pr/sg13_hv_nmos.sym} -180 20 0 0 {name=MNB w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -160 20 0 1 {name=l239 lab=vss}
-C {sg13g2_pr/rppd.sym} -160 120 0 0 {name=RNB w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -160 50 -160 90 {lab=rnb}
+C {sg13g2_pr/rppd.sym} -160 120 0 0 {name=RCB w=0.5u l=480u model=rppd body=vss spiceprefix=X b=0 m=1}
 N -160 150 -160 200 {lab=vss}
-N -200 20 -220 20 {lab=ng}
-N -220 20 -220 70 {lab=ng}
-T {MXB, MCB 4/1 (MCB half of MPC), one NMOS unit:} -150 -385 0 0 0.2 0.2 {}
-T {cb = vdd - 2 VSG at I/2, so pr sits near vdd - 0.7 V} -150 -365 0 0 0.2 0.2 {}
+T {MXB, MCB 4/1 (MCB half of MPC) over RCB 250 kohm, about I/2:} -150 -385 0 0 0.2 0.2 {}
+T {cb = vdd - 2 VSG, so pr sits near vdd - 0.7 V. A resistor, not an NMOS unit on ng,} -150 -365 0 0 0.2 0.2 {}
+T {because an ng-fed sink and MPC would wait for each other at power-up} -150 -345 0 0 0.2 0.2 {}
 T {Unit: PMOS 16/2 over 31 kohm (0.2 V), NMOS 8/4 over 62 kohm (0.4 V); a unit carries I/2 = 6.3 uA at 27 C.} -900 860 0 0 0.2 0.2 {}
 T {The source side must fit in about 0.6 V (tp near vdd - 0.64 V at 85 C), so its degeneration is 0.2 V.} -900 880 0 0 0.2 0.2 {}
 T {Steering: 4 um (PMOS) or 2 um (NMOS) of width a unit at L 0.5 um, about 25 mV at full scale and 85 C.} -900 900 0 0 0.2 0.2 {}
@@ -563,4 +558,3 @@ C {sg13g2_pr/cap_cpara.sym} 1420 960 0 0 {name=CW6 model=cparasitic C=15f spicep
 C {lab_pin.sym} 1420 930 0 0 {name=l252 lab=dn}
 C {lab_pin.sym} 1420 990 0 0 {name=l253 lab=vss}
 C {lab_wire.sym} -280 -300 0 0 {name=l300 lab=in}
-C {lab_wire.sym} -160 70 0 0 {name=l301 lab=rnb}
