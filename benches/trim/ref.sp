@@ -1,46 +1,45 @@
 * trimref: PTAT current, its tracking of VT, supply rejection and start-up
-.param ton=1u tslow=1m tstep=400u
+.param ton=1u tslow=1m tstep=400u vdiode=0.66
 
 * three copies: a 1 us supply ramp, a 1 ms ramp, and a 3.0 V to 3.6 V step
 vddf vddf 0 pwl(0 0 {ton} {vdd})
 vdds vdds 0 pwl(0 0 {tslow} {vdd})
 vddv vddv 0 pwl(0 0 {ton} 3.0 {tstep} 3.0 {tstep+10u} 3.6)
-xf vddf 0 fpa fna fpb fnb trimref
-xs vdds 0 spa sna spb snb trimref
-xv vddv 0 vpa vna vpb vnb trimref
+xf vddf 0 fpa fpb trimref
+xs vdds 0 spa spb trimref
+xv vddv 0 vpa vpb trimref
 
-* loads: trimdac's diodes (two degenerated units each)
+* the fast copy drives two DACs, at code +32 and +63, into Rt and base nets
+* held where the multiplier puts them; the others a DAC's diode each
+vmfa la fpa 0
+vmfb lb fpb 0
+xdm vddf 0 la vddf vddf 0 0 0 0 0 tpm tnm dpm dnm trimdac
+xdf vddf 0 lb vddf vddf vddf vddf vddf vddf vddf tpf tnf dpf dnf trimdac
+vmtm tpm tpmr 0
+vmtf tpf tpfr 0
+xrtm tpmr dpm 0 rppd w=4u l=8u m=24 b=0
+xrtf tpfr dpf 0 rppd w=4u l=8u m=24 b=0
+xrnm tnm dnm 0 rppd w=4u l=8u m=24 b=0
+xrnf tnf dnf 0 rppd w=4u l=8u m=24 b=0
+vdpm dpm 0 pwl(0 0 {ton} {vdd-vdiode})
+vdnm dnm 0 pwl(0 0 {ton} {vdd-vdiode})
+vdpf dpf 0 pwl(0 0 {ton} {vdd-vdiode})
+vdnf dnf 0 pwl(0 0 {ton} {vdd-vdiode})
+
+* a DAC's diode: two degenerated units
 .subckt pload d sup
 xr0 sup r0 0 rppd w=0.5u l=60u m=1 b=0
 xr1 sup r1 0 rppd w=0.5u l=60u m=1 b=0
 xm0 d d r0 sup sg13_hv_pmos w=16u l=2u ng=1 m=1
 xm1 d d r1 sup sg13_hv_pmos w=16u l=2u ng=1 m=1
 .ends
-.subckt nload d
-xr0 r0 0 0 rppd w=0.5u l=120u m=1 b=0
-xr1 r1 0 0 rppd w=0.5u l=120u m=1 b=0
-xm0 d d r0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
-xm1 d d r1 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
-.ends
 
-vmfa la fpa 0
-vmfb lb fpb 0
-vmfc fna lc 0
-vmfd fnb ld 0
-xla la vddf pload
-xlb lb vddf pload
-xlc lc nload
-xld ld nload
 vms ls spa 0
 xls ls vdds pload
 xlsb spb vdds pload
-xlsc sna nload
-xlsd snb nload
 vmv lv vpa 0
 xlv lv vddv pload
 xlvb vpb vddv pload
-xlvc vna nload
-xlvd vnb nload
 
 * R1 at this corner: a bench copy of its 8 units
 vr r1t 0 1
@@ -74,8 +73,6 @@ let iff = i_f[n]
 let g = iff*r1/(vt*ln(8))
 let trim_gain_pct = 100*(g - 1)
 let i_corner_ua = iff/1u
-let ina = i(vmfc)
-let out_match_pct = 100*(iff/ina[n] - 1)
 let ipb = i(vmfb)
 let pair_match_pct = 100*(iff/ipb[n] - 1)
 
@@ -85,12 +82,23 @@ let k = vecmax((time lt 390u)*idx)
 let iv = i(vmv)
 let supply_pct = 100*(iv[n]/iv[k] - 1)
 
-* settling to 1 %, from the end of each ramp (0 if it settles during the ramp)
+* settling to 1 %, from the end of each ramp (0 if it settles during the ramp):
+* after the fast ramp, the trim current into the base nets at both codes
 let i_s = i(vms)
 let ifs = i_s[n]
-let ef = abs(i_f/iff - 1)
+let itm = i(vmtm)
+let itf = i(vmtf)
+let em = abs(itm/itm[n] - 1)
+let ef = abs(itf/itf[n] - 1)
+let er = abs(i_f/iff - 1)
+let settle_mid_us = (vecmax((em gt 0.01)*time) - 1u)/1u
+let settle_full_us = (vecmax((ef gt 0.01)*time) - 1u)/1u
+let settle_ref_us = (vecmax((er gt 0.01)*time) - 1u)/1u
+let settle_fast_us = settle_mid_us
+if settle_full_us > settle_fast_us
+  let settle_fast_us = settle_full_us
+end
 let es = abs(i_s/ifs - 1)
-let settle_fast_us = (vecmax((ef gt 0.01)*time) - 1u)/1u
 let settle_slow_us = (vecmax((es gt 0.01)*time) - 1m)/1u
 if settle_fast_us < 0
   let settle_fast_us = 0
@@ -105,10 +113,12 @@ let startup_frac_pct = 100*abs(isu[n])/iff
 
 echo "i_corner_ua = $&i_corner_ua"
 echo "trim_gain_pct = $&trim_gain_pct"
-echo "out_match_pct = $&out_match_pct"
 echo "pair_match_pct = $&pair_match_pct"
 echo "supply_pct = $&supply_pct"
 echo "settle_fast_us = $&settle_fast_us"
+echo "settle_mid_us = $&settle_mid_us"
+echo "settle_full_us = $&settle_full_us"
+echo "settle_ref_us = $&settle_ref_us"
 echo "settle_slow_us = $&settle_slow_us"
 echo "vdd_settled_v = $&vdd_settled_v"
 echo "startup_frac_pct = $&startup_frac_pct"
