@@ -1,7 +1,7 @@
 * trimdac with trimref: staircase through every code, LSB, DNL, zero and source/return match
-* bit edges of 2 us: with 0.1 us edges the run stopped at tt, and with 1 us at
-* fast_cold once the bits drove the decoder (timestep too small in trimref's npn)
-.param tstep=20u t0=50u tr=2u
+* bit edges of 1 us: with 0.1 us edges the run stopped at tt (timestep too
+* small in trimref's npn) once the gate filters were made faster
+.param tstep=20u t0=50u tr=1u
 * base nets where the multiplier puts them: the diode node of the hot,
 * low-current diode (Vx = +-0.5 V at slow_hot) reads vdd - 0.66 V; held there
 * at every corner, since cold diodes only sit lower
