@@ -24,8 +24,8 @@ emitter nodes `ep` (from `yp`'s side) and `en`.
 | ocmfb | vdd vss cm ltg iocm | compares `cm` with vdd − 0.70 V (made inside from its bias current through rppd) and drives `ltg` |
 | biasamp | vdd vss inp inn out ibamp | two-stage op amp; `ibamp` its bias current |
 | bias | vdd vss ibx iby iota ixcm iocm vcmx | Rref, pass device (gate `pg`, driven by biasamp), cascode mirrors, the 0.9 V X common-mode reference, start-up |
-| trimref | vdd vss ipa ina ipb inb | PTAT reference for the trim, I = VT·ln 8/R1, with its own start-up; sinks I from `ipa`, `ipb` and sources I into `ina`, `inb` |
-| trimdac | vdd vss ip in s m5 m4 m3 m2 m1 m0 tp tn dp dn | one pair's sign-magnitude trim DAC: a PMOS array (diode `ip`) sources code·I/2 into `tp` (s high) or `tn`, and an NMOS array (diode `in`) takes the same current back from `dp` (s high) or `dn` |
+| trimref | vdd vss ipa ipb | PTAT reference for the trim, I = VT·ln 8/R1, with its own start-up; sinks I from `ipa` and from `ipb`, one output a DAC |
+| trimdac | vdd vss ip s m5 m4 m3 m2 m1 m0 tp tn dp dn | one pair's sign-magnitude trim DAC: a PMOS array (diode `ip`) sources code·I/2 into `tp` (s high) or `tn`, and an NMOS array takes the same current back from `dp` (s high) or `dn`; the NMOS array's diode is fed by two more units of the PMOS array |
 
 The bias block instantiates no cell; `biasamp` joins it at the level above
 through the nets `pg` (pass gate, the bias loop's break point), `fb` (top of
@@ -117,13 +117,41 @@ carry none of it. The trim voltage is code·(I/2)·Rt.
 | A (pair on ep: Q1, Q2) | ta6 (sign), ta5..ta0 (magnitude) | bpa, bna | raises bpa over bp | raises bna over bn |
 | B (pair on en: Q4, Q3) | tb6 (sign), tb5..tb0 (magnitude) | bpb, bnb | raises bpb over bp | raises bnb over bn |
 
-The code is sign and magnitude, so all bits low is exactly no current, and the
-locked rows are judged there. The current is PTAT: trimref makes I = VT·ln 8/R1
+Each DAC holds a PMOS array and an NMOS array of 63 units, grouped into six
+binary-weighted bits, with one unit carrying I/2 (16/2 µm over 31 kΩ, and
+8/4 µm over 62 kΩ). The PMOS array mirrors trimref's current from its own
+diode (`ip`). The NMOS array's diode is fed by two more units of the same
+PMOS array, on the same gate line, through a cascode that holds their drain
+near the base nets, where the array's own drains sit. The current taken back
+therefore equals the current pushed in up to the match of the two arrays'
+units, and no second reference output has to match the first.
+
+Each bit's units drive its two steering devices directly, with no series
+switch. A static decoder in the cell drives the PMOS into `tp` from
+NAND(s, mk), the PMOS into `tn` from NAND(s̄, mk), the NMOS from `dp` from
+AND(s, mk) and the NMOS from `dn` from AND(s̄, mk). An off bit has both
+steering devices off, and its units hold their own drains at the rail, so no
+node floats and no current flows. Every base net and diode node then carries
+one off drain a bit whatever the sign, which keeps the zero code symmetric
+(doc/failures.md, Trim).
+
+The code is sign and magnitude, so all bits low is exactly no trim current,
+and the locked rows are judged there. The current is PTAT: trimref makes I = VT·ln 8/R1
 with R1 eight of the same rppd units in series, so I·Rt/VT is a ratio of one
 resistor unit's counts and the trim holds its value in units of VT from −40 to
 85 °C. The offsets are constant in those units, so codes found at 27 °C hold
 when hot and cold. The step is 0.144 mV and the range ±9.05 mV at 27 °C (the
-trim_dac bench at tt, schematic, in the sign-off run named in the README). Rt started at 13 units (41 Ω), which cost 0.75 dB of dynamic range
+trim_dac bench at tt, schematic cells). The DAC bench holds the diode nodes
+at vdd − 0.66 V at every corner, where the hot, low-current diode puts them
+(Vx = ±0.5 V at slow_hot, extracted core); cold diodes only sit lower. There
+the full-scale current falls short of 63 units of the PMOS diode's own
+current by 0.20 % at slow_hot, so the PMOS units keep their headroom once the
+series switches are gone. After a 1 µs supply ramp from 0 V the trim current
+at the base nets settles to 1 % within 3.4 µs of the ramp's end at every
+corner (codes +32 and +63, slowest at slow_hot), ahead of the search's first
+DC point at 5.8 µs and of x_thd's window at 7 µs. At the zero code the trim
+draws about 0.10 mA from vdd: trimref and each DAC's return copy with its
+cascode bias. Rt started at 13 units (41 Ω), which cost 0.75 dB of dynamic range
 (doc/failures.md, Trim).
 
 The codes are found from DC points, as a tester would find them (tools/trim.tcl,
