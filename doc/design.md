@@ -122,9 +122,12 @@ binary-weighted bits, with one unit carrying I/2 (16/2 µm over 31 kΩ, and
 8/4 µm over 62 kΩ). The PMOS array mirrors trimref's current from its own
 diode (`ip`). The NMOS array's diode is fed by two more units of the same
 PMOS array, on the same gate line, through a cascode that holds their drain
-near the base nets, where the array's own drains sit. The current taken back
-therefore equals the current pushed in up to the match of the two arrays'
-units, and no second reference output has to match the first.
+near the base nets, where the array's own drains sit. No second reference
+output has to match the first, so what is left in the diode node comes from
+the match of the two arrays' units and from the NMOS side's drains: the NMOS
+diode's sits at its own VGS plus degeneration, about 1.3 V, while the array's
+sit at the diode node. The second part leaves 0.39 % of the trim current at
+tt and 0.45 % at fast_hot without mismatch (trim_dac bench, schematic cells).
 
 Each bit's units drive its two steering devices directly, with no series
 switch. A static decoder in the cell drives the PMOS into `tp` from
