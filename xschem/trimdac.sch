@@ -26,11 +26,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -600 -740 0 0 {name=MPD[1:0] w=16u l=2u ng=1 m=1 
 C {lab_wire.sym} -580 -795 0 0 {name=l1 lab=rpd[1:0]}
 C {lab_pin.sym} -580 -740 0 1 {name=l2 lab=vdd}
 C {sg13g2_pr/rppd.sym} -480 -730 0 0 {name=RFP w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RFP 39 kohm into the array's own gates:} -900 -580 0 0 0.2 0.2 {}
-T {1 MHz at full scale, 0.55 MHz (0.3 us) at small codes: settled within the trim search's 2 us holds} -900 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -580 120 0 0 {name=RND[1:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 20 0 0 {name=MND[1:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} -580 65 0 0 {name=l3 lab=rnd[1:0]}
+T {RFP 39 kohm into the pg line's 98 gates (63 array units, 32 return,} -900 -580 0 0 0.2 0.2 {}
+T {one vcn feed, the diode's 2); trim_ref's settle_fast_us reads its settling} -900 -565 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -580 120 0 0 {name=RND[31:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 20 0 0 {name=MND[31:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} -580 65 0 0 {name=l3 lab=rnd[31:0]}
 C {lab_pin.sym} -580 20 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} -480 30 0 0 {name=RFN w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RFN 39 kohm into the array's own gates:} -900 -130 0 0 0.2 0.2 {}
@@ -193,7 +193,7 @@ N -580 -650 -480 -650 {lab=ip}
 N -480 -650 -480 -700 {lab=ip}
 N -480 -760 -480 -790 {lab=pg}
 N -580 150 -580 200 {lab=vss}
-N -580 50 -580 90 {lab=rnd[1:0]}
+N -580 50 -580 90 {lab=rnd[31:0]}
 N -620 20 -640 20 {lab=in}
 N -640 20 -640 -30 {lab=in}
 N -640 -30 -580 -30 {lab=in}
@@ -405,9 +405,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -100 500 0 0 {name=MDJP[5:0] w=1u l=0.5u ng=1 m=1
 C {lab_pin.sym} -80 500 0 1 {name=l206 lab=vss}
 N -380 350 -380 330 {lab=vdd}
 N -260 350 -260 330 {lab=vdd}
-N -80 370 -80 330 {lab=vdd}
+N -80 370 -80 340 {lab=vcn}
+C {lab_pin.sym} -80 340 0 1 {name=l301 lab=vcn}
 N -380 330 -260 330 {lab=vdd}
-N -260 330 -80 330 {lab=vdd}
 C {lab_pin.sym} -380 330 0 0 {name=l207 lab=vdd}
 N -380 600 -380 630 {lab=vss}
 N -80 530 -80 630 {lab=vss}
@@ -454,9 +454,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=MDJN[5:0] w=1u l=0.5u ng=1 m=1 
 C {lab_pin.sym} 620 500 0 1 {name=l220 lab=vss}
 N 320 350 320 330 {lab=vdd}
 N 440 350 440 330 {lab=vdd}
-N 620 370 620 330 {lab=vdd}
+N 620 370 620 340 {lab=vcn}
+C {lab_pin.sym} 620 340 0 1 {name=l302 lab=vcn}
 N 320 330 440 330 {lab=vdd}
-N 440 330 620 330 {lab=vdd}
 C {lab_pin.sym} 320 330 0 0 {name=l221 lab=vdd}
 N 320 600 320 630 {lab=vss}
 N 620 530 620 630 {lab=vss}
@@ -489,26 +489,29 @@ N 620 450 620 470 {lab=gdn[5:0]}
 N 620 450 720 450 {lab=gdn[5:0]}
 C {lab_pin.sym} 720 450 0 1 {name=l228 lab=gdn[5:0]}
 T {NAND(sb, m), then its inverse} 260 660 0 0 0.2 0.2 {}
-T {Decoder: hv devices of about 1 um, static levels; they only drive the steering gates (about 0.3 pF at bit 5).} -460 730 0 0 0.2 0.2 {}
+T {Decoder: hv devices of about 1 um, static levels; they only drive the steering gates (about 0.3 pF at bit 5).}
+T {The NMOS side's last inverters (MDIP, MDIN) swing from vss to vcn, so an on NMOS steering device is a cascode} -460 770 0 0 0.2 0.2 {}
+T {that holds its unit's drain at the NMOS diode's own drain voltage; an off one has its gate at vss.} -460 790 0 0 0.2 0.2 {} -460 730 0 0 0.2 0.2 {}
 T {NAND NMOS 2 um, two in series; inverter PMOS 2 um for roughly equal edges.} -460 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -280 -840 0 0 {name=RPR[1:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -740 0 0 {name=MPR[1:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -280 -840 0 0 {name=RPR[31:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -740 0 0 {name=MPR[31:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -740 0 1 {name=l229 lab=vdd}
 N -280 -870 -280 -900 {lab=vdd}
-N -280 -810 -280 -770 {lab=rpr[1:0]}
-C {lab_wire.sym} -280 -795 0 0 {name=l230 lab=rpr[1:0]}
+N -280 -810 -280 -770 {lab=rpr[31:0]}
+C {lab_wire.sym} -280 -795 0 0 {name=l230 lab=rpr[31:0]}
 N -320 -740 -340 -740 {lab=pg}
 N -340 -740 -340 -790 {lab=pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -620 0 0 {name=MPC w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -620 0 0 {name=MPC w=64u l=1u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -620 0 1 {name=l231 lab=vdd}
 C {lab_pin.sym} -320 -620 0 0 {name=l232 lab=cb}
 N -280 -710 -280 -650 {lab=pr}
 C {lab_wire.sym} -280 -680 0 0 {name=l233 lab=pr}
 N -280 -590 -280 -40 {lab=in}
 N -480 -40 -280 -40 {lab=in}
-T {MPR: two array units on pg, the NMOS diode current} -560 -1000 0 0 0.2 0.2 {}
-T {MPC 8/1 holds pr near the base nets,} -620 -530 0 0 0.2 0.2 {}
-T {where the array drains sit} -620 -510 0 0 0.2 0.2 {}
+T {MPR: 32 array units on pg, the NMOS diode current (32 against the 63-unit arrays,} -560 -975 0 0 0.2 0.2 {}
+T {with MND's 32: 0.07 % sigma left in the diode node)} -560 -960 0 0 0.2 0.2 {}
+T {MPC 64/1, at twice MCB's current density, holds pr} -620 -530 0 0 0.2 0.2 {}
+T {0.02 to 0.2 V below the array drains (saturated at slow_hot)} -620 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -180 -680 0 0 {name=MXB w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -680 0 1 {name=l235 lab=vdd}
 N -160 -710 -160 -900 {lab=vdd}
@@ -528,8 +531,8 @@ N -160 -510 -160 90 {lab=cb}
 C {lab_wire.sym} -160 -300 0 0 {name=l238 lab=cb}
 C {sg13g2_pr/rppd.sym} -160 120 0 0 {name=RCB w=0.5u l=480u model=rppd body=vss spiceprefix=X b=0 m=1}
 N -160 150 -160 200 {lab=vss}
-T {MXB, MCB 4/1 (MCB half of MPC) over RCB 250 kohm, about I/2:} -150 -385 0 0 0.2 0.2 {}
-T {cb = vdd - 2 VSG, so pr sits near vdd - 0.7 V. A resistor, not an NMOS unit on ng,} -150 -365 0 0 0.2 0.2 {}
+T {MXB, MCB 4/1 over RCB 250 kohm, about I/2:} -150 -385 0 0 0.2 0.2 {}
+T {cb = vdd - 2 VSG, so pr sits near vdd - 0.65 V. A resistor, not an NMOS unit on ng,} -150 -365 0 0 0.2 0.2 {}
 T {because an ng-fed sink and MPC would wait for each other at power-up} -150 -345 0 0 0.2 0.2 {}
 T {Unit: PMOS 16/2 over 31 kohm (0.2 V), NMOS 8/4 over 62 kohm (0.4 V); a unit carries I/2 = 6.3 uA at 27 C.} -900 860 0 0 0.2 0.2 {}
 T {The source side must fit in about 0.6 V (tp near vdd - 0.64 V at 85 C), so its degeneration is 0.2 V.} -900 880 0 0 0.2 0.2 {}
@@ -558,3 +561,40 @@ C {sg13g2_pr/cap_cpara.sym} 1420 960 0 0 {name=CW6 model=cparasitic C=15f spicep
 C {lab_pin.sym} 1420 930 0 0 {name=l252 lab=dn}
 C {lab_pin.sym} 1420 990 0 0 {name=l253 lab=vss}
 C {lab_wire.sym} -280 -300 0 0 {name=l300 lab=in}
+C {lab_pin.sym} 1020 300 0 0 {name=l310 lab=vdd}
+N 1020 300 1020 310 {lab=vdd}
+C {sg13g2_pr/rppd.sym} 1020 340 0 0 {name=RPV w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1020 370 1020 400 {lab=rpv}
+C {lab_wire.sym} 1020 385 0 0 {name=l317 lab=rpv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 430 0 0 {name=MPV w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 430 0 1 {name=l311 lab=vdd}
+N 980 430 960 430 {lab=pg}
+C {lab_pin.sym} 960 430 0 0 {name=l312 lab=pg}
+N 1020 460 1020 500 {lab=vcn}
+N 1020 480 1100 480 {lab=vcn}
+C {lab_pin.sym} 1100 480 0 1 {name=l313 lab=vcn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 530 0 0 {name=MCN w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 530 0 1 {name=l314 lab=vss}
+N 980 530 960 530 {lab=vcn}
+N 960 530 960 480 {lab=vcn}
+N 960 480 1020 480 {lab=vcn}
+N 1020 560 1020 600 {lab=nv}
+C {lab_wire.sym} 1020 570 0 0 {name=l318 lab=nv}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 630 0 0 {name=MNV w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 630 0 1 {name=l315 lab=vss}
+N 980 630 960 630 {lab=nv}
+N 960 630 960 580 {lab=nv}
+N 960 580 1020 580 {lab=nv}
+N 1020 660 1020 690 {lab=rnv}
+C {lab_wire.sym} 1020 675 0 0 {name=l319 lab=rnv}
+C {sg13g2_pr/rppd.sym} 1020 720 0 0 {name=RNV w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1020 750 1020 770 {lab=vss}
+C {lab_pin.sym} 1020 770 0 0 {name=l316 lab=vss}
+T {vcn: the NMOS steering level} 900 250 0 0 0.25 0.25 {}
+T {MPV: one array unit on pg} 1120 420 0 0 0.2 0.2 {}
+T {MCN 2/0.5: a steering device's width for one unit,} 1120 520 0 0 0.2 0.2 {}
+T {so vcn is one steering VGS above nv} 1120 540 0 0 0.2 0.2 {}
+T {MNV, RNV: one NMOS unit, diode-connected,} 1120 620 0 0 0.2 0.2 {}
+T {so nv sits at the drain voltage of MND} 1120 640 0 0 0.2 0.2 {}
+T {A branch of its own rather than a diode stacked on MND: stacked, vcn reached 2.57 V at slow_hot} 900 800 0 0 0.2 0.2 {}
+T {(3.0 V) and left MPR 0.18 V, in triode; this one costs one unit's current} 900 820 0 0 0.2 0.2 {}
