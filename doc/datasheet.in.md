@@ -136,7 +136,7 @@ multiple of VT, as the offsets are.
 | Code | sign and magnitude, 7 bits a pair (ta6..ta0, tb6..tb0); all low is exactly no trim current |
 | Step | I·Rt/2 with I = VT·ln 8/R1 and Rt, R1 of one rppd unit; about 0.14 mV at 27 °C (trim_step below) |
 | Range | ±63 steps, about ±9 mV at 27 °C (trim_range below) |
-| Power | about 0.10 mA from vdd at the zero code (the reference and each DAC's return copy); at full code on both knobs about 0.8 mA more |
+| Power | about 0.50 mA from vdd at the zero code (the reference and each DAC's 32-unit return copy); at full code on both knobs about 0.8 mA more |
 
 The search (tools/trim.tcl) measures DC points only. At Vy = ±0.5 V it takes
 the curvature of Vout in Vx (the mean of Vout at Vx = ±0.4 V less Vout at

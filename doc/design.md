@@ -120,14 +120,22 @@ carry none of it. The trim voltage is code·(I/2)·Rt.
 Each DAC holds a PMOS array and an NMOS array of 63 units, grouped into six
 binary-weighted bits, with one unit carrying I/2 (16/2 µm over 31 kΩ, and
 8/4 µm over 62 kΩ). The PMOS array mirrors trimref's current from its own
-diode (`ip`). The NMOS array's diode is fed by two more units of the same
-PMOS array, on the same gate line, through a cascode that holds their drain
-near the base nets, where the array's own drains sit. No second reference
+diode (`ip`). The NMOS array's diode, 32 NMOS units, is fed by 32 more units
+of the same PMOS array, on the same gate line, through a cascode that holds
+their drain 0.02 to 0.2 V below the array's own drains. No second reference
 output has to match the first, so what is left in the diode node comes from
-the match of the two arrays' units and from the NMOS side's drains: the NMOS
-diode's sits at its own VGS plus degeneration, about 1.3 V, while the array's
-sit at the diode node. The second part leaves 0.39 % of the trim current at
-tt and 0.45 % at fast_hot without mismatch (trim_dac bench, schematic cells).
+the match of the arrays' units against the 32-unit copy and diode, and from
+the drain voltages. The NMOS diode's drain sits at its own VGS plus
+degeneration (1.19 to 1.50 V over the corners), so the NMOS steering devices
+are driven high to `vcn` rather than vdd, and an on steering device is a
+cascode that holds its units' drains at that same voltage (within 34 mV).
+`vcn` comes from a branch of its own: one PMOS unit on the gate line into a
+diode of one unit's steering width, stacked on a diode-connected NMOS unit.
+Stacked on the NMOS diode itself, `vcn` reached 2.57 V at slow_hot and left
+the return copy 0.18 V, in triode. With the 63 units of a side against a
+copy and diode of two units each, the current left at full scale had a sigma
+of 0.26 % over mismatch; 32 units each bring it to 0.06 %, for 0.40 mA more
+from vdd at tt (the power row went from 14.72 to 16.04 mW).
 
 Each bit's units drive its two steering devices directly, with no series
 switch. A static decoder in the cell drives the PMOS into `tp` from
@@ -153,8 +161,8 @@ series switches are gone. After a 1 µs supply ramp from 0 V the trim current
 at the base nets settles to 1 % within 3.4 µs of the ramp's end at every
 corner (codes +32 and +63, slowest at slow_hot), ahead of the search's first
 DC point at 5.8 µs and of x_thd's window at 7 µs. At the zero code the trim
-draws about 0.10 mA from vdd: trimref and each DAC's return copy with its
-cascode bias. Rt started at 13 units (41 Ω), which cost 0.75 dB of dynamic range
+draws about 0.50 mA from vdd: trimref and each DAC's return copy with its
+cascode bias and `vcn` branch. Rt started at 13 units (41 Ω), which cost 0.75 dB of dynamic range
 (doc/failures.md, Trim).
 
 The codes are found from DC points, as a tester would find them (tools/trim.tcl,
