@@ -49,10 +49,17 @@ test bits {sign and magnitude levels, bit 6 first} -body {
     list [trim::bits 0] [trim::bits -5] [trim::bits 37] [trim::bits 63] [trim::bits -63]
 } -result {{0 0 0 0 0 0 0} {0 0 0 0 1 0 1} {1 1 0 0 1 0 1} {1 1 1 1 1 1 1} {0 1 1 1 1 1 1}}
 
-# failures
-test past-range {a code past +-63 is an error, not a clamp} -body {
-    codes trim_past_range
-} -returnCodes error -match glob -result {knob a needs code 70.0, past the range of +-63}
+# clamps and failures
+test past-range {a code past +-63 is clamped to the range's end, and the clamp is named} -body {
+    set points [trim::read_search [trim::read_file [file join $::cases trim_past_range.log]]]
+    set values [trim::newton [trim::curvature $points 0] [trim::curvature $points 1] \
+        [trim::curvature $points 2] {0 0} {32 32}]
+    list [trim::round_codes $values] [trim::clamp_notes $values]
+} -result {{63 5} {{knob a clamped: needs code 70.0, set to 63}}}
+
+test past-range-negative {a negative code past the range clamps to -63; a code within it is left} -body {
+    list [trim::round_codes {-80.2 62.6}] [trim::clamp_notes {-80.2 62.6}]
+} -result {{-63 63} {{knob a clamped: needs code -80.2, set to -63}}}
 
 test missing-point {a log with 17 points fails} -body {
     codes trim_missing

@@ -7,6 +7,7 @@ namespace eval trim {
     variable vy 0.5
     variable vx {-0.4 0 0.4}
     variable temperatures {27 -40 85}
+    variable jobs 3             ;# ngspice runs side by side for the checks at the codes
 }
 
 proc trim::is_number {v} {
@@ -82,18 +83,29 @@ proc trim::newton {c0 ca cb base steps} {
     list [expr {$base_a + (-$p0*$gbn + $n0*$gbp)/$det}] [expr {$base_b + (-$n0*$gap + $p0*$gan)/$det}]
 }
 
-# Nearest codes; a code past the range is an error, not a clamp
+# Nearest codes, each clamped to the range: a tester sets the nearest code it
+# has and lets the part fail on its THD, so a knob past the end is no error.
 proc trim::round_codes {values} {
     variable range
     set codes {}
-    foreach name {a b} value $values {
+    foreach value $values {
         set code [expr {int(round($value))}]
-        if {abs($code) > $range} {
-            error [format "knob %s needs code %.1f, past the range of +-%d" $name $value $range]
-        }
-        lappend codes $code
+        lappend codes [expr {max(-$range, min($range, $code))}]
     }
     return $codes
+}
+
+# One line for each knob whose unrounded code lies past the range
+proc trim::clamp_notes {values} {
+    variable range
+    set notes {}
+    foreach name {a b} value $values {
+        if {abs(int(round($value))) > $range} {
+            lappend notes [format "knob %s clamped: needs code %.1f, set to %d" $name $value \
+                [expr {$value < 0 ? -$range : $range}]]
+        }
+    }
+    return $notes
 }
 
 proc trim::solve {c0 ca cb {base {0 0}} {steps {}}} {
@@ -223,6 +235,30 @@ proc trim::ngspice {deck log} {
     }
 }
 
+# Several decks, at most $jobs at once; a deck that fails is an error once all
+# have ended.  Each run writes its own log.
+proc trim::ngspice_all {decks} {
+    variable jobs
+    set running {}
+    set failed {}
+    foreach deck $decks {
+        if {[llength $running] >= $jobs} {
+            lassign [lindex $running 0] channel done
+            set running [lrange $running 1 end]
+            if {[catch {close $channel}]} { lappend failed $done }
+        }
+        set log [file rootname $deck].log
+        lappend running [list [open [list | ngspice -b $deck >& $log] w] $deck]
+    }
+    foreach entry $running {
+        lassign $entry channel done
+        if {[catch {close $channel}]} { lappend failed $done }
+    }
+    if {[llength $failed]} {
+        error "ngspice failed on [join $failed {, }] (see their logs)"
+    }
+}
+
 # The multiplier's levels for the run folder: spice/phoquad.spice with the
 # X transconductor inline and the core left to the run's netlist.
 proc trim::top {root} {
@@ -278,6 +314,7 @@ proc trim::main {} {
             set c($pass) [curvature $points 0]
             set values [newton $c($pass) [curvature $points 1] [curvature $points 2] [lindex $slots 0] $steps]
             set found($pass) [round_codes $values]
+            set notes($pass) [clamp_notes $values]
             lassign [probe $found($pass)] s0 s1 s2 steps
             set slots [list $s0 $s1 $s2]
         }
@@ -288,24 +325,29 @@ proc trim::main {} {
         puts [format "curvature %s: %.3f mV at Vy = +0.5 V, %.3f mV at Vy = -0.5 V" $what \
             [expr {1e3*[lindex $c($pass) 0]}] [expr {1e3*[lindex $c($pass) 1]}]]
     }
+    foreach pass {1 2} {
+        foreach note $notes($pass) { puts "pass $pass: $note" }
+    }
     puts "first pass: code_a [lindex $found(1) 0], code_b [lindex $found(1) 1]"
     puts "code_a = $code_a"
     puts "code_b = $code_b"
 
-    # x_thd's stimulus at each temperature, the DC grid at 27 C
+    # x_thd's stimulus and the DC grid at each temperature, side by side
     if {[catch {
+        set decks {}
         foreach temperature $temperatures {
             set name [string map {- m} $temperature]
-            set fh [open thd_$name.sp w]
-            puts $fh [derive $root x_thd $codes $temperature]
-            close $fh
-            ngspice thd_$name.sp thd_$name.log
+            foreach bench {x_thd dc_grid} prefix {thd grid} {
+                set fh [open ${prefix}_$name.sp w]
+                puts $fh [derive $root $bench $codes $temperature]
+                close $fh
+                lappend decks ${prefix}_$name.sp
+            }
+        }
+        ngspice_all $decks
+        foreach temperature $temperatures {
+            set name [string map {- m} $temperature]
             set thd($name) [dict get [::thd::read thd_$name.log] thd_dbc]
-
-            set fh [open grid_$name.sp w]
-            puts $fh [derive $root dc_grid $codes $temperature]
-            close $fh
-            ngspice grid_$name.sp grid_$name.log
             lassign [grid_figures [read_file grid_$name.log]] product($name) even($name) odd($name)
         }
     } message]} { fail $message }
