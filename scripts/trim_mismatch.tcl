@@ -5,8 +5,9 @@
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 set samples 24
-set jobs 5
-set jobs_before 3
+# the trim bench runs up to three ngspice runs of its own a sample
+set jobs 3
+set jobs_before 7
 set temperatures {27 -40 85}
 set trimmed build/signoff/trim_mismatch
 set untrimmed build/signoff/trim_mismatch_before
@@ -39,9 +40,10 @@ foreach column {thd_before thd_after product_before product_after} {
 }
 set misses 0
 set failed {}
+set leftover {}
 for {set n 1} {$n <= $samples} {incr n} {
     set log $trimmed/spec/trim/tt_sample_$n/command.log
-    set names {code_a code_b residual_even_mv residual_odd_mv}
+    set names {code_a code_b residual_even_mv residual_odd_mv x_offset_mv y_offset_mv out_offset_mv k_per_v}
     foreach temperature $temperatures {
         set t [string map {- m} $temperature]
         lappend names thd_dbc_$t product_err_pct_$t
@@ -78,6 +80,18 @@ for {set n 1} {$n <= $samples} {incr n} {
     }
     incr misses $miss
     lappend rows $row
+
+    # what the pair trim can't reach, for a sample over 3 %FS at 27 C: each
+    # term as a share of full scale (0.25 V) at the grid's corner, Vx = Vy = 0.5 V
+    if {[dict get $after product_err_pct_27] > 3} {
+        set k [dict get $after k_per_v]
+        lappend leftover [list $n [format %.2f [dict get $after product_err_pct_27]] \
+            [format "%.2f (%.2f mV)" [expr {abs(0.2*$k*[dict get $after x_offset_mv])}] [dict get $after x_offset_mv]] \
+            [format "%.2f (%.2f mV)" [expr {abs(0.2*$k*[dict get $after y_offset_mv])}] [dict get $after y_offset_mv]] \
+            [format "%.2f (%.2f mV)" [expr {abs(0.4*[dict get $after out_offset_mv])}] [dict get $after out_offset_mv]] \
+            [format "%.2f (K = %.4f)" [expr {abs(100*($k - 1))}] $k] \
+            [format "%.2f (%.2f mV)" [expr {abs(0.4*[dict get $after residual_even_mv])}] [dict get $after residual_even_mv]]]
+    }
 }
 
 # record
@@ -108,6 +122,15 @@ foreach column {thd_before thd_after product_before product_after} label {
     set cells {}
     foreach temperature $temperatures { lappend cells [format %.2f [dict get $worst $column $temperature]] }
     puts $fh "| $label | [join $cells { | }] |"
+}
+if {[llength $leftover]} {
+    puts $fh "\n## What is left where the product error stays over 3 %FS\n"
+    puts $fh "Each term of the trimmed DC grid at 27 C as a share of full scale at Vx = Vy = 0.5 V (%FS), with its"
+    puts $fh "size: the X and Y offsets (input-referred), the output offset, K's distance from 1/V, and the even"
+    puts $fh "term that the pair trim leaves. The pair trim reaches only the last.\n"
+    puts $fh "| Sample | Product after | X offset | Y offset | Output offset | K | Even term |"
+    puts $fh "|---|---|---|---|---|---|---|"
+    foreach row $leftover { puts $fh "| [join $row { | }] |" }
 }
 puts $fh "\n## Every sample\n"
 puts $fh "x_thd in dBc and the product error in %FS, before and after trim.\n"

@@ -49,6 +49,13 @@ test bits {sign and magnitude levels, bit 6 first} -body {
     list [trim::bits 0] [trim::bits -5] [trim::bits 37] [trim::bits 63] [trim::bits -63]
 } -result {{0 0 0 0 0 0 0} {0 0 0 0 1 0 1} {1 1 0 0 1 0 1} {1 1 1 1 1 1 1} {0 1 1 1 1 1 1}}
 
+test grid-figures {a made-up trimmed grid gives its figures, terms and output offset} -body {
+    set f [trim::grid_figures [trim::read_file [file join $::cases trim_grid.log]]]
+    list [dict get $f k_per_v] [dict get $f x_offset_mv] [dict get $f y_offset_mv] \
+        [format %.4f [dict get $f even_mv]] [format %.4f [dict get $f odd_mv]] \
+        [format %.4f [dict get $f out_offset_mv]]
+} -result {0.98 2.0 -1.0 -0.5000 0.9800 2.0000}
+
 # clamps and failures
 test past-range {a code past +-63 is clamped to the range's end, and the clamp is named} -body {
     set points [trim::read_search [trim::read_file [file join $::cases trim_past_range.log]]]
@@ -72,6 +79,10 @@ test garbled-point {a point printed as nan fails} -body {
 test order {points out of the deck's order fail} -body {
     codes trim_order
 } -returnCodes error -match glob -result {search log: point (0, 0.5, 0) where (0, 0.5, -0.4) was expected}
+
+test grid-no-k {a grid log without its K line fails} -body {
+    trim::grid_figures [trim::read_file [file join $::cases trim_grid_short.log]]
+} -returnCodes error -result {grid log: no k_per_v}
 
 test no-log {a missing log fails} -body {
     codes trim_nothing_here

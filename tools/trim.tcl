@@ -156,15 +156,16 @@ proc trim::bits {code} {
     return $levels
 }
 
-# dc_grid's own product error (%FS), and from its grid lines the even term in
-# Vx at Vy = 0 and the odd term in Vy at Vx = 0 (mV)
+# dc_grid's own figures (product error, K, X and Y offsets), and from its grid
+# lines the even term in Vx at Vy = 0, the odd term in Vy at Vx = 0 and the
+# output at the origin (mV).  Returns a dict.
 proc trim::grid_figures {text} {
     set points {}
-    set product {}
+    set figures {}
     foreach line [split $text \n] {
-        if {[regexp {^product_err_pct = (\S+)\s*$} $line -> value]} {
-            if {![is_number $value] || $product ne ""} { error "grid log: '$line' is not one number" }
-            set product $value
+        if {[regexp {^(product_err_pct|k_per_v|x_offset_mv|y_offset_mv) = (\S+)\s*$} $line -> name value]} {
+            if {![is_number $value] || [dict exists $figures $name]} { error "grid log: '$line' is not one number" }
+            dict set figures $name $value
             continue
         }
         if {![regexp {^grid } $line]} { continue }
@@ -173,12 +174,17 @@ proc trim::grid_figures {text} {
         }
         dict set points [list [expr {double($x)}] [expr {double($y)}]] $vo
     }
-    if {$product eq ""} { error "grid log: no product_err_pct" }
+    foreach name {product_err_pct k_per_v x_offset_mv y_offset_mv} {
+        if {![dict exists $figures $name]} { error "grid log: no $name" }
+    }
     if {[dict size $points] != 25} { error "grid log: [dict size $points] points, wanted 25" }
     set even [expr {([dict get $points {0.5 0.0}] + [dict get $points {-0.5 0.0}])/2
                     - [dict get $points {0.0 0.0}]}]
     set odd [expr {([dict get $points {0.0 0.5}] - [dict get $points {0.0 -0.5}])/2}]
-    return [list $product [expr {1e3*$even}] [expr {1e3*$odd}]]
+    dict set figures even_mv [expr {1e3*$even}]
+    dict set figures odd_mv [expr {1e3*$odd}]
+    dict set figures out_offset_mv [expr {1e3*[dict get $points {0.0 0.0}]}]
+    return $figures
 }
 
 proc trim::read_file {path} {
@@ -348,19 +354,22 @@ proc trim::main {} {
         foreach temperature $temperatures {
             set name [string map {- m} $temperature]
             set thd($name) [dict get [::thd::read thd_$name.log] thd_dbc]
-            lassign [grid_figures [read_file grid_$name.log]] product($name) even($name) odd($name)
+            set grid($name) [grid_figures [read_file grid_$name.log]]
         }
     } message]} { fail $message }
 
-    puts [format "residual_even_mv = %.4f" $even(27)]
-    puts [format "residual_odd_mv = %.4f" $odd(27)]
+    # what the pair trim leaves at 27 C, and the offsets that it does not reach
+    foreach {label name} {residual_even_mv even_mv residual_odd_mv odd_mv x_offset_mv x_offset_mv
+                          y_offset_mv y_offset_mv out_offset_mv out_offset_mv k_per_v k_per_v} {
+        puts [format "%s = %.5g" $label [dict get $grid(27) $name]]
+    }
     foreach temperature $temperatures {
         set name [string map {- m} $temperature]
         puts [format "thd_dbc_%s = %.3f" $name $thd($name)]
     }
     foreach temperature $temperatures {
         set name [string map {- m} $temperature]
-        puts [format "product_err_pct_%s = %.4f" $name $product($name)]
+        puts [format "product_err_pct_%s = %.4f" $name [dict get $grid($name) product_err_pct]]
     }
 }
 

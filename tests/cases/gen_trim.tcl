@@ -79,3 +79,21 @@ write trim_sign_gain_1 "knob A's gain 0.0029 positive, 0.0026 negative; codes -4
     [points {*}$knobs]
 write trim_sign_gain_2 "as trim_sign_gain_1; second pass about (-36, 17)" \
     [points {*}$knobs {{-36 17} {-52 17} {-36 33}}]
+
+# a trimmed DC grid log: Vout = K Vx Vy + K dx Vy + K Vx dy + c (1 - (2 Vx)^2) + vos,
+# with the four figures that dc_grid prints
+proc grid_lines {k dx dy c vos} {
+    set lines {}
+    foreach vx {-0.5 -0.25 0 0.25 0.5} {
+        foreach vy {-0.5 -0.25 0 0.25 0.5} {
+            set vo [expr {$k*($vx*$vy + $dx*$vy + $vx*$dy) + $c*(1 - 4*$vx*$vx) + $vos}]
+            lappend lines [format "grid vx=%s vy=%s vout=%.9e vcm=2.6" $vx $vy $vo]
+        }
+    }
+    lappend lines "k_per_v = $k" "product_err_pct = 1.25" \
+        "y_offset_mv = [expr {1e3*$dy}]" "x_offset_mv = [expr {1e3*$dx}]"
+    return $lines
+}
+set lines [grid_lines 0.98 0.002 -0.001 0.0005 0.0015]
+write trim_grid "K 0.98, X offset 2 mV, Y offset -1 mV, curvature 0.5 mV, output offset 1.5 mV" $lines
+write trim_grid_short "trim_grid without its K line" [lsearch -all -inline -not $lines k_per_v*]
