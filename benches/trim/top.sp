@@ -1,7 +1,8 @@
 * trim_top: the trim codes through the multiplier's own ports, without mismatch
-* A staircase of codes on each knob in turn (+1 +2 +4 +8 +16 +32 +63 -63) at
-* Vx = Vy = 0 moves each pair's base nets; the steps, taken against the zero
-* code, give each magnitude bit's weight and the sign's symmetry in LSB.
+* Both knobs step through codes at Vx = Vy = 0, knob A through +1 +2 +4 +8 +16
+* +32 +63 -63 and knob B through the same codes in the reverse order, so that
+* a swap of the two buses shows too.  Each knob's trim voltage is read across
+* its own trim resistors, (bpa - bp) - (bna - bn), against the zero code.
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param xcm=0.9 ycm=1.2
@@ -20,55 +21,67 @@ vyn  yns 0 pwl(0 0 1u {vdd-ycm})
 ryp  yps yp 50
 ryn  yns yn 50
 
-* codes, one slot of ts each from t1: knob A in slots 1 to 8 (+1 +2 +4 +8
-* +16 +32 +63 -63), knob B in slots 9 to 16; sign high for a positive code
-.param t1=6u ts=2u
-vta6 ta6 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+10n} {vdd} {t1+7*ts} {vdd} {t1+7*ts+10n} 0)
-vta0 ta0 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+10n} {vdd} {t1+1*ts} {vdd} {t1+1*ts+10n} 0 {t1+6*ts} 0 {t1+6*ts+10n} {vdd} {t1+8*ts} {vdd} {t1+8*ts+10n} 0)
-vta1 ta1 0 pwl(0 0 {t1+1*ts} 0 {t1+1*ts+10n} {vdd} {t1+2*ts} {vdd} {t1+2*ts+10n} 0 {t1+6*ts} 0 {t1+6*ts+10n} {vdd} {t1+8*ts} {vdd} {t1+8*ts+10n} 0)
-vta2 ta2 0 pwl(0 0 {t1+2*ts} 0 {t1+2*ts+10n} {vdd} {t1+3*ts} {vdd} {t1+3*ts+10n} 0 {t1+6*ts} 0 {t1+6*ts+10n} {vdd} {t1+8*ts} {vdd} {t1+8*ts+10n} 0)
-vta3 ta3 0 pwl(0 0 {t1+3*ts} 0 {t1+3*ts+10n} {vdd} {t1+4*ts} {vdd} {t1+4*ts+10n} 0 {t1+6*ts} 0 {t1+6*ts+10n} {vdd} {t1+8*ts} {vdd} {t1+8*ts+10n} 0)
-vta4 ta4 0 pwl(0 0 {t1+4*ts} 0 {t1+4*ts+10n} {vdd} {t1+5*ts} {vdd} {t1+5*ts+10n} 0 {t1+6*ts} 0 {t1+6*ts+10n} {vdd} {t1+8*ts} {vdd} {t1+8*ts+10n} 0)
-vta5 ta5 0 pwl(0 0 {t1+5*ts} 0 {t1+5*ts+10n} {vdd} {t1+8*ts} {vdd} {t1+8*ts+10n} 0)
-vtb6 tb6 0 pwl(0 0 {t1+8*ts} 0 {t1+8*ts+10n} {vdd} {t1+15*ts} {vdd} {t1+15*ts+10n} 0)
-vtb0 tb0 0 pwl(0 0 {t1+8*ts} 0 {t1+8*ts+10n} {vdd} {t1+9*ts} {vdd} {t1+9*ts+10n} 0 {t1+14*ts} 0 {t1+14*ts+10n} {vdd} {t1+16*ts} {vdd} {t1+16*ts+10n} 0)
-vtb1 tb1 0 pwl(0 0 {t1+9*ts} 0 {t1+9*ts+10n} {vdd} {t1+10*ts} {vdd} {t1+10*ts+10n} 0 {t1+14*ts} 0 {t1+14*ts+10n} {vdd} {t1+16*ts} {vdd} {t1+16*ts+10n} 0)
-vtb2 tb2 0 pwl(0 0 {t1+10*ts} 0 {t1+10*ts+10n} {vdd} {t1+11*ts} {vdd} {t1+11*ts+10n} 0 {t1+14*ts} 0 {t1+14*ts+10n} {vdd} {t1+16*ts} {vdd} {t1+16*ts+10n} 0)
-vtb3 tb3 0 pwl(0 0 {t1+11*ts} 0 {t1+11*ts+10n} {vdd} {t1+12*ts} {vdd} {t1+12*ts+10n} 0 {t1+14*ts} 0 {t1+14*ts+10n} {vdd} {t1+16*ts} {vdd} {t1+16*ts+10n} 0)
-vtb4 tb4 0 pwl(0 0 {t1+12*ts} 0 {t1+12*ts+10n} {vdd} {t1+13*ts} {vdd} {t1+13*ts+10n} 0 {t1+14*ts} 0 {t1+14*ts+10n} {vdd} {t1+16*ts} {vdd} {t1+16*ts+10n} 0)
-vtb5 tb5 0 pwl(0 0 {t1+13*ts} 0 {t1+13*ts+10n} {vdd} {t1+16*ts} {vdd} {t1+16*ts+10n} 0)
+* codes, one slot of ts each from t1 (A: +1 +2 +4 +8 +16 +32 +63 -63, B the
+* reverse); sign high for a positive code.  The bits move in te: the decoded
+* steering gates switch with them, and 10 ns edges stopped the run (timestep
+* too small in the output load).  A slot of 3 us: a step of five bits kicks
+* the DAC's filtered gate lines, which settle to 0.01 mV in about 3 us.
+.param t1=6u ts=3u te=200n
+vta6 ta6 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+7*ts} {vdd} {t1+7*ts+te} 0)
+vta5 ta5 0 pwl(0 0 {t1+5*ts} 0 {t1+5*ts+te} {vdd})
+vta4 ta4 0 pwl(0 0 {t1+4*ts} 0 {t1+4*ts+te} {vdd} {t1+5*ts} {vdd} {t1+5*ts+te} 0 {t1+6*ts} 0 {t1+6*ts+te} {vdd})
+vta3 ta3 0 pwl(0 0 {t1+3*ts} 0 {t1+3*ts+te} {vdd} {t1+4*ts} {vdd} {t1+4*ts+te} 0 {t1+6*ts} 0 {t1+6*ts+te} {vdd})
+vta2 ta2 0 pwl(0 0 {t1+2*ts} 0 {t1+2*ts+te} {vdd} {t1+3*ts} {vdd} {t1+3*ts+te} 0 {t1+6*ts} 0 {t1+6*ts+te} {vdd})
+vta1 ta1 0 pwl(0 0 {t1+1*ts} 0 {t1+1*ts+te} {vdd} {t1+2*ts} {vdd} {t1+2*ts+te} 0 {t1+6*ts} 0 {t1+6*ts+te} {vdd})
+vta0 ta0 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+1*ts} {vdd} {t1+1*ts+te} 0 {t1+6*ts} 0 {t1+6*ts+te} {vdd})
+vtb6 tb6 0 pwl(0 0 {t1+1*ts} 0 {t1+1*ts+te} {vdd})
+vtb5 tb5 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+3*ts} {vdd} {t1+3*ts+te} 0)
+vtb4 tb4 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+2*ts} {vdd} {t1+2*ts+te} 0 {t1+3*ts} 0 {t1+3*ts+te} {vdd} {t1+4*ts} {vdd} {t1+4*ts+te} 0)
+vtb3 tb3 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+2*ts} {vdd} {t1+2*ts+te} 0 {t1+4*ts} 0 {t1+4*ts+te} {vdd} {t1+5*ts} {vdd} {t1+5*ts+te} 0)
+vtb2 tb2 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+2*ts} {vdd} {t1+2*ts+te} 0 {t1+5*ts} 0 {t1+5*ts+te} {vdd} {t1+6*ts} {vdd} {t1+6*ts+te} 0)
+vtb1 tb1 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+2*ts} {vdd} {t1+2*ts+te} 0 {t1+6*ts} 0 {t1+6*ts+te} {vdd} {t1+7*ts} {vdd} {t1+7*ts+te} 0)
+vtb0 tb0 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+2*ts} {vdd} {t1+2*ts+te} 0 {t1+7*ts} 0 {t1+7*ts+te} {vdd})
 
 xdut vdd 0 vref xp xn yp yn outp outn ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 phoquad
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
-.save v(xdut.bpa) v(xdut.bna) v(xdut.bpb) v(xdut.bnb)
+.save v(xdut.bpa) v(xdut.bna) v(xdut.bpb) v(xdut.bnb) v(xdut.bp) v(xdut.bn)
 .control
 set num_threads=1
-tran 10n 38u 0 10n uic
-let da = (v(xdut.bpa) - v(xdut.bna))*1000
-let db = (v(xdut.bpb) - v(xdut.bnb))*1000
+tran 10n 30u 0 10n uic
+let da = ((v(xdut.bpa) - v(xdut.bp)) - (v(xdut.bna) - v(xdut.bn)))*1000
+let db = ((v(xdut.bpb) - v(xdut.bp)) - (v(xdut.bnb) - v(xdut.bn)))*1000
 linearize da db
 
-* each slot read 50 ns before its end, the zero code just before slot 1;
-* t1 = 6 us and ts = 2 us again here, since .control cannot read a .param
-let va = vector(17)
-let vb = vector(17)
+* each slot read 50 ns before its end, the zero code just before slot 1
+* (t1 = 6 us and ts = 3 us again here: .control cannot read a .param); va and
+* vb against the zero code, in knob A's order of codes
+let ra = vector(9)
+let rb = vector(9)
 let k = 0
-while k < 17
-  let i = floor((6u + k*2u - 50n)/10n + 0.5)
-  let va[k] = da[i]
-  let vb[k] = db[i]
+while k < 9
+  let i = floor((6u + k*3u - 50n)/10n + 0.5)
+  let ra[k] = da[i]
+  let rb[k] = db[i]
+  let k = k + 1
+end
+let va = vector(9)
+let vb = vector(9)
+let k = 1
+while k < 9
+  let va[k] = ra[k] - ra[0]
+  let vb[k] = rb[9 - k] - rb[0]
   let k = k + 1
 end
 
 * LSB from +-63; each bit's step against its weight, and +63 against -63
 let lsb_a = (va[7] - va[8])/126
-let lsb_b = (vb[15] - vb[16])/126
+let lsb_b = (vb[7] - vb[8])/126
 let bit_err_lsb = 0
 let k = 0
 while k < 6
-  let ea = abs((va[k + 1] - va[0])/lsb_a - 2^k)
-  let eb = abs((vb[k + 9] - vb[0])/lsb_b - 2^k)
+  let ea = abs(va[k + 1]/lsb_a - 2^k)
+  let eb = abs(vb[k + 1]/lsb_b - 2^k)
   if ea > bit_err_lsb
     let bit_err_lsb = ea
   end
@@ -77,8 +90,8 @@ while k < 6
   end
   let k = k + 1
 end
-let sign_a = abs((va[7] - va[0]) + (va[8] - va[0]))/lsb_a
-let sign_b = abs((vb[15] - vb[0]) + (vb[16] - vb[0]))/lsb_b
+let sign_a = abs(va[7] + va[8])/lsb_a
+let sign_b = abs(vb[7] + vb[8])/lsb_b
 let sign_err_lsb = sign_a
 if sign_b > sign_err_lsb
   let sign_err_lsb = sign_b
