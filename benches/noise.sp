@@ -27,15 +27,16 @@ xtdb   vdd vss ipb inb tb6 tb5 tb4 tb3 tb2 tb1 tb0 bpb bnb bp bn trimdac
 xocm   vdd vss cm ltg iocm ocmfb
 .ends phoquad_sch
 .param xcm=0.9 ycm=1.2
-vdd  vdd 0 {vdd}
-vdl  vdl 0 {vdd}
-vref vref 0 1.2
-vxp  xps 0 {xcm+0.2}
-vxn  xns 0 {xcm-0.2}
+* ramps for the settling transients; .noise takes the dc values
+vdd  vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vdl  vdl 0 dc {vdd} pwl(0 0 1u {vdd})
+vref vref 0 dc 1.2 pwl(0 0 1u 1.2)
+vxp  xps 0 dc {xcm+0.2} pwl(0 0 1u {xcm+0.2})
+vxn  xns 0 dc {xcm-0.2} pwl(0 0 1u {xcm-0.2})
 rxp  xps xp 50
 rxn  xns xn 50
-vyp  yp0 0 dc {vdd-ycm} ac 1
-vyn  yn0 0 {vdd-ycm}
+vyp  yp0 0 dc {vdd-ycm} pwl(0 0 1u {vdd-ycm}) ac 1
+vyn  yn0 0 dc {vdd-ycm} pwl(0 0 1u {vdd-ycm})
 vyop yps yp0 dc 0
 vyon yns yn0 dc 0
 ryp  yps yp 50
@@ -56,6 +57,46 @@ xdut vdd 0 vref xp xn yp yn outp outn ta6 ta5 ta4 ta3 ta2 ta1 ta0 ta6 ta5 ta4 ta
 xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .control
+* Nodesets from a transient.  Since the trim cells came in, the sparse
+* solver finds no operating point at the fast corners with the knobs at +63
+* (gmin and source stepping fail, and ngspice's transient operating point
+* stops on a NaN in the self-heating nodes).  So each noise point is first
+* settled from 0 V in a transient with uic, wrnodev keeps every node voltage
+* (the DAC's own nodes included, by whatever name), and the point's .noise
+* runs on a copy of this deck with those voltages as .nodeset lines.  The
+* nodesets only start the Newton iterations, so the operating point itself
+* is unchanged.  signoff runs the deck as run.sp in the run folder.  The
+* sed words carry no spaces, commas or quotes, which the shell command
+* would split or strip, and the copy ends at .control with no .end.
+save outp
+foreach point 0 1 2 3
+  set vyo = 0.2
+  set sgn = 0
+  set mag = 1
+  if $point = 0
+    set vyo = 0
+    set mag = 0
+  end
+  if $point = 1
+    set mag = 0
+  end
+  if $point = 2
+    set sgn = 1
+  end
+  alter vyop dc = $vyo
+  alter vyon dc = -$vyo
+  alter vsgn dc = $sgn
+  alter vmag dc = $mag
+  tran 10n 8u 0 10n uic
+  set voltages = point{$point}.ic
+  set deck = point{$point}.sp
+  wrnodev $voltages
+  shell sed -n -e s/^[.]ic/.nodeset/ -e /^[.]control/Q -e w{$deck} $voltages run.sp
+  destroy all
+end
+
+* Vy = 0, zero code
+source point0.sp
 noise v(outp,outn) vyp dec 20 1k 20meg 1
 setplot noise1
 * 20 points a decade from 1 kHz: point 60 is 1 MHz
@@ -70,17 +111,19 @@ let vnu = vn*1e6
 echo "onoise_uvrms = $&vnu"
 echo "dr_db = $&dr"
 
-* Vy = +0.4 V at codes 0, +63 and -63 on both knobs (slots 0, 1, 2)
-alter vyop dc = 0.2
-alter vyon dc = -0.2
-foreach code 0 1 2
+* Vy = +0.4 V at codes 0, +63 and -63 on both knobs (points 1, 2, 3)
+foreach point 1 2 3
+  set deck = point{$point}.sp
+  source $deck
+  alter vyop dc = 0.2
+  alter vyon dc = -0.2
   set figure = dr_vy_code0_db
-  if $code = 1
+  if $point = 2
     alter vsgn dc = 1
     alter vmag dc = 1
     set figure = dr_vy_plus_db
   end
-  if $code = 2
+  if $point = 3
     alter vsgn dc = 0
     alter vmag dc = 1
     set figure = dr_vy_minus_db
