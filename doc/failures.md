@@ -168,6 +168,29 @@ and the model's block decks) carries a PWL source with a corner at every stop
 time, so a time point lands on each; the same deck then read all 25 stops and
 the right grid.
 
+**The noise bench found no operating point at fast_cold and fast_hot with
+both knobs at +63** (sparse solver, schematic core); the other three points
+converged by dynamic gmin stepping, so dynamic_range had no figure at the fast
+corners. Tried, each still failing at that point: itl1 and itl2 of 1000,
+gminsteps and srcsteps of 30, nodesets on the multiplier's top-level nets,
+and ngspice's transient operating point (optran) with a 10 µs supply ramp,
+which hit a NaN in the self-heating nodes from its start and, run after a
+settled transient, did not continue from its state. Fix: each noise point is
+first settled from 0 V in a uic transient, `wrnodev` writes every node
+voltage, and the point's .noise runs on a copy of the deck that carries them
+as .nodeset lines; the figures where the bench already converged are unchanged
+to the printed digit. The copy is made by one `sed` through ngspice's `shell`
+command, which splits words at spaces and commas and strips quotes, so the
+sed words carry none.
+
+**The trim_top bench stopped at tt** ("timestep too small" in the output
+load's npn) with 10 ns edges on the trim bits, once the DAC's steering was
+driven by decoded gates. Fix: 200 ns bit edges. With 2 µs slots the five-bit
+step from +32 to +63 also left the diode nodes 0.3 mV from their final value
+(the DAC's filtered gate lines, kicked by the steering, settle with a time
+constant of about 0.5 µs); the bench reads each knob across its own trim
+resistors and holds each code 3 µs.
+
 ## Layout
 
 **LVS called the tail resistors open.** The tail rppd array's lower ends
