@@ -27,7 +27,7 @@ xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn)
 .control
-tran 0.1n 5u 0 0.1n uic
+tran 0.5n 5u 0 0.5n uic
 let vo = v(outp) - v(outn)
 fourier 10e6 vo
 .endc
