@@ -29,7 +29,7 @@ xlpb  outpb vdl 0 outload
 xlnb  outnb vdl 0 outload
 .save v(xa.fb) v(xb.fb) v(outpa) v(outna) v(outpb) v(outnb)
 .control
-tran 5n 50u 0 5n uic
+tran 20n 40u 0 20n uic
 let fa = v(xa.fb)
 let fb = v(xb.fb)
 let ca = (v(outpa) + v(outna))/2
