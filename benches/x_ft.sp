@@ -25,7 +25,7 @@ bs   cs 0 v = v(outp,outn)*sin(2*3.14159265358979*1e6*time)
 bc   cc 0 v = v(outp,outn)*cos(2*3.14159265358979*1e6*time)
 .save v(outp) v(outn) v(cs) v(cc)
 .control
-tran 1n 7u 0 1n uic
+tran 5n 7u 0 5n uic
 meas tran ss integ v(cs) from=6u to=7u
 meas tran sc integ v(cc) from=6u to=7u
 let vod = v(outp) - v(outn)
