@@ -167,6 +167,9 @@ the diode pair fed from bench sinks (limit 40 MHz, the project's own).
     make typical   # runs the multiplier at typical: prints K, product error, X and Y THD
     make test      # the Tcl tests, then `signoff run` on each configuration in signoff/
 
+`make typical` takes about five minutes on three cores, and `make test` far
+longer (runs/bench_steps.md lists the CPU time of each bench).
+
 Both netlist the xschem cells first (`make netlist`, into build/); `make test`
 also draws the core from layout/core.tcl (`make layout`). `.ci/run` installs
 what it uses and runs `make test`. Other targets, each writing its record in
