@@ -16,7 +16,7 @@ signoff sim signoff/phoquad.toml BENCH --corner CORNER -j 1 --out build/signoff/
 and x_ft as `signoff sim signoff/phoquad.toml x_ft --corner tt --samples 15 -j 1`
 (old deck) and `-j 2` (new deck). CPU is the user plus system time of the whole
 `signoff sim` command from /usr/bin/time, so it includes about 5 s of signoff's
-own work (the core's extraction) a run. Other helpers' runs shared the machine,
+own work (the core's extraction) a run. Other runs shared the machine,
 so wall times are loose and CPU times are the measure.
 
 ## Checks
