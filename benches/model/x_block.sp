@@ -49,7 +49,7 @@ set num_threads=1
 foreach tstop 5.8e-6 7.8e-6 9.8e-6 11.8e-6 13.8e-6 15.8e-6 17.8e-6 19.8e-6 21.8e-6 23.8e-6 25.8e-6
   stop when time = $tstop
 end
-tran 10n 26u 0 10n uic
+tran 50n 26u 0 50n uic
 
 repeat 11
   let n = length(time) - 1

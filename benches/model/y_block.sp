@@ -63,7 +63,7 @@ set num_threads=1
 foreach tstop 5.8e-6 7.8e-6 9.8e-6 11.8e-6 13.8e-6 15.8e-6 17.8e-6 19.8e-6 21.8e-6 23.8e-6 25.8e-6 27.8e-6 29.8e-6 31.8e-6 33.8e-6 35.8e-6 37.8e-6 39.8e-6 41.8e-6 43.8e-6 45.8e-6 47.8e-6
   stop when time = $tstop
 end
-tran 10n 48u 0 10n uic
+tran 50n 48u 0 50n uic
 
 repeat 22
   let n = length(time) - 1
