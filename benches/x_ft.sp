@@ -1,16 +1,16 @@
 * x_ft: X feedthrough, Vy at 0 V, Vx a 1 MHz 0.8 Vpp differential sine
 * ft_db = 20*log10(0.25 V / output fundamental): how far the 1 MHz output lies
 * below the full-scale product output.  The fundamental comes from correlating
-* v(outp,outn) with sin and cos over the last of five periods.  The mismatch
-* run (fixed seeds) is signoff's; each run is one sample.
+* v(outp,outn) with sin and cos over the sine's fourth period (5 to 6 us).  The
+* mismatch run (fixed seeds) is signoff's; each run is one sample.
 .include spice/phoquad.spice
 .include benches/fixture.spice
 .param ax=0.2 xcm=0.9 ycm=1.2
 vdd  vdd 0 pwl(0 0 1u {vdd})
 vdl  vdl 0 pwl(0 0 1u {vdd})
 vref vref 0 pwl(0 0 1u 1.2)
-vxp  xps 0 dc {xcm} sin({xcm} {ax} 1meg 3u)
-vxn  xns 0 dc {xcm} sin({xcm} {-ax} 1meg 3u)
+vxp  xps 0 dc {xcm} sin({xcm} {ax} 1meg 2u)
+vxn  xns 0 dc {xcm} sin({xcm} {-ax} 1meg 2u)
 rxp  xps xp 50
 rxn  xns xn 50
 vyp  yps 0 pwl(0 0 1u {vdd-ycm})
@@ -25,11 +25,11 @@ bs   cs 0 v = v(outp,outn)*sin(2*3.14159265358979*1e6*time)
 bc   cc 0 v = v(outp,outn)*cos(2*3.14159265358979*1e6*time)
 .save v(outp) v(outn) v(cs) v(cc)
 .control
-tran 5n 7u 0 5n uic
-meas tran ss integ v(cs) from=6u to=7u
-meas tran sc integ v(cc) from=6u to=7u
+tran 5n 6u 0 5n uic
+meas tran ss integ v(cs) from=5u to=6u
+meas tran sc integ v(cc) from=5u to=6u
 let vod = v(outp) - v(outn)
-meas tran vos avg vod from=6u to=7u
+meas tran vos avg vod from=5u to=6u
 let amp = 2e6*sqrt(ss^2 + sc^2)
 let ft = 20*log10(0.25/amp)
 let fund = amp*1e3
