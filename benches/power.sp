@@ -20,9 +20,9 @@ xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save i(vdd) i(vref) v(vdd)
 .control
-tran 10n 5u 0 10n
-meas tran idd avg i(vdd) from=4u to=5u
-meas tran vsup avg v(vdd) from=4u to=5u
+tran 10n 3u 0 10n
+meas tran idd avg i(vdd) from=2u to=3u
+meas tran vsup avg v(vdd) from=2u to=3u
 let p = -idd*vsup*1e3
 let ima = -idd*1e3
 echo "idd_ma = $&ima"
