@@ -29,7 +29,9 @@ xlpb  outpb vdl 0 outload
 xlnb  outnb vdl 0 outload
 .save v(xa.fb) v(xb.fb) v(outpa) v(outna) v(outpb) v(outnb)
 .control
-tran 20n 40u 0 20n uic
+* the window ends 21 us after the late reference, so that a settling time
+* past the 20 us limit still shows
+tran 20n 32u 0 20n uic
 let fa = v(xa.fb)
 let fb = v(xb.fb)
 let ca = (v(outpa) + v(outna))/2
