@@ -94,7 +94,128 @@ sample 2.
 The 15 samples took 2631.9 s of CPU with the old deck and 777.1 s with the
 new. Samples 16 to 24 were not run, because the old deck needs about 3 minutes
 a sample and the time for this check did not allow it. The window (sine from
-3 us, correlation over 6 to 7 us) was not checked and is unchanged.
+3 us, correlation over 6 to 7 us) was not checked in this round (see the
+second round below).
+
+## Second round
+
+Five more benches were checked in the same way, on the same netlist (the
+core's extracted netlist, C only, and the other blocks' schematics), each old
+deck against its new one with one ngspice thread a run, and each run started as
+
+```
+signoff sim signoff/phoquad.toml BENCH --corner CORNER -j 1 --out build/signoff/NAME
+```
+
+except x_ft, run as `signoff sim signoff/phoquad.toml x_ft --corner tt
+--samples 8 -j 2 --out build/signoff/NAME`. The run names were modold_CORNER
+and modnew_CORNER (model), yold_CORNER and ynew_CORNER (y_thd), xftold and
+xftnew (x_ft), stold_CORNER and stnew_CORNER (startup), powold_tt and
+pownew_tt (power). The machine was busier than in the first round (the old
+y_thd deck took 284.0 s of CPU at tt, against 246.7 s before), so the CPU
+columns compare best within a row.
+
+| Bench | Old setting | New setting | Corner or sample | Figure | Old | New | Difference | CPU old (s) | CPU new (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| model | `tran 10n` in its four decks | `tran 50n` in its four decks | tt | err_pct_fs (%FS) | 0.00719352 | 0.00719352 | 0 | 223.7 | 111.1 |
+| model | | | slow_cold | err_pct_fs (%FS) | 0.0114884 | 0.0114884 | 0 | 201.7 | 125.7 |
+| x_ft | sine from 3 us, `tran 5n 7u`, read over 6 to 7 us | sine from 2 us, `tran 5n 6u`, read over 5 to 6 us | tt, samples 1 to 8 | ft_db (dB) | see below | see below | at most 0.0001 | 52.6 a sample | 45.5 a sample |
+| y_thd | `tran 0.5n 5u`, fourier over 4.9 to 5 us | `tran 0.5n 3.5u`, fourier over 3.4 to 3.5 us | tt | thd_dbc (dBc) | -58.6986 | -58.6986 | 0 | 284.0 | 219.1 |
+| y_thd | | | slow_hot | thd_dbc (dBc) | -56.9029 | -56.9029 | 0 | 275.9 | 186.0 |
+| startup | `tran 20n 40u` | `tran 20n 32u` | tt | settle_us (us) | 0.951025 | 0.951025 | 0 | 128.5 | 123.8, 116.9 |
+| startup | | | slow_hot | settle_us (us) | 1.56699 | 1.56699 | 0 | 137.5 | 113.3 |
+| power | `tran 10n 5u`, mean over 4 to 5 us | `tran 10n 3u`, mean over 2 to 3 us | tt | power_mw (mW), idd_ma (mA) | 14.689, 4.4512 | 14.689, 4.4512 | 0, 0 | 73.0 | 60.8 |
+
+The y_thd figures were taken from the fourier table in each run's log to
+four decimals (thd.tcl prints five digits), and they agree to those four.
+The row's 0.2 dB allowance thus still stands at the 0.023 dB of the first
+round.
+
+### model
+
+slow_cold was the worst corner in the last recorded run (0.011614 %FS, on the
+netlist before the last merge) and is the worst here too. Its decks read each
+point at a breakpoint of their own PWL sources, as dc_grid does, so the
+coarser step leaves the read times in place. Every fitted parameter that the
+bench prints is the same to its six printed digits at both corners, except
+the two offsets at the noise floor of the run.
+
+| Parameter | tt old | tt new | slow_cold old | slow_cold new |
+|---|---|---|---|---|
+| kfs_y_v | 0.629122 | 0.629122 | 0.637222 | 0.637222 |
+| kfs_quad_v | 0.629147 | 0.629147 | 0.637194 | 0.637194 |
+| k_per_v | 0.999871 | 0.999871 | 1.01309 | 1.01309 |
+| vx_fs_v | 0.629216 | 0.629216 | 0.628975 | 0.628975 |
+| ix_ua | 301.856 | 301.856 | 277.111 | 277.111 |
+| vx_os_mv | 5.26567e-15 | 5.26567e-15 | 5.26365e-15 | 5.26365e-15 |
+| vy_os_mv | 1.76139e-10 | 4.01249e-11 | 3.89366e-11 | 4.32328e-11 |
+| vout_os_mv | -2.8777e-10 | 1.33449e-10 | 2.03393e-10 | 1.52101e-10 |
+| a3x_per_v2 | 0.000764175 | 0.000764175 | 0.00022147 | 0.00022147 |
+| a3y_per_v2 | -0.0210864 | -0.0210864 | -0.0178764 | -0.0178764 |
+| q3 | 0.00819059 | 0.00819059 | 0.00743787 | 0.00743787 |
+| err_pct_fs | 0.00719352 | 0.00719352 | 0.0114884 | 0.0114884 |
+
+The worst grid point stayed at (Vx, Vy) = (-0.5, -0.25) V at tt and
+(-0.5, -0.5) V at slow_cold.
+
+### x_ft
+
+The X sine now starts at 2 us, and the correlation covers its fourth period
+(5 to 6 us), as it covered the fourth period after 3 us before. Samples 1 to 8
+of signoff's fixed draw were run with both decks. Sample 2 is the worst of
+these and of the 15 in the first round.
+
+| Sample | Old (dB) | New (dB) | Difference (dB) |
+|---|---|---|---|
+| 1 | 47.669 | 47.6691 | +0.0001 |
+| 2 | 43.1319 | 43.1319 | 0 |
+| 3 | 52.9178 | 52.9178 | 0 |
+| 4 | 52.6674 | 52.6674 | 0 |
+| 5 | 50.1788 | 50.1788 | 0 |
+| 6 | 69.2129 | 69.213 | +0.0001 |
+| 7 | 59.7094 | 59.7094 | 0 |
+| 8 | 55.8283 | 55.8283 | 0 |
+
+offset_mv, which the bench also prints, agreed to six digits on every sample.
+The 8 samples took 420.7 s of CPU with the old deck and 364.1 s with the new.
+Samples 9 to 24 were not run with the new window.
+
+### startup
+
+The window was cut to 32 us and no shorter, because the later reference
+arrives at 11 us and settle_us must still be able to show a time past its
+20 us limit for that copy. A 32 us window can show up to 21 us. Every settle
+figure (early and late reference, early and late common mode) and both
+printed final values agreed to six digits at tt and slow_hot.
+
+The final values, which the deck takes at the window's end, were checked to
+be settled with a copy of the old 40 us deck that also prints, for each of
+the four signals (v(fb) and the output common mode of both copies), the
+largest distance between 32 and 40 us from its value at 40 us (runs
+build/signoff/stcheck_tt and stcheck_slow_hot, ngspice run by hand on the
+run folder's own deck, 127.3 s and 123.5 s of CPU). The largest was
+4.5e-9 % of the final value at slow_hot and 1.7e-9 % at tt, against the 1 %
+band, so the value at 32 us stands for the final value.
+
+The new deck was run twice at tt (stnew_tt and stnew2_tt, 123.8 s and
+116.9 s). Most of the bench's time goes to the two start-ups, where the steps
+are short, so the 8 us removed save less than a fifth of the run.
+
+### power
+
+The power row is judged at tt only, so only tt was run. The idle point comes
+from the operating point (dynamic gmin stepping, completed in both runs), and
+the mean over 2 to 3 us equals the mean over 4 to 5 us to the five printed
+digits. A 2 us lead still exceeds the slowest start-up from all nodes at 0 V
+measured above (1.57 us at slow_hot), which covers an operating point that
+fails over into a transient.
+
+### Not checked
+
+y_thd and startup were checked at tt and slow_hot, model at tt and slow_cold,
+and power at tt. Their other corners were not run. x_ft was checked on samples
+1 to 8 at tt, and samples 9 to 24 were not run. The trim benches and noise
+were left as they were.
 
 ## CPU a corner at tt
 
@@ -103,13 +224,17 @@ Measured at tt with `signoff sim signoff/phoquad.toml BENCH --corner tt -j 1`
 processes side by side. signoff/core.toml was run once whole with
 `signoff run signoff/core.toml -j 1` (DRC, LVS, extraction, core_ybw at five
 corners and its layout fault). The trim benches and noise were not run here,
-and their figures come from the last CI run.
+and their figures come from the last CI run. The rows for y_thd, x_ft,
+startup, power and model give the new decks' CPU from the second round's runs
+at tt (ynew_tt, xftnew, the mean of stnew_tt and stnew2_tt, pownew_tt,
+modnew_tt), taken on a busier machine, so they read a little high against the
+other rows.
 
 | Bench | CPU a corner (s) | Runs in CI | CI CPU estimate (s) |
 |---|---|---|---|
-| y_thd | 246.7 | 5 | 1234 |
-| x_ft | 51.8 a sample | 24 samples | 1243 |
-| startup | 121.4 | 5 | 607 |
+| y_thd | 219.1 | 5 | 1096 |
+| x_ft | 45.5 a sample | 24 samples | 1092 |
+| startup | 120.4 | 5 | 602 |
 | x_thd | 58.8 | 5 | 294 |
 | dc_grid | 74.2 | 5 | 371 |
 | dc_grid, faults xvi_follower_drains and xvi_rx_width | 74.2 | 10 | 742 |
@@ -119,9 +244,9 @@ and their figures come from the last CI run.
 | stab_xcm | 38.5 | 5 | 193 |
 | stab_ocm | 37.1 | 5 | 186 |
 | stab_bias | 17.1 | 5 | 86 |
-| power | 79.0 | 5 | 395 |
+| power | 60.8 | 5 | 304 |
 | plain_quad | 28.2 | 5 | 141 |
-| model | 190.8 | 5 | 954 |
+| model | 111.1 | 5 | 556 |
 | signoff/core.toml, whole run | 117.1 | 1 | 117 |
 | make typical (dc_grid, x_thd, y_thd at tt, `-j 3`) | 433.6 | 1 | 434 |
 | noise | 162 (last CI run) | 5 | 809 |
@@ -129,9 +254,10 @@ and their figures come from the last CI run.
 | trim | about 3450 (last CI run, whole row) | 1 | 3450 |
 | trim_ref | not measured | 5 | not known |
 
-The rows measured here add up to about 7350 s (123 minutes) of CPU. With
-noise, trim_dac and the trim bench as they stood in the last CI run, make test
-and make typical come to about 12000 s (200 minutes), before trim_ref, the
+The rows measured here add up to about 6570 s (109 minutes) of CPU, down
+from 7350 s before the second round. With noise, trim_dac and the trim bench
+as they stood in the last CI run, make test and make typical come to about
+11200 s (187 minutes), before trim_ref, the
 Tcl tests and the trim fault's rerun of the trim bench. The trim bench takes
 the shorter x_thd and dc_grid decks, so its share should fall, but it was not
 rerun here.
