@@ -1,6 +1,6 @@
 * y_thd: Y-port THD, Vy a 10 MHz 0.8 Vpp differential sine, Vx at +0.4 V DC
 * Each input is driven from its common mode through 50 ohm a side.  The
-* fourier table of v(outp,outn) over the last period (3.4 to 3.5 us)
+* fourier table of v(outp,outn) over the last period (2.9 to 3 us)
 * is read by tools/thd.tcl (the bench's post script), which prints thd_dbc.
 .include spice/phoquad.spice
 .include benches/fixture.spice
@@ -27,7 +27,7 @@ xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn)
 .control
-tran 0.5n 3.5u 0 0.5n uic
+tran 0.5n 3u 0 0.5n uic
 let vo = v(outp) - v(outn)
 fourier 10e6 vo
 .endc

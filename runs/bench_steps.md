@@ -109,7 +109,7 @@ signoff sim signoff/phoquad.toml BENCH --corner CORNER -j 1 --out build/signoff/
 
 except x_ft, run as `signoff sim signoff/phoquad.toml x_ft --corner tt
 --samples 8 -j 2 --out build/signoff/NAME`. The run names were modold_CORNER
-and modnew_CORNER (model), yold_CORNER and ynew_CORNER (y_thd), xftold and
+and modnew_CORNER (model), yold_CORNER and y3_CORNER (y_thd), xftold and
 xftnew (x_ft), stold_CORNER and stnew_CORNER (startup), powold_tt and
 pownew_tt (power). The machine was busier than in the first round (the old
 y_thd deck took 284.0 s of CPU at tt, against 246.7 s before), so the CPU
@@ -120,16 +120,21 @@ columns compare best within a row.
 | model | `tran 10n` in its four decks | `tran 50n` in its four decks | tt | err_pct_fs (%FS) | 0.00719352 | 0.00719352 | 0 | 223.7 | 111.1 |
 | model | | | slow_cold | err_pct_fs (%FS) | 0.0114884 | 0.0114884 | 0 | 201.7 | 125.7 |
 | x_ft | sine from 3 us, `tran 5n 7u`, read over 6 to 7 us | sine from 2 us, `tran 5n 6u`, read over 5 to 6 us | tt, samples 1 to 8 | ft_db (dB) | see below | see below | at most 0.0001 | 52.6 a sample | 45.5 a sample |
-| y_thd | `tran 0.5n 5u`, fourier over 4.9 to 5 us | `tran 0.5n 3.5u`, fourier over 3.4 to 3.5 us | tt | thd_dbc (dBc) | -58.6986 | -58.6986 | 0 | 284.0 | 219.1 |
-| y_thd | | | slow_hot | thd_dbc (dBc) | -56.9029 | -56.9029 | 0 | 275.9 | 186.0 |
+| y_thd | `tran 0.5n 5u`, fourier over 4.9 to 5 us | `tran 0.5n 3u`, fourier over 2.9 to 3 us | tt | thd_dbc (dBc) | -58.6986 | -58.6985 | +0.0001 | 284.0 | 167.3 |
+| y_thd | | | slow_hot | thd_dbc (dBc) | -56.9029 | -56.9034 | -0.0005 | 275.9 | 160.3 |
 | startup | `tran 20n 40u` | `tran 20n 32u` | tt | settle_us (us) | 0.951025 | 0.951025 | 0 | 128.5 | 123.8, 116.9 |
 | startup | | | slow_hot | settle_us (us) | 1.56699 | 1.56699 | 0 | 137.5 | 113.3 |
 | power | `tran 10n 5u`, mean over 4 to 5 us | `tran 10n 3u`, mean over 2 to 3 us | tt | power_mw (mW), idd_ma (mA) | 14.689, 4.4512 | 14.689, 4.4512 | 0, 0 | 73.0 | 60.8 |
 
 The y_thd figures were taken from the fourier table in each run's log to
-four decimals (thd.tcl prints five digits), and they agree to those four.
-The row's 0.2 dB allowance thus still stands at the 0.023 dB of the first
-round.
+four decimals (thd.tcl prints five digits). A 3.5 us run was tried first
+(runs ynew_tt and ynew_slow_hot, 219.1 s and 186.0 s) and gave -58.6986 and
+-56.9029 dBc, the old figures to four decimals. The 3 us run (runs y3_tt and
+y3_slow_hot) was taken. Against the first round's 0.1 ns, 5 us deck the
+figure has now moved by 0.024 dB at tt (-58.722 to -58.6985 dBc) and 0.023 dB
+at slow_hot (-56.926 to -56.9034 dBc), of the 0.2 dB allowed. A shorter run was not tried, because
+the slowest start-up from all nodes at 0 V ends about 2.6 us into the run
+(1.57 us after the supply ramp, at slow_hot).
 
 ### model
 
@@ -226,13 +231,13 @@ processes side by side. signoff/core.toml was run once whole with
 corners and its layout fault). The trim benches and noise were not run here,
 and their figures come from the last CI run. The rows for y_thd, x_ft,
 startup, power and model give the new decks' CPU from the second round's runs
-at tt (ynew_tt, xftnew, the mean of stnew_tt and stnew2_tt, pownew_tt,
+at tt (y3_tt, xftnew, the mean of stnew_tt and stnew2_tt, pownew_tt,
 modnew_tt), taken on a busier machine, so they read a little high against the
 other rows.
 
 | Bench | CPU a corner (s) | Runs in CI | CI CPU estimate (s) |
 |---|---|---|---|
-| y_thd | 219.1 | 5 | 1096 |
+| y_thd | 167.3 | 5 | 837 |
 | x_ft | 45.5 a sample | 24 samples | 1092 |
 | startup | 120.4 | 5 | 602 |
 | x_thd | 58.8 | 5 | 294 |
@@ -254,10 +259,10 @@ other rows.
 | trim | about 3450 (last CI run, whole row) | 1 | 3450 |
 | trim_ref | not measured | 5 | not known |
 
-The rows measured here add up to about 6570 s (109 minutes) of CPU, down
+The rows measured here add up to about 6310 s (105 minutes) of CPU, down
 from 7350 s before the second round. With noise, trim_dac and the trim bench
 as they stood in the last CI run, make test and make typical come to about
-11200 s (187 minutes), before trim_ref, the
+10950 s (183 minutes), before trim_ref, the
 Tcl tests and the trim fault's rerun of the trim bench. The trim bench takes
 the shorter x_thd and dc_grid decks, so its share should fall, but it was not
 rerun here.
