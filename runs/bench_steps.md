@@ -132,9 +132,9 @@ four decimals (thd.tcl prints five digits). A 3.5 us run was tried first
 -56.9029 dBc, the old figures to four decimals. The 3 us run (runs y3_tt and
 y3_slow_hot) was taken. Against the first round's 0.1 ns, 5 us deck the
 figure has now moved by 0.024 dB at tt (-58.722 to -58.6985 dBc) and 0.023 dB
-at slow_hot (-56.926 to -56.9034 dBc), of the 0.2 dB allowed. A shorter run was not tried, because
-the slowest start-up from all nodes at 0 V ends about 2.6 us into the run
-(1.57 us after the supply ramp, at slow_hot).
+at slow_hot (-56.926 to -56.9034 dBc), of the 0.2 dB allowed. A shorter run
+was not tried, because the slowest start-up from all nodes at 0 V ends about
+2.6 us into the run (1.57 us after the supply ramp, at slow_hot).
 
 ### model
 
