@@ -7,6 +7,7 @@ namespace eval trim {
     variable vy 0.5
     variable vx {-0.4 0 0.4}
     variable temperatures {27 -40 85}
+    variable jobs 3             ;# ngspice runs side by side for the checks at the codes
 }
 
 proc trim::is_number {v} {
@@ -82,18 +83,29 @@ proc trim::newton {c0 ca cb base steps} {
     list [expr {$base_a + (-$p0*$gbn + $n0*$gbp)/$det}] [expr {$base_b + (-$n0*$gap + $p0*$gan)/$det}]
 }
 
-# Nearest codes; a code past the range is an error, not a clamp
+# Nearest codes, each clamped to the range: a tester sets the nearest code it
+# has and lets the part fail on its THD, so a knob past the end is no error.
 proc trim::round_codes {values} {
     variable range
     set codes {}
-    foreach name {a b} value $values {
+    foreach value $values {
         set code [expr {int(round($value))}]
-        if {abs($code) > $range} {
-            error [format "knob %s needs code %.1f, past the range of +-%d" $name $value $range]
-        }
-        lappend codes $code
+        lappend codes [expr {max(-$range, min($range, $code))}]
     }
     return $codes
+}
+
+# One line for each knob whose unrounded code lies past the range
+proc trim::clamp_notes {values} {
+    variable range
+    set notes {}
+    foreach name {a b} value $values {
+        if {abs(int(round($value))) > $range} {
+            lappend notes [format "knob %s clamped: needs code %.1f, set to %d" $name $value \
+                [expr {$value < 0 ? -$range : $range}]]
+        }
+    }
+    return $notes
 }
 
 proc trim::solve {c0 ca cb {base {0 0}} {steps {}}} {
@@ -144,15 +156,16 @@ proc trim::bits {code} {
     return $levels
 }
 
-# dc_grid's own product error (%FS), and from its grid lines the even term in
-# Vx at Vy = 0 and the odd term in Vy at Vx = 0 (mV)
+# dc_grid's own figures (product error, K, X and Y offsets), and from its grid
+# lines the even term in Vx at Vy = 0, the odd term in Vy at Vx = 0 and the
+# output at the origin (mV).  Returns a dict.
 proc trim::grid_figures {text} {
     set points {}
-    set product {}
+    set figures {}
     foreach line [split $text \n] {
-        if {[regexp {^product_err_pct = (\S+)\s*$} $line -> value]} {
-            if {![is_number $value] || $product ne ""} { error "grid log: '$line' is not one number" }
-            set product $value
+        if {[regexp {^(product_err_pct|k_per_v|x_offset_mv|y_offset_mv) = (\S+)\s*$} $line -> name value]} {
+            if {![is_number $value] || [dict exists $figures $name]} { error "grid log: '$line' is not one number" }
+            dict set figures $name $value
             continue
         }
         if {![regexp {^grid } $line]} { continue }
@@ -161,12 +174,17 @@ proc trim::grid_figures {text} {
         }
         dict set points [list [expr {double($x)}] [expr {double($y)}]] $vo
     }
-    if {$product eq ""} { error "grid log: no product_err_pct" }
+    foreach name {product_err_pct k_per_v x_offset_mv y_offset_mv} {
+        if {![dict exists $figures $name]} { error "grid log: no $name" }
+    }
     if {[dict size $points] != 25} { error "grid log: [dict size $points] points, wanted 25" }
     set even [expr {([dict get $points {0.5 0.0}] + [dict get $points {-0.5 0.0}])/2
                     - [dict get $points {0.0 0.0}]}]
     set odd [expr {([dict get $points {0.0 0.5}] - [dict get $points {0.0 -0.5}])/2}]
-    return [list $product [expr {1e3*$even}] [expr {1e3*$odd}]]
+    dict set figures even_mv [expr {1e3*$even}]
+    dict set figures odd_mv [expr {1e3*$odd}]
+    dict set figures out_offset_mv [expr {1e3*[dict get $points {0.0 0.0}]}]
+    return $figures
 }
 
 proc trim::read_file {path} {
@@ -220,6 +238,30 @@ proc trim::nets {} {
 proc trim::ngspice {deck log} {
     if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
         error "ngspice on $deck failed (see $log): [string range $message 0 200]"
+    }
+}
+
+# Several decks, at most $jobs at once; a deck that fails is an error once all
+# have ended.  Each run writes its own log.
+proc trim::ngspice_all {decks} {
+    variable jobs
+    set running {}
+    set failed {}
+    foreach deck $decks {
+        if {[llength $running] >= $jobs} {
+            lassign [lindex $running 0] channel done
+            set running [lrange $running 1 end]
+            if {[catch {close $channel}]} { lappend failed $done }
+        }
+        set log [file rootname $deck].log
+        lappend running [list [open [list | ngspice -b $deck >& $log] w] $deck]
+    }
+    foreach entry $running {
+        lassign $entry channel done
+        if {[catch {close $channel}]} { lappend failed $done }
+    }
+    if {[llength $failed]} {
+        error "ngspice failed on [join $failed {, }] (see their logs)"
     }
 }
 
@@ -278,6 +320,7 @@ proc trim::main {} {
             set c($pass) [curvature $points 0]
             set values [newton $c($pass) [curvature $points 1] [curvature $points 2] [lindex $slots 0] $steps]
             set found($pass) [round_codes $values]
+            set notes($pass) [clamp_notes $values]
             lassign [probe $found($pass)] s0 s1 s2 steps
             set slots [list $s0 $s1 $s2]
         }
@@ -288,37 +331,45 @@ proc trim::main {} {
         puts [format "curvature %s: %.3f mV at Vy = +0.5 V, %.3f mV at Vy = -0.5 V" $what \
             [expr {1e3*[lindex $c($pass) 0]}] [expr {1e3*[lindex $c($pass) 1]}]]
     }
+    foreach pass {1 2} {
+        foreach note $notes($pass) { puts "pass $pass: $note" }
+    }
     puts "first pass: code_a [lindex $found(1) 0], code_b [lindex $found(1) 1]"
     puts "code_a = $code_a"
     puts "code_b = $code_b"
 
-    # x_thd's stimulus at each temperature, the DC grid at 27 C
+    # x_thd's stimulus and the DC grid at each temperature, side by side
     if {[catch {
+        set decks {}
         foreach temperature $temperatures {
             set name [string map {- m} $temperature]
-            set fh [open thd_$name.sp w]
-            puts $fh [derive $root x_thd $codes $temperature]
-            close $fh
-            ngspice thd_$name.sp thd_$name.log
+            foreach bench {x_thd dc_grid} prefix {thd grid} {
+                set fh [open ${prefix}_$name.sp w]
+                puts $fh [derive $root $bench $codes $temperature]
+                close $fh
+                lappend decks ${prefix}_$name.sp
+            }
+        }
+        ngspice_all $decks
+        foreach temperature $temperatures {
+            set name [string map {- m} $temperature]
             set thd($name) [dict get [::thd::read thd_$name.log] thd_dbc]
-
-            set fh [open grid_$name.sp w]
-            puts $fh [derive $root dc_grid $codes $temperature]
-            close $fh
-            ngspice grid_$name.sp grid_$name.log
-            lassign [grid_figures [read_file grid_$name.log]] product($name) even($name) odd($name)
+            set grid($name) [grid_figures [read_file grid_$name.log]]
         }
     } message]} { fail $message }
 
-    puts [format "residual_even_mv = %.4f" $even(27)]
-    puts [format "residual_odd_mv = %.4f" $odd(27)]
+    # what the pair trim leaves at 27 C, and the offsets that it does not reach
+    foreach {label name} {residual_even_mv even_mv residual_odd_mv odd_mv x_offset_mv x_offset_mv
+                          y_offset_mv y_offset_mv out_offset_mv out_offset_mv k_per_v k_per_v} {
+        puts [format "%s = %.5g" $label [dict get $grid(27) $name]]
+    }
     foreach temperature $temperatures {
         set name [string map {- m} $temperature]
         puts [format "thd_dbc_%s = %.3f" $name $thd($name)]
     }
     foreach temperature $temperatures {
         set name [string map {- m} $temperature]
-        puts [format "product_err_pct_%s = %.4f" $name $product($name)]
+        puts [format "product_err_pct_%s = %.4f" $name [dict get $grid($name) product_err_pct]]
     }
 }
 
