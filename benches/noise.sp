@@ -87,7 +87,9 @@ foreach point 0 1 2 3
   alter vyon dc = -$vyo
   alter vsgn dc = $sgn
   alter vmag dc = $mag
-  tran 10n 8u 0 10n uic
+* 5 us at a 50 ns max step settle each point as well as 8 us at 10 ns did:
+* the same figures at tt and fast_cold, in two thirds of the CPU
+  tran 50n 5u 0 50n uic
   set voltages = point{$point}.ic
   set deck = point{$point}.sp
   wrnodev $voltages

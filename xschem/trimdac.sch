@@ -25,9 +25,9 @@ C {sg13g2_pr/rppd.sym} -580 -840 0 0 {name=RPD[1:0] w=0.5u l=60u model=rppd body
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 -740 0 0 {name=MPD[1:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} -580 -795 0 0 {name=l1 lab=rpd[1:0]}
 C {lab_pin.sym} -580 -740 0 1 {name=l2 lab=vdd}
-C {sg13g2_pr/rppd.sym} -480 -730 0 0 {name=RFP w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RFP 39 kohm into the pg line's 98 gates (63 array units, 32 return,} -900 -580 0 0 0.2 0.2 {}
-T {one vcn feed, the diode's 2); trim_ref's settle_fast_us reads its settling} -900 -565 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -480 -730 0 0 {name=RFP w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RFP 19.5 kohm into the pg line's 98 gates (63 array units, 32 return,} -900 -580 0 0 0.2 0.2 {}
+T {one vcn feed, the diode's 2), half of RFN: the 32 return gates slowed it; trim_ref's settle_fast_us reads its settling} -900 -565 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -580 120 0 0 {name=RND[31:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 20 0 0 {name=MND[31:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} -580 65 0 0 {name=l3 lab=rnd[31:0]}

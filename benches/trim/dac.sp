@@ -1,13 +1,13 @@
-* trimdac with trimref: staircase through every code, LSB, DNL, zero and source/return match
-* bit edges of 1 us: with 0.1 us edges the run stopped at tt (timestep too
-* small in trimref's npn) once the gate filters were made faster
-.param tstep=20u t0=50u tr=1u
+* trimdac with trimref: every code as a DC point, LSB, DNL, zero and source/return match
+* A DC sweep, not a staircase transient: the rows read settled levels only
+* (trim_ref judges settling), and the 2.6 ms staircase stopped at the sign edge
+* (timestep too small in trimref's npn) or, with trtol=1, took 281 s at tt
+* against 120 s here, with the same figures (doc/failures.md, Trim)
 * base nets where the multiplier puts them: the diode node of the hot,
 * low-current diode (Vx = +-0.5 V at slow_hot) reads vdd - 0.66 V; held there
 * at every corner, since cold diodes only sit lower
 .param vdiode=0.66
 
-vdd vdd 0 pwl(0 0 1u {vdd})
 xref vdd 0 ipa ipb trimref
 vmip ipa ipd 0
 xdac vdd 0 ipd s m5 m4 m3 m2 m1 m0 tp tn dp dn trimdac
@@ -23,49 +23,30 @@ vmtp tp tpr 0
 vmtn tn tnr 0
 xrtp tpr dp 0 rppd w=4u l=8u m=24 b=0
 xrtn tnr dn 0 rppd w=4u l=8u m=24 b=0
-vdp dp 0 pwl(0 0 1u {vdd-vdiode})
-vdn dn 0 pwl(0 0 1u {vdd-vdiode})
 
-* codes: step n (0 to 127) holds s = n/64 and m = n mod 64 for tstep, from t0;
-* n = 0..63 are -0..-63, n = 64..127 are +0..+63
-vs  s  0 pulse(0 {vdd} {t0+64*tstep} {tr} {tr} {64*tstep-tr} {128*tstep})
-vm5 m5 0 pulse(0 {vdd} {t0+32*tstep} {tr} {tr} {32*tstep-tr} {64*tstep})
-vm4 m4 0 pulse(0 {vdd} {t0+16*tstep} {tr} {tr} {16*tstep-tr} {32*tstep})
-vm3 m3 0 pulse(0 {vdd} {t0+8*tstep} {tr} {tr} {8*tstep-tr} {16*tstep})
-vm2 m2 0 pulse(0 {vdd} {t0+4*tstep} {tr} {tr} {4*tstep-tr} {8*tstep})
-vm1 m1 0 pulse(0 {vdd} {t0+2*tstep} {tr} {tr} {2*tstep-tr} {4*tstep})
-vm0 m0 0 pulse(0 {vdd} {t0+1*tstep} {tr} {tr} {1*tstep-tr} {2*tstep})
-
+vdd vdd 0 dc {vdd}
+vdp dp 0 dc {vdd-vdiode}
+vdn dn 0 dc {vdd-vdiode}
+* codes: sweep point n (0 to 127) sets s = n/64 and m = n mod 64, so
+* n = 0..63 are -0..-63 and n = 64..127 are +0..+63; each point is solved
+* from the last
+vcode code 0 dc 0
+bs s 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
+bm5 m5 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+bm4 m4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bm3 m3 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bm2 m2 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bm1 m1 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bm0 m0 0 v = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
 .control
 set num_threads=1
 save v(tp) v(tn) v(dp) v(dn) i(vmtp) i(vmtn) i(vdp) i(vdn) i(vmip)
-tran 0.1u 2.61m 0 0.5u uic
-
-* trim voltage between the two base nets (mV), current left in the diode nodes
-let vtrim = ((v(tp) - v(dp)) - (v(tn) - v(dn)))*1000
-let ileft_p = i(vdp)
-let ileft_n = i(vdn)
-let iinj = abs(i(vmtp)) + abs(i(vmtn))
-let iref = i(vmip)
-
-* sample each step near its end, from a copy on an even 0.1 us grid
-linearize vtrim ileft_p ileft_n iinj iref
-let vals = vector(128)
-let ir = vector(128)
-let lp = vector(128)
-let ln = vector(128)
-let inj = vector(128)
-let n = 0
-while n < 128
-  let k = floor((50u + (n + 0.95)*20u)/0.1u + 0.5)
-  let vals[n] = vtrim[k]
-  let ir[n] = iref[k]
-  let lp[n] = ileft_p[k]
-  let ln[n] = ileft_n[k]
-  let inj[n] = iinj[k]
-  let n = n + 1
-end
-
+dc vcode 0 127 1
+let vals = ((v(tp) - v(dp)) - (v(tn) - v(dn)))*1000
+let ir = i(vmip)
+let lp = i(vdp)
+let ln = i(vdn)
+let inj = abs(i(vmtp)) + abs(i(vmtn))
 * LSB, full scale and the worst DNL (magnitude) over the codes -63 to +63 in order
 let fs_pos_mv = vals[127]
 let fs_neg_mv = vals[63]

@@ -62,7 +62,12 @@ xsur 0 snr pcm vddf sg13_hv_pmos w=1u l=10u ng=1 m=1
 
 .control
 set num_threads=1
-tran 20n 1.3m 0 0.1u uic
+* Two runs of the same deck: the whole 1.3 ms (slow ramp, supply step, final
+* values) at a 2 us max step, then its first 30 us again at 0.1 us for the
+* fast ramp's settling, which reads the long run's final values.  One 1.3 ms
+* run at 0.1 us gave the same figures at four times the CPU (runs/bench_steps.md)
+option trtol=1
+tran 20n 1.3m 0 2u uic
 let n = length(time) - 1
 let r1 = -1/i(vr)[n]
 let vt = 1.380649e-23*v(tk)[n]/1.602176634e-19
@@ -82,27 +87,11 @@ let k = vecmax((time lt 390u)*idx)
 let iv = i(vmv)
 let supply_pct = 100*(iv[n]/iv[k] - 1)
 
-* settling to 1 %, from the end of each ramp (0 if it settles during the ramp):
-* after the fast ramp, the trim current into the base nets at both codes
+* settling to 1 % after the slow ramp's end (0 if it settles during the ramp)
 let i_s = i(vms)
 let ifs = i_s[n]
-let itm = i(vmtm)
-let itf = i(vmtf)
-let em = abs(itm/itm[n] - 1)
-let ef = abs(itf/itf[n] - 1)
-let er = abs(i_f/iff - 1)
-let settle_mid_us = (vecmax((em gt 0.01)*time) - 1u)/1u
-let settle_full_us = (vecmax((ef gt 0.01)*time) - 1u)/1u
-let settle_ref_us = (vecmax((er gt 0.01)*time) - 1u)/1u
-let settle_fast_us = settle_mid_us
-if settle_full_us > settle_fast_us
-  let settle_fast_us = settle_full_us
-end
 let es = abs(i_s/ifs - 1)
 let settle_slow_us = (vecmax((es gt 0.01)*time) - 1m)/1u
-if settle_fast_us < 0
-  let settle_fast_us = 0
-end
 if settle_slow_us < 0
   let settle_slow_us = 0
 end
@@ -110,15 +99,37 @@ let vs = v(vdds)
 let vdd_settled_v = vs[vecmax((es gt 0.01)*idx)]
 let isu = i(vmsu)
 let startup_frac_pct = 100*abs(isu[n])/iff
+let itm_end = i(vmtm)[n]
+let itf_end = i(vmtf)[n]
+
+* settling to 1 %, from the end of the fast ramp: the trim current into the
+* base nets at both codes, and the reference's own output
+tran 20n 30u 0 0.1u uic
+let itm = i(vmtm)
+let itf = i(vmtf)
+let em = abs(itm/tran1.itm_end - 1)
+let ef = abs(itf/tran1.itf_end - 1)
+let er = abs(i(vmfa)/tran1.iff - 1)
+let settle_mid_us = (vecmax((em gt 0.01)*time) - 1u)/1u
+let settle_full_us = (vecmax((ef gt 0.01)*time) - 1u)/1u
+let settle_ref_us = (vecmax((er gt 0.01)*time) - 1u)/1u
+let settle_fast_us = settle_mid_us
+if settle_full_us > settle_fast_us
+  let settle_fast_us = settle_full_us
+end
+if settle_fast_us < 0
+  let settle_fast_us = 0
+end
+setplot tran1
 
 echo "i_corner_ua = $&i_corner_ua"
 echo "trim_gain_pct = $&trim_gain_pct"
 echo "pair_match_pct = $&pair_match_pct"
 echo "supply_pct = $&supply_pct"
-echo "settle_fast_us = $&settle_fast_us"
-echo "settle_mid_us = $&settle_mid_us"
-echo "settle_full_us = $&settle_full_us"
-echo "settle_ref_us = $&settle_ref_us"
+echo "settle_fast_us = $&tran2.settle_fast_us"
+echo "settle_mid_us = $&tran2.settle_mid_us"
+echo "settle_full_us = $&tran2.settle_full_us"
+echo "settle_ref_us = $&tran2.settle_ref_us"
 echo "settle_slow_us = $&settle_slow_us"
 echo "vdd_settled_v = $&vdd_settled_v"
 echo "startup_frac_pct = $&startup_frac_pct"

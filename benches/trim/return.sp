@@ -36,6 +36,9 @@ vm0 m0 0 pwl(0 0 {t0} 0 {t0+tr} {vdd})
 .control
 set num_threads=1
 save i(vmtp) i(vmtn) i(vdp) i(vdn)
+* trtol=1: with the default, the decoder's nanosecond edges let the step grow
+* past them and the run stopped (timestep too small) on some samples
+option trtol=1
 tran 0.1u 30u 0 0.1u uic
 
 * each hold read 0.1 us before its end (t0 = tstep = 10 us again here, since

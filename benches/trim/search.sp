@@ -50,7 +50,10 @@ set num_threads=1
 foreach tstop 5.8e-6 7.8e-6 9.8e-6 11.8e-6 13.8e-6 15.8e-6 17.8e-6 19.8e-6 21.8e-6 23.8e-6 25.8e-6 27.8e-6 29.8e-6 31.8e-6 33.8e-6 35.8e-6 37.8e-6 39.8e-6
   stop when time = $tstop
 end
-tran 10n 40u 0 10n uic
+* 25 ns max step: against 10 ns, the 18 points of sample 1's first pass at tt
+* moved by 2 uV at most (50 ns: 12 uV), in 119 s of CPU
+* against 202 s (runs/bench_steps.md)
+tran 25n 40u 0 25n uic
 
 foreach code 0 1 2
   foreach vy 0.5 -0.5

@@ -285,6 +285,46 @@ and an off switch floats. Reverted; the locked x_thd is still met with
 13 dB to spare. The cure wanted is the reordered switch with that node held
 (for example both steering devices off at the zero magnitude); open.
 
+**The return copy's cascode waited for the copy at power-up** (trim DAC with
+its own two-unit return copy, trim_ref's power-up run). The cascode bias of
+the copy was sunk by an NMOS unit on the DAC's own NMOS gate line, which only
+carries current once the copy does, so each waited for the other and the
+return stayed off. Fix: the bias current is set by a resistor (RCB, 250 kΩ,
+about I/2 through MXB and MCB), which needs nothing to start.
+
+**The return copy left 0.39 % of the trim current in the diode node without
+mismatch** (trim_dac at tt, code ±63, against the 0.24 % that keeps X within
+1 mV). Cause: the NMOS steering devices were driven to vdd, so an on NMOS unit
+sat at another drain voltage than the NMOS diode that sets its current, and
+the two-unit copy's error was multiplied by 31.5 at full code. Fix: the NMOS
+side's last inverters swing to vcn, a replica level one steering VGS above the
+diode's drain, so an on steering device is a cascode at the diode's own drain
+voltage; the copy and the NMOS diode are 32 units. trim_return over 8 mismatch
+samples at tt then read 0.156 % worst, and trim_dac 0.044 % at tt without
+mismatch.
+
+**The trim current settled 4.29 µs after the fast ramp at slow_cold** (and
+4.26 µs at slow_hot; trim_ref, against its 4 µs), once the return copy was 32
+units. Cause: the 32 return gates hang on the PMOS gate line, half as much
+again as before, and the line's time constant is RFP plus the two-unit diode's
+own impedance into those gates (about 0.7 µs at slow_hot); the whole DAC
+settled on that one pole. Halving RFN moved nothing. Fix: RFP 19.5 kΩ (38 µm),
+half of RFN: 3.38 µs at slow_hot, 2.95 µs at tt (trim_ref at all five
+corners, schematic cells). The noise bench at tt read the same dynamic range
+(69.01 dB) and zero-code point at Vy = 0.4 V (65.50 dB); the full-code points
+fell from 64.23 to 64.17 dB (+63) and from 65.52 to 65.11 dB (−63).
+
+**The DAC bench stopped at the −63 to +0 sign edge** ("timestep too small",
+blamed on trimref's npn xq8, at tt and fast_cold): with the decoded steering,
+each code edge switches the decoder's gates in a few nanoseconds, and the
+step control of the 2.6 ms staircase grew past them. 50 ns max step, gmin
+1e-11, rshunt 1e12 and trtol 3 each still stopped; trtol 1 and chgtol 1e-16
+ran (281 s and 321 s of CPU at tt, the same figures). The bench reads only
+settled levels, so the fix is no transient: one DC sweep of a code source
+whose bits are B-sources, each code solved from the last (the same LSB, range,
+DNL and return figures at tt to the printed digit, 120 s of CPU). The return
+bench, which needs a transient for its mismatch samples, carries trtol 1.
+
 ## Mismatch
 
 **X-referred offset sigma 24 mV** over 24 samples at tt on the schematic

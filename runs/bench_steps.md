@@ -222,6 +222,53 @@ and power at tt. Their other corners were not run. x_ft was checked on samples
 1 to 8 at tt, and samples 9 to 24 were not run. The trim benches and noise
 were left as they were.
 
+## Third round: the trim benches and noise
+
+Run as `signoff sim signoff/phoquad.toml BENCH --corner CORNER` on the
+schematic cells (trim_dac, trim_ref) or the extracted core (noise, trim), with
+the old deck kept in a copy of the checkout. Other runs shared the machine.
+
+| Bench | Old setting | New setting | Corner or sample | Figure | Old | New | Difference | CPU old (s) | CPU new (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| trim_dac | 2.6 ms code staircase, `option trtol=1` | one `dc` sweep of the code (bits as B-sources) | tt | lsb_mv, range_mv, dnl_lsb, mismatch_pct | 0.143636, 9.04909, 4.4327e-5, 0.0444475 | the same to the printed digit | 0 | 281 | 120 |
+| trim_dac | | | fast_cold | lsb_mv, dnl_lsb, mismatch_pct, fs_loss_pct | 0.11051, 2.775e-5, 0.0663, 0.119 | the same to the printed digit | 0 | not kept | not kept |
+| trim search (search.sp) | `tran 10n 40u` | `tran 25n 40u` | sample 1, first pass | each DC point | | | at most 2 uV | 202 | 119 |
+| trim | search at 10 ns | search at 25 ns | samples 1 and 2, tt | codes, thd_dbc at 27, -40, 85 C, product_err_pct | see below | see below | 0 | about 1820 | about 1820 |
+| noise | settling `tran 10n 8u` | `tran 50n 5u` | tt | dr_db, dr_vy_code0_db, dr_vy_plus_db, dr_vy_minus_db | 69.01, 65.496, 64.233, 65.519 | the same | 0 | 188 | 140 |
+| noise | | | fast_cold | the same four | 69.622, 66.531, 65.246, 66.587 | the same | 0 | 207 | 139 |
+| trim_ref | one 1.3 ms run at 0.1 us | 1.3 ms at 2 us with `option trtol=1`, then its first 30 us again at 0.1 us | tt | settle_fast_us | 3.7386 | 3.7665 | +0.028 | 227 | 80 |
+| trim_ref | | | slow_cold | settle_fast_us | 4.2917 | 4.3227 | +0.031 | not kept | not kept |
+| trim_ref | | | slow_hot | settle_fast_us | 4.2564 | 4.3221 | +0.066 | not kept | not kept |
+
+The trim bench at the two CI samples found the same codes with either search
+step (knob A −35 and −6, knob B −48 and 29) and printed the same figures:
+thd_dbc −58.574 and −56.367 at 27 C, −58.497 and −56.398 at −40 C, −57.043
+and −55.631 at 85 C; product_err_pct 1.6674 and 2.1569 at 27 C, 2.578 and
+2.962 at −40 C, 3.011 and 3.504 at 85 C. Both runs took about 1820 s of CPU
+on a loaded machine, so the bench's CPU was not compared there; the search
+deck alone took 202 s and 119 s.
+
+trim_ref's settling figures are the last time point outside a 1 % band, read
+on the second run's 0.1 us grid, so they resolve 0.1 us; the new deck's
+settle_fast_us lies within that of the old deck's at the three corners
+compared, and above it, and its other figures (final currents, drift, supply
+step, start-up device current) come from the same long run as before at the
+coarser step. These three runs were made before RFP was halved (doc/failures.md,
+Trim); with the new RFP the new deck reads 2.95 us at tt and 3.38 us at
+slow_hot. Both decks missed the 4 us row at slow_cold and slow_hot before
+that change.
+
+The trim_dac bench had stopped at tt without `trtol`; the DC sweep replaces
+the transient (doc/failures.md, Trim). The trim_top bench was tried at a 50 ns
+step with `option trtol=1`: 277 s of CPU against 248 s, and its figures moved,
+so it was not taken.
+
+### Not checked
+
+noise was compared at tt and fast_cold, trim_ref at tt, slow_cold and
+slow_hot, trim_dac at tt and fast_cold; their other corners were run with the
+new deck only. The trim bench was compared at its two CI samples only.
+
 ## CPU a corner at tt
 
 Measured at tt with `signoff sim signoff/phoquad.toml BENCH --corner tt -j 1`
