@@ -27,7 +27,7 @@ xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn)
 .control
-tran 0.5n 3u 0 0.5n uic
+tran 1n 3u 0 1n uic
 let vo = v(outp) - v(outn)
 fourier 10e6 vo
 .endc

@@ -236,6 +236,8 @@ the old deck kept in a copy of the checkout. Other runs shared the machine.
 | trim | search at 10 ns | search at 25 ns | samples 1 and 2, tt | codes, thd_dbc at 27, -40, 85 C, product_err_pct | see below | see below | 0 | about 1820 | about 1820 |
 | noise | settling `tran 10n 8u` | `tran 50n 5u` | tt | dr_db, dr_vy_code0_db, dr_vy_plus_db, dr_vy_minus_db | 69.01, 65.496, 64.233, 65.519 | the same | 0 | 188 | 140 |
 | noise | | | fast_cold | the same four | 69.622, 66.531, 65.246, 66.587 | the same | 0 | 207 | 139 |
+| y_thd | `tran 0.5n 3u` | `tran 1n 3u` | tt | thd_dbc (dBc) | -58.716 | -58.694 | +0.022 | 203.0 | 104.6 |
+| y_thd | | | slow_hot | thd_dbc (dBc) | -56.933 | -56.909 | +0.024 | 198.7 | 99.6 |
 | trim_ref | one 1.3 ms run at 0.1 us | 1.3 ms at 2 us with `option trtol=1`, then its first 30 us again at 0.1 us | tt | settle_fast_us | 3.7386 | 3.7665 | +0.028 | 227 | 80 |
 | trim_ref | | | slow_cold | settle_fast_us | 4.2917 | 4.3227 | +0.031 | not kept | not kept |
 | trim_ref | | | slow_hot | settle_fast_us | 4.2564 | 4.3221 | +0.066 | not kept | not kept |
@@ -257,6 +259,13 @@ coarser step. These three runs were made before RFP was halved (doc/failures.md,
 Trim); with the new RFP the new deck reads 2.95 us at tt and 3.38 us at
 slow_hot. Both decks missed the 4 us row at slow_cold and slow_hot before
 that change.
+
+y_thd was run with `-j 1` (runs y_old_CORNER and y_new_CORNER, both decks at
+once on a machine that also ran the trim-mismatch record, so the old deck's
+CPU reads high against the second round's 167.3 s). The step's move is below
+0.03 dB at both corners, against the 0.2 dB that a THD figure may move. With
+the first round's move from 0.1 ns to 0.5 ns (+0.023 dB at tt, on that day's
+netlist), the figure has moved by about +0.05 dB from the 0.1 ns deck.
 
 The trim_dac bench had stopped at tt without `trtol`; the DC sweep replaces
 the transient (doc/failures.md, Trim). The trim_top bench was tried at a 50 ns
