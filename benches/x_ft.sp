@@ -25,7 +25,7 @@ bs   cs 0 v = v(outp,outn)*sin(2*3.14159265358979*1e6*time)
 bc   cc 0 v = v(outp,outn)*cos(2*3.14159265358979*1e6*time)
 .save v(outp) v(outn) v(cs) v(cc)
 .control
-tran 5n 6u 0 5n uic
+tran 10n 6u 0 10n uic
 meas tran ss integ v(cs) from=5u to=6u
 meas tran sc integ v(cc) from=5u to=6u
 let vod = v(outp) - v(outn)

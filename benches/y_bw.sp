@@ -7,8 +7,12 @@
 * Convergence aids for the operating point of the core's extracted netlist
 * (doc/failures.md): the default sparse solver finds none at fast_cold, and
 * KLU with the default gmin none at fast_hot.  KLU with gmin = 1e-11 S (10 pS
-* across each junction, against the 1 pS default) finds it at every corner.
-.option klu gmin=1e-11
+* across each junction, against the 1 pS default) found it at every corner
+* until the trim DAC's gate filter was changed; then fast_hot failed again.
+* At the zero code each DAC unit's drain is held only by its own channel at
+* zero current, and rshunt = 1e12 ohm (1 pA/V from every node to ground)
+* gives such nodes a path, for the same figure where both converge.
+.option klu gmin=1e-11 rshunt=1e12
 .param xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}

@@ -10,14 +10,19 @@ read before it was built, from the specification and doc/design.md alone
 findings of the crossing and mismatch runs. R9 and T1 to T5 are one reader's
 findings on the mismatch run and the trim plan, worked by hand; TR1 to TR10
 came from a reviewer who read the specification, doc/design.md, R9, T1 to T5
-and the trim circuit's proposal only, before it was built.
+and the trim circuit's proposal only, before it was built. S1 to S5 and L1 to
+L3 are one reader's findings on the trim as it first landed (its CI run on a
+clean clone, the DAC and the search), worked by hand except where they name a
+run.
 
 "Sign-off run" is the ``signoff run signoff/phoquad.toml`` of .ci/run on a
 clean clone of commit 99dcd62 (the drawn core's extracted netlist, C only,
 with the other blocks' schematics; the run named in the README); "schematic
 runs" are the single-bench runs of the Y path change (build/signoff/h1_CORNER);
 "core run" is ``signoff run signoff/core.toml`` in the same CI run; "before
-layout" is the schematic sign-off run kept in runs/before_layout.
+layout" is the schematic sign-off run kept in runs/before_layout. "Trim
+sign-off run" is the same command of .ci/run on a clean clone of commit
+@@COMMIT, with the trim at the zero code (rows S1 to L3).
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +198,43 @@ layout" is the schematic sign-off run kept in runs/before_layout.
      - minor
      - 14 trim ports on phoquad, four base ports on core and quad; the datasheet's trim section says which rows are trimmed. The real-number model has no trim and no pair offsets
      - netlisting and every bench; the model's missing offsets and knobs are listed in signoff/pending (model-trim)
+   * - S1
+     - The trim's PMOS array and NMOS return copied two reference outputs through undegenerated mirrors: the current left in the diode node had σ 1.03 % of the trim current over 8 samples (worst 1.67 %), 2.5 mV at X at code 38
+     - serious
+     - trimref one output a DAC; each DAC's NMOS diode fed from a copy of its own PMOS array on the same gate line. Two units first, then 32 units, with the NMOS steering's high level at vcn so that an on NMOS unit sits at its diode's drain voltage (doc/failures.md, Trim)
+     - trim_return_match over 8 mismatch samples at tt, limit 0.24 % (1 mV at X): 0.156 % worst (sample 3), 0.015 % best (trim sign-off run); trim_return_corners at every corner: 0.066 % worst (fast_cold) (trim sign-off run)
+   * - S2
+     - The DAC bench held the base nets at vdd − 0.8 V, about 165 mV more headroom than the hot, low-current diode leaves
+     - major
+     - trim_dac holds the diode nodes at vdd − 0.66 V at every corner and prints the full-scale loss there
+     - trim_range and trim_dnl at every corner, slow_hot included: trim_dnl 8.8e-5 LSB at slow_hot (1.0e-4 worst, fast_hot), trim_step 0.173 mV worst (fast_hot), trim_range 9.05 mV at tt, where it is judged; the full-scale loss at slow_hot 0.20 % (trim_dac's fs_loss_pct) (trim sign-off run)
+   * - S3
+     - The series switch ahead of the steering tied each off bit's node to one side of each pair: the untrimmed x_thd lost 2.2 dB at tt, with HD2 −66.9 dBc
+     - serious
+     - no series switch: each bit's steering devices take decoded levels (NAND of sign and bit, and their complements), so an off bit has both steering devices off. The 0.3 dB asked of the zero code is not met: Rt itself costs about 0.6 dB (−59.72 dBc at tt with an ideal DAC in place, extracted core; doc/failures.md, Trim); open in signoff/pending (trim-zero-code-loss)
+     - x_thd at the zero code on the extracted core: −59.49 dBc at tt, −58.06 dBc worst (slow_hot) (trim sign-off run), against −60.34 dBc at tt and −59.06 dBc worst (fast_hot) before the trim (sign-off run)
+   * - S4
+     - A code past ±63 stopped the search, so the bus fault gave no figure and was not counted as caught
+     - major
+     - the search clamps at ±63 in both passes and names the clamped knob; the bus fault is aimed at trim_top, a code staircase through the multiplier's own trim ports without mismatch
+     - tests/trim.test (past-range, past-range-negative); the trim_bus_order fault fails trim_top_bits (31.0 LSB against its 0.5, trim sign-off run)
+   * - S5
+     - CI took 68 minutes on 8 cores and 339 minutes of CPU
+     - serious
+     - shorter steps and windows where a check showed the figure unmoved (runs/bench_steps.md, three rounds), two trim samples in CI with their checks side by side, the 24 in ``make trim-mismatch``, the bus fault on a short bench
+     - .ci/run on a clean clone: @@S5
+   * - L1
+     - trim_ref_settle allowed 10 µs, where the search reads its first point at 5.8 µs and x_thd's window opens at 7 µs
+     - minor
+     - 4 µs from the end of a 1 µs ramp; the return copy's 32 gates then made it miss (4.29 µs at slow_cold), and RFP was halved (doc/failures.md, Trim)
+     - trim_ref_settle at every corner: 3.38 µs worst (slow_hot) (trim sign-off run)
+   * - L2
+     - The datasheet said that no current flows at the zero code
+     - minor
+     - the datasheet gives the zero-code current: about 0.50 mA from vdd (trimref and each DAC's 32-unit return copy with its bias)
+     - power row at tt, at the zero code: 16.04 mW (at most 18) (trim sign-off run)
+   * - L3
+     - trimdac and trimref carried no estimated wire loads
+     - minor
+     - cparasitic loads on their gate lines and outputs, as on every schematic leaf
+     - trim_ref and trim_dac at every corner (trim sign-off run)

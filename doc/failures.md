@@ -284,6 +284,16 @@ bench at slow_cold: with the bit off, the node between an off steering device
 and an off switch floats. Reverted; the locked x_thd is still met with
 13 dB to spare. The cure wanted is the reordered switch with that node held
 (for example both steering devices off at the zero magnitude); open.
+Then (design review S3): no series switch, each bit's steering devices driven
+from decoded levels, so that an off bit has both steering devices off. The
+DAC's HD2 went, but x_thd at the zero code read −59.49 dBc at tt and
+−58.06 dBc at slow_hot, the worst corner (the trim sign-off run of
+doc/design_review.rst, extracted core), against −60.34 and −59.06 dBc
+(fast_hot) before the trim: 0.9 and 1.0 dB, where the review asks 0.3 dB. Of
+the 0.86 dB at tt, 0.62 dB is there with an ideal DAC, so Rt and the split
+base nets cost most of it; halving Rt at twice the DAC current (for the same
+range) would double the 0.50 mA drawn at the zero code (about 17.7 mW
+against the 18 mW power limit, by hand) and leave the DAC's own 0.24 dB. Open (signoff/pending, trim-zero-code-loss).
 
 **The return copy's cascode waited for the copy at power-up** (trim DAC with
 its own two-unit return copy, trim_ref's power-up run). The cascode bias of
@@ -313,6 +323,18 @@ half of RFN: 3.38 µs at slow_hot, 2.95 µs at tt (trim_ref at all five
 corners, schematic cells). The noise bench at tt read the same dynamic range
 (69.01 dB) and zero-code point at Vy = 0.4 V (65.50 dB); the full-code points
 fell from 64.23 to 64.17 dB (+63) and from 65.52 to 65.11 dB (−63).
+
+**y_bw found no operating point at fast_hot** once RFP was halved (the
+sign-off command's y_bw run: gmin stepping, source stepping and the transient
+operating point failed on the extracted core), although nothing at DC had
+changed. At the zero code each off DAC unit's drain is held only by its own
+channel at zero current, so such nodes start the Newton iterations with
+almost no conductance. The transient-nodeset cure of the noise bench needed
+the thermal nodes left out under KLU ("out of memory" in the ac analysis
+otherwise) and then 165 s of CPU for the operating point; `rshunt = 1e12`
+(1 pA/V from every node) found it in 16 s. The five corners read the same
+bandwidths to the printed digit where the old deck converged (124.03,
+116.5, 109.26, 141.84 MHz), and 132.56 MHz at fast_hot, as with the old RFP.
 
 **The DAC bench stopped at the −63 to +0 sign edge** ("timestep too small",
 blamed on trimref's npn xq8, at tt and fast_cold): with the decoded steering,

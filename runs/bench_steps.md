@@ -238,6 +238,7 @@ the old deck kept in a copy of the checkout. Other runs shared the machine.
 | noise | | | fast_cold | the same four | 69.622, 66.531, 65.246, 66.587 | the same | 0 | 207 | 139 |
 | y_thd | `tran 0.5n 3u` | `tran 1n 3u` | tt | thd_dbc (dBc) | -58.716 | -58.694 | +0.022 | 203.0 | 104.6 |
 | y_thd | | | slow_hot | thd_dbc (dBc) | -56.933 | -56.909 | +0.024 | 198.7 | 99.6 |
+| x_ft | `tran 5n 6u` | `tran 10n 6u` | tt, samples 1 to 8 | ft_db (dB) | see below | see below | at most 0.0016 | 607.4 (8 samples) | 412.7 (8 samples) |
 | trim_ref | one 1.3 ms run at 0.1 us | 1.3 ms at 2 us with `option trtol=1`, then its first 30 us again at 0.1 us | tt | settle_fast_us | 3.7386 | 3.7665 | +0.028 | 227 | 80 |
 | trim_ref | | | slow_cold | settle_fast_us | 4.2917 | 4.3227 | +0.031 | not kept | not kept |
 | trim_ref | | | slow_hot | settle_fast_us | 4.2564 | 4.3221 | +0.066 | not kept | not kept |
@@ -260,6 +261,25 @@ Trim); with the new RFP the new deck reads 2.95 us at tt and 3.38 us at
 slow_hot. Both decks missed the 4 us row at slow_cold and slow_hot before
 that change.
 
+x_ft was run as `signoff sim signoff/phoquad.toml x_ft --corner tt --samples 8
+-j 2` on copies of the checkout (runs xft_5n, xft_10n and xft_20n, all three
+at once beside the trim-mismatch record, so the CPU reads high against the
+second round's 45.5 s a sample). ft_db by sample, 5 ns, 10 ns and 20 ns:
+
+| Sample | 5 ns | 10 ns | 20 ns |
+|---|---|---|---|
+| 1 | 47.6703 | 47.669 | 47.6434 |
+| 2 | 43.1356 | 43.1353 | 43.1323 |
+| 3 | 52.8798 | 52.8792 | 52.8766 |
+| 4 | 52.6884 | 52.6868 | 52.6792 |
+| 5 | 50.1775 | 50.1772 | 50.1779 |
+| 6 | 69.6893 | 69.6884 | 69.6546 |
+| 7 | 59.722 | 59.7216 | 59.7153 |
+| 8 | 55.8215 | 55.8211 | 55.8188 |
+
+10 ns moved no sample by more than 0.0016 dB and was taken; 20 ns moved
+sample 6 by 0.035 dB and was not (328.6 s for the 8 samples).
+
 y_thd was run with `-j 1` (runs y_old_CORNER and y_new_CORNER, both decks at
 once on a machine that also ran the trim-mismatch record, so the old deck's
 CPU reads high against the second round's 167.3 s). The step's move is below
@@ -275,8 +295,18 @@ so it was not taken.
 ### Not checked
 
 noise was compared at tt and fast_cold, trim_ref at tt, slow_cold and
-slow_hot, trim_dac at tt and fast_cold; their other corners were run with the
-new deck only. The trim bench was compared at its two CI samples only.
+slow_hot, trim_dac at tt and fast_cold, y_thd at tt and slow_hot; their other
+corners were run with the new deck only. x_ft was compared on samples 1 to 8
+at tt; samples 9 to 24 were run with the new step only. The trim bench was
+compared at its two CI samples only.
+
+### Faults
+
+The two X transconductor faults (tests/faults/xvi_*.patch) were aimed at
+k_scale, a dc_grid row at every corner, so each reran dc_grid five times. They
+are now aimed at product_tt, the dc_grid row judged at tt alone, which each
+fails by far (the product's sign, or a quarter of K): two dc_grid runs in
+place of ten, about 590 s of CPU.
 
 ## CPU a corner at tt
 
