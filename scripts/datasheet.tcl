@@ -232,7 +232,7 @@ proc datasheet::main {argv} {
         set trim runs/trim_mismatch.md
         set trim_text "The project's own rows, from the same run:\n\n[datasheet::electrical $run signoff/phoquad.toml]\n"
         if {[file exists $trim]} {
-            append trim_text "All 24 samples, from runs/trim_mismatch.md (`make trim-mismatch`, [datasheet::record_date $trim], tt, extracted core), the worst sample before and after trim:\n\n[datasheet::record_table $trim {## Worst sample}]"
+            append trim_text "All 24 samples, from runs/trim_mismatch.md (`make trim-mismatch`, [datasheet::record_date $trim], tt, extracted core), the worst sample before and after trim:\n\n[datasheet::record_table $trim {## Worst sample}]\n\nThe offsets that the pair trim does not reach, over the same samples at 27 C:\n\n[datasheet::record_table $trim {## Offsets after trim}]"
         } else {
             append trim_text "The 24-sample record (`make trim-mismatch`, runs/trim_mismatch.md) has not been made yet; it stands in signoff/pending (mismatch-x-offset)."
         }

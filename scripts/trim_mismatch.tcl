@@ -41,6 +41,8 @@ foreach column {thd_before thd_after product_before product_after} {
 set misses 0
 set failed {}
 set leftover {}
+# the offsets that the pair trim leaves, over every sample, for sizing the next trim
+set offsets {x_offset_mv {} y_offset_mv {} out_offset_mv {}}
 for {set n 1} {$n <= $samples} {incr n} {
     set log $trimmed/spec/trim/tt_sample_$n/command.log
     set names {code_a code_b residual_even_mv residual_odd_mv x_offset_mv y_offset_mv out_offset_mv k_per_v}
@@ -80,6 +82,7 @@ for {set n 1} {$n <= $samples} {incr n} {
     }
     incr misses $miss
     lappend rows $row
+    foreach name [dict keys $offsets] { dict lappend offsets $name [list $n [dict get $after $name]] }
 
     # what the pair trim can't reach, for a sample over 3 %FS at 27 C: each
     # term as a share of full scale (0.25 V) at the grid's corner, Vx = Vy = 0.5 V
@@ -122,6 +125,24 @@ foreach column {thd_before thd_after product_before product_after} label {
     set cells {}
     foreach temperature $temperatures { lappend cells [format %.2f [dict get $worst $column $temperature]] }
     puts $fh "| $label | [join $cells { | }] |"
+}
+if {[llength $rows]} {
+    puts $fh "\n## Offsets after trim\n"
+    puts $fh "Over the [llength $rows] samples with figures, at 27 C: the rms and the largest of each offset that the"
+    puts $fh "pair trim does not reach (input-referred for X and Y, differential at the output).\n"
+    puts $fh "| Offset | rms (mV) | Largest (mV) | Sample |"
+    puts $fh "|---|---|---|---|"
+    foreach name {x_offset_mv y_offset_mv out_offset_mv} label {X Y Output} {
+        set sum 0.0
+        set largest {0 0.0}
+        foreach pair [dict get $offsets $name] {
+            lassign $pair n value
+            set sum [expr {$sum + $value*$value}]
+            if {abs($value) > abs([lindex $largest 1])} { set largest $pair }
+        }
+        set rms [expr {sqrt($sum/[llength [dict get $offsets $name]])}]
+        puts $fh [format "| %s | %.2f | %.2f | %d |" $label $rms [lindex $largest 1] [lindex $largest 0]]
+    }
 }
 if {[llength $leftover]} {
     puts $fh "\n## What is left where the product error stays over 3 %FS\n"

@@ -21,16 +21,16 @@ C {iopin.sym} 2080 -440 0 0 {name=p12 lab=tp}
 C {iopin.sym} 2080 -400 0 0 {name=p13 lab=tn}
 C {iopin.sym} 2080 -320 0 0 {name=p14 lab=dp}
 C {iopin.sym} 2080 -280 0 0 {name=p15 lab=dn}
-C {sg13g2_pr/rppd.sym} -580 -840 0 0 {name=RPD[1:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 -740 0 0 {name=MPD[1:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} -580 -795 0 0 {name=l1 lab=rpd[1:0]}
+C {sg13g2_pr/rppd.sym} -580 -840 0 0 {name=RPD w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -740 0 0 {name=MPD w=16u l=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} -580 -795 0 0 {name=l1 lab=rpd}
 C {lab_pin.sym} -580 -740 0 1 {name=l2 lab=vdd}
 C {sg13g2_pr/rppd.sym} -480 -730 0 0 {name=RFP w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RFP 19.5 kohm into the pg line's 98 gates (63 array units, 32 return,} -900 -580 0 0 0.2 0.2 {}
 T {one vcn feed, the diode's 2), half of RFN: the 32 return gates slowed it; trim_ref's settle_fast_us reads its settling} -900 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -580 120 0 0 {name=RND[31:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 20 0 0 {name=MND[31:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} -580 65 0 0 {name=l3 lab=rnd[31:0]}
+C {sg13g2_pr/rppd.sym} -580 120 0 0 {name=RND w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=32}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 20 0 0 {name=MND w=8u l=4u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} -580 65 0 0 {name=l3 lab=rnd}
 C {lab_pin.sym} -580 20 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} -480 30 0 0 {name=RFN w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RFN 39 kohm into the array's own gates:} -900 -130 0 0 0.2 0.2 {}
@@ -58,9 +58,9 @@ C {lab_pin.sym} 20 20 0 1 {name=l23 lab=vss}
 C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=RNU0 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 20 65 0 0 {name=l24 lab=rn0}
 T {bit 0: 1 unit} 40 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 -840 0 0 {name=RPU1[1:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -740 0 0 {name=MPU1[1:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 360 -795 0 0 {name=l25 lab=rp1[1:0]}
+C {sg13g2_pr/rppd.sym} 360 -840 0 0 {name=RPU1 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -740 0 0 {name=MPU1 w=16u l=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 360 -795 0 0 {name=l25 lab=rp1}
 C {lab_pin.sym} 360 -740 0 1 {name=l26 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -520 0 0 {name=MPP1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -520 0 0 {name=MPN1 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -76,14 +76,14 @@ C {lab_pin.sym} 460 -200 0 0 {name=l36 lab=gdn[1]}
 C {lab_pin.sym} 360 -200 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 500 -200 0 1 {name=l38 lab=vss}
 C {lab_wire.sym} 410 -155 0 0 {name=l39 lab=ns1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 20 0 0 {name=MNU1[1:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 20 0 0 {name=MNU1 w=8u l=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 20 0 1 {name=l43 lab=vss}
-C {sg13g2_pr/rppd.sym} 360 120 0 0 {name=RNU1[1:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 360 65 0 0 {name=l44 lab=rn1[1:0]}
+C {sg13g2_pr/rppd.sym} 360 120 0 0 {name=RNU1 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=2}
+C {lab_wire.sym} 360 65 0 0 {name=l44 lab=rn1}
 T {bit 1: 2 units} 380 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -840 0 0 {name=RPU2[3:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -740 0 0 {name=MPU2[3:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 700 -795 0 0 {name=l45 lab=rp2[3:0]}
+C {sg13g2_pr/rppd.sym} 700 -840 0 0 {name=RPU2 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -740 0 0 {name=MPU2 w=16u l=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 700 -795 0 0 {name=l45 lab=rp2}
 C {lab_pin.sym} 700 -740 0 1 {name=l46 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -520 0 0 {name=MPP2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 -520 0 0 {name=MPN2 w=16u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -99,14 +99,14 @@ C {lab_pin.sym} 800 -200 0 0 {name=l56 lab=gdn[2]}
 C {lab_pin.sym} 700 -200 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 840 -200 0 1 {name=l58 lab=vss}
 C {lab_wire.sym} 750 -155 0 0 {name=l59 lab=ns2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 20 0 0 {name=MNU2[3:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 20 0 0 {name=MNU2 w=8u l=4u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 20 0 1 {name=l63 lab=vss}
-C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RNU2[3:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 700 65 0 0 {name=l64 lab=rn2[3:0]}
+C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RNU2 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_wire.sym} 700 65 0 0 {name=l64 lab=rn2}
 T {bit 2: 4 units} 720 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 -840 0 0 {name=RPU3[7:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -740 0 0 {name=MPU3[7:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1040 -795 0 0 {name=l65 lab=rp3[7:0]}
+C {sg13g2_pr/rppd.sym} 1040 -840 0 0 {name=RPU3 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -740 0 0 {name=MPU3 w=16u l=2u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1040 -795 0 0 {name=l65 lab=rp3}
 C {lab_pin.sym} 1040 -740 0 1 {name=l66 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -520 0 0 {name=MPP3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -520 0 0 {name=MPN3 w=32u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -122,14 +122,14 @@ C {lab_pin.sym} 1140 -200 0 0 {name=l76 lab=gdn[3]}
 C {lab_pin.sym} 1040 -200 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1180 -200 0 1 {name=l78 lab=vss}
 C {lab_wire.sym} 1090 -155 0 0 {name=l79 lab=ns3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 20 0 0 {name=MNU3[7:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 20 0 0 {name=MNU3 w=8u l=4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 20 0 1 {name=l83 lab=vss}
-C {sg13g2_pr/rppd.sym} 1040 120 0 0 {name=RNU3[7:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 1040 65 0 0 {name=l84 lab=rn3[7:0]}
+C {sg13g2_pr/rppd.sym} 1040 120 0 0 {name=RNU3 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=8}
+C {lab_wire.sym} 1040 65 0 0 {name=l84 lab=rn3}
 T {bit 3: 8 units} 1060 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1380 -840 0 0 {name=RPU4[15:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -740 0 0 {name=MPU4[15:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1380 -795 0 0 {name=l85 lab=rp4[15:0]}
+C {sg13g2_pr/rppd.sym} 1380 -840 0 0 {name=RPU4 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -740 0 0 {name=MPU4 w=16u l=2u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1380 -795 0 0 {name=l85 lab=rp4}
 C {lab_pin.sym} 1380 -740 0 1 {name=l86 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -520 0 0 {name=MPP4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -520 0 0 {name=MPN4 w=64u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -145,14 +145,14 @@ C {lab_pin.sym} 1480 -200 0 0 {name=l96 lab=gdn[4]}
 C {lab_pin.sym} 1380 -200 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1520 -200 0 1 {name=l98 lab=vss}
 C {lab_wire.sym} 1430 -155 0 0 {name=l99 lab=ns4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 20 0 0 {name=MNU4[15:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 20 0 0 {name=MNU4 w=8u l=4u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 20 0 1 {name=l103 lab=vss}
-C {sg13g2_pr/rppd.sym} 1380 120 0 0 {name=RNU4[15:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 1380 65 0 0 {name=l104 lab=rn4[15:0]}
+C {sg13g2_pr/rppd.sym} 1380 120 0 0 {name=RNU4 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=16}
+C {lab_wire.sym} 1380 65 0 0 {name=l104 lab=rn4}
 T {bit 4: 16 units} 1400 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1720 -840 0 0 {name=RPU5[31:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -740 0 0 {name=MPU5[31:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1720 -795 0 0 {name=l105 lab=rp5[31:0]}
+C {sg13g2_pr/rppd.sym} 1720 -840 0 0 {name=RPU5 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=32}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -740 0 0 {name=MPU5 w=16u l=2u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 1720 -795 0 0 {name=l105 lab=rp5}
 C {lab_pin.sym} 1720 -740 0 1 {name=l106 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -520 0 0 {name=MPP5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1840 -520 0 0 {name=MPN5 w=128u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -168,10 +168,10 @@ C {lab_pin.sym} 1820 -200 0 0 {name=l116 lab=gdn[5]}
 C {lab_pin.sym} 1720 -200 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 1860 -200 0 1 {name=l118 lab=vss}
 C {lab_wire.sym} 1770 -155 0 0 {name=l119 lab=ns5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 20 0 0 {name=MNU5[31:0] w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 20 0 0 {name=MNU5 w=8u l=4u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 20 0 1 {name=l123 lab=vss}
-C {sg13g2_pr/rppd.sym} 1720 120 0 0 {name=RNU5[31:0] w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 1720 65 0 0 {name=l124 lab=rn5[31:0]}
+C {sg13g2_pr/rppd.sym} 1720 120 0 0 {name=RNU5 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=32}
+C {lab_wire.sym} 1720 65 0 0 {name=l124 lab=rn5}
 T {bit 5: 32 units} 1740 -460 0 0 0.2 0.2 {}
 C {lab_wire.sym} -430 -790 0 0 {name=l125 lab=pg}
 C {lab_wire.sym} -430 70 0 0 {name=l126 lab=ng}
@@ -182,7 +182,7 @@ C {lab_pin.sym} -740 450 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} -740 320 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} -740 420 0 1 {name=l131 lab=vss}
 N -580 -870 -580 -900 {lab=vdd}
-N -580 -810 -580 -770 {lab=rpd[1:0]}
+N -580 -810 -580 -770 {lab=rpd}
 N -620 -740 -640 -740 {lab=ip}
 N -640 -740 -640 -690 {lab=ip}
 N -640 -690 -580 -690 {lab=ip}
@@ -193,7 +193,7 @@ N -580 -650 -480 -650 {lab=ip}
 N -480 -650 -480 -700 {lab=ip}
 N -480 -760 -480 -790 {lab=pg}
 N -580 150 -580 200 {lab=vss}
-N -580 50 -580 90 {lab=rnd[31:0]}
+N -580 50 -580 90 {lab=rnd}
 N -620 20 -640 20 {lab=in}
 N -640 20 -640 -30 {lab=in}
 N -640 -30 -580 -30 {lab=in}
@@ -224,7 +224,7 @@ N -40 20 -40 70 {lab=ng}
 N 20 50 20 90 {lab=rn0}
 N 20 150 20 200 {lab=vss}
 N 360 -870 360 -900 {lab=vdd}
-N 360 -810 360 -770 {lab=rp1[1:0]}
+N 360 -810 360 -770 {lab=rp1}
 N 320 -740 300 -740 {lab=pg}
 N 300 -740 300 -790 {lab=pg}
 N 360 -710 360 -610 {lab=ps1}
@@ -242,10 +242,10 @@ N 360 -170 360 -155 {lab=ns1}
 N 360 -155 360 -10 {lab=ns1}
 N 320 20 300 20 {lab=ng}
 N 300 20 300 70 {lab=ng}
-N 360 50 360 90 {lab=rn1[1:0]}
+N 360 50 360 90 {lab=rn1}
 N 360 150 360 200 {lab=vss}
 N 700 -870 700 -900 {lab=vdd}
-N 700 -810 700 -770 {lab=rp2[3:0]}
+N 700 -810 700 -770 {lab=rp2}
 N 660 -740 640 -740 {lab=pg}
 N 640 -740 640 -790 {lab=pg}
 N 700 -710 700 -610 {lab=ps2}
@@ -263,10 +263,10 @@ N 700 -170 700 -155 {lab=ns2}
 N 700 -155 700 -10 {lab=ns2}
 N 660 20 640 20 {lab=ng}
 N 640 20 640 70 {lab=ng}
-N 700 50 700 90 {lab=rn2[3:0]}
+N 700 50 700 90 {lab=rn2}
 N 700 150 700 200 {lab=vss}
 N 1040 -870 1040 -900 {lab=vdd}
-N 1040 -810 1040 -770 {lab=rp3[7:0]}
+N 1040 -810 1040 -770 {lab=rp3}
 N 1000 -740 980 -740 {lab=pg}
 N 980 -740 980 -790 {lab=pg}
 N 1040 -710 1040 -610 {lab=ps3}
@@ -284,10 +284,10 @@ N 1040 -170 1040 -155 {lab=ns3}
 N 1040 -155 1040 -10 {lab=ns3}
 N 1000 20 980 20 {lab=ng}
 N 980 20 980 70 {lab=ng}
-N 1040 50 1040 90 {lab=rn3[7:0]}
+N 1040 50 1040 90 {lab=rn3}
 N 1040 150 1040 200 {lab=vss}
 N 1380 -870 1380 -900 {lab=vdd}
-N 1380 -810 1380 -770 {lab=rp4[15:0]}
+N 1380 -810 1380 -770 {lab=rp4}
 N 1340 -740 1320 -740 {lab=pg}
 N 1320 -740 1320 -790 {lab=pg}
 N 1380 -710 1380 -610 {lab=ps4}
@@ -305,10 +305,10 @@ N 1380 -170 1380 -155 {lab=ns4}
 N 1380 -155 1380 -10 {lab=ns4}
 N 1340 20 1320 20 {lab=ng}
 N 1320 20 1320 70 {lab=ng}
-N 1380 50 1380 90 {lab=rn4[15:0]}
+N 1380 50 1380 90 {lab=rn4}
 N 1380 150 1380 200 {lab=vss}
 N 1720 -870 1720 -900 {lab=vdd}
-N 1720 -810 1720 -770 {lab=rp5[31:0]}
+N 1720 -810 1720 -770 {lab=rp5}
 N 1680 -740 1660 -740 {lab=pg}
 N 1660 -740 1660 -790 {lab=pg}
 N 1720 -710 1720 -610 {lab=ps5}
@@ -326,7 +326,7 @@ N 1720 -170 1720 -155 {lab=ns5}
 N 1720 -155 1720 -10 {lab=ns5}
 N 1680 20 1660 20 {lab=ng}
 N 1660 20 1660 70 {lab=ng}
-N 1720 50 1720 90 {lab=rn5[31:0]}
+N 1720 50 1720 90 {lab=rn5}
 N 1720 150 1720 200 {lab=vss}
 N -840 370 -800 370 {lab=s}
 N -780 320 -800 320 {lab=s}
@@ -493,12 +493,12 @@ T {Decoder: hv devices of about 1 um, static levels; they only drive the steerin
 T {The NMOS side's last inverters (MDIP, MDIN) swing from vss to vcn, so an on NMOS steering device is a cascode} -460 770 0 0 0.2 0.2 {}
 T {that holds its unit's drain at the NMOS diode's own drain voltage; an off one has its gate at vss.} -460 790 0 0 0.2 0.2 {} -460 730 0 0 0.2 0.2 {}
 T {NAND NMOS 2 um, two in series; inverter PMOS 2 um for roughly equal edges.} -460 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -280 -840 0 0 {name=RPR[31:0] w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -740 0 0 {name=MPR[31:0] w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -280 -840 0 0 {name=RPR w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=32}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -740 0 0 {name=MPR w=16u l=2u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -740 0 1 {name=l229 lab=vdd}
 N -280 -870 -280 -900 {lab=vdd}
-N -280 -810 -280 -770 {lab=rpr[31:0]}
-C {lab_wire.sym} -280 -795 0 0 {name=l230 lab=rpr[31:0]}
+N -280 -810 -280 -770 {lab=rpr}
+C {lab_wire.sym} -280 -795 0 0 {name=l230 lab=rpr}
 N -320 -740 -340 -740 {lab=pg}
 N -340 -740 -340 -790 {lab=pg}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -620 0 0 {name=MPC w=64u l=1u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -535,6 +535,9 @@ T {MXB, MCB 4/1 over RCB 250 kohm, about I/2:} -150 -385 0 0 0.2 0.2 {}
 T {cb = vdd - 2 VSG, so pr sits near vdd - 0.65 V. A resistor, not an NMOS unit on ng,} -150 -365 0 0 0.2 0.2 {}
 T {because an ng-fed sink and MPC would wait for each other at power-up} -150 -345 0 0 0.2 0.2 {}
 T {Unit: PMOS 16/2 over 31 kohm (0.2 V), NMOS 8/4 over 62 kohm (0.4 V); a unit carries I/2 = 6.3 uA at 27 C.} -900 860 0 0 0.2 0.2 {}
+T {Each unit array is one instance with m = its count of units, the unit and its own degeneration resistor in series, m in parallel.} -900 960 0 0 0.2 0.2 {}
+T {The kit scales the MOS and rppd mismatch by 1/sqrt(m), so a bit's current under mismatch has the statistics of m units drawn one by one;} -900 980 0 0 0.2 0.2 {}
+T {as 146 instances in place of 500 a DAC, the benches of the whole multiplier run about twice as fast. A drawn DAC keeps its units one for one.} -900 1000 0 0 0.2 0.2 {}
 T {The source side must fit in about 0.6 V (tp near vdd - 0.64 V at 85 C), so its degeneration is 0.2 V.} -900 880 0 0 0.2 0.2 {}
 T {Steering: 4 um (PMOS) or 2 um (NMOS) of width a unit at L 0.5 um, about 25 mV at full scale and 85 C.} -900 900 0 0 0.2 0.2 {}
 T {An off bit has both steering devices off, so its unit holds its own drain at the rail and adds no current.} -900 920 0 0 0.2 0.2 {}
