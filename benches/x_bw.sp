@@ -5,9 +5,11 @@
 .include spice/phoquad.spice
 .include benches/fixture.spice
 * Solver: the default sparse solver finds no operating point for the core's
-* extracted netlist at fast_cold; KLU finds it at every corner
-* (doc/failures.md).
-.option klu
+* extracted netlist at fast_cold; KLU found it at every corner until the trim
+* DAC's unit arrays became m instances, when tt failed.  As in y_bw, rshunt =
+* 1e12 ohm (1 pA/V from every node to ground) gives the off DAC units' drains
+* a path, for the same figure where both converge (doc/failures.md).
+.option klu rshunt=1e12
 .param xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}

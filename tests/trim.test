@@ -84,6 +84,14 @@ test grid-no-k {a grid log without its K line fails} -body {
     trim::grid_figures [trim::read_file [file join $::cases trim_grid_short.log]]
 } -returnCodes error -result {grid log: no k_per_v}
 
+test aborted-log {a log of a transient that ngspice stopped fails, though it holds figures} -body {
+    trim::check_log [file join $::cases trim_grid_aborted.log]
+} -returnCodes error -match glob -result {ngspice stopped the transient in *trim_grid_aborted.log: Timestep too small; time = 1.52987e-07*}
+
+test whole-log {a log of a whole run passes the check} -body {
+    trim::check_log [file join $::cases trim_grid.log]
+} -result {}
+
 test no-log {a missing log fails} -body {
     codes trim_nothing_here
 } -returnCodes error -match glob -result {cannot read *}

@@ -207,6 +207,7 @@ proc trim::derive {root bench codes temperature} {
     set lines [split $text \n]
     set out [list [lindex $lines 0] ".include header.spice" ".include cells.spice" ".temp $temperature"]
     set instance 0
+    set transients 0
     foreach line [lrange $lines 1 end] {
         if {$line eq ".include spice/phoquad.spice"} {
             lappend out ".include top.spice"
@@ -217,9 +218,17 @@ proc trim::derive {root bench codes temperature} {
             incr instance
             continue
         }
+        # the trimmed samples start from all nodes at 0 V at three temperatures; at
+        # ngspice's default trtol (7) the -40 C grid of one sample stopped in the
+        # supply ramp (timestep too small), and trtol 1 ran it
+        if {[regexp {^tran } $line]} {
+            lappend out "option trtol=1"
+            incr transients
+        }
         lappend out $line
     }
     if {$instance != 1} { error "benches/$bench.sp: no single phoquad instance with its trim ports at 0" }
+    if {$transients != 1} { error "benches/$bench.sp: no single tran line" }
     foreach knob {a b} code $codes {
         foreach k {6 5 4 3 2 1 0} level [bits $code] {
             set value [expr {$level ? "{vdd}" : "0"}]
@@ -235,10 +244,22 @@ proc trim::nets {} {
     return $nets
 }
 
+# ngspice in batch mode goes on into .control after a transient that it
+# stopped, and prints figures of the part that ran: such a log is a failure.
+proc trim::check_log {log} {
+    set text [read_file $log]
+    foreach pattern {{Timestep too small[^\n]*} {simulation\(s\) aborted}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice stopped the transient in $log: $line"
+        }
+    }
+}
+
 proc trim::ngspice {deck log} {
     if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
         error "ngspice on $deck failed (see $log): [string range $message 0 200]"
     }
+    check_log $log
 }
 
 # Several decks, at most $jobs at once; a deck that fails is an error once all
@@ -263,6 +284,7 @@ proc trim::ngspice_all {decks} {
     if {[llength $failed]} {
         error "ngspice failed on [join $failed {, }] (see their logs)"
     }
+    foreach deck $decks { check_log [file rootname $deck].log }
 }
 
 # The multiplier's levels for the run folder: spice/phoquad.spice with the

@@ -536,7 +536,7 @@ T {cb = vdd - 2 VSG, so pr sits near vdd - 0.65 V. A resistor, not an NMOS unit 
 T {because an ng-fed sink and MPC would wait for each other at power-up} -150 -345 0 0 0.2 0.2 {}
 T {Unit: PMOS 16/2 over 31 kohm (0.2 V), NMOS 8/4 over 62 kohm (0.4 V); a unit carries I/2 = 6.3 uA at 27 C.} -900 860 0 0 0.2 0.2 {}
 T {Each unit array is one instance with m = its count of units, the unit and its own degeneration resistor in series, m in parallel.} -900 960 0 0 0.2 0.2 {}
-T {The kit scales the MOS and rppd mismatch by 1/sqrt(m), so a bit's current under mismatch has the statistics of m units drawn one by one;} -900 980 0 0 0.2 0.2 {}
+T {The kit scales the MOS VT and mobility and the rppd mismatch by 1/sqrt(m), but not the MOS's W and L draws (3 nm), which an m instance takes whole: harder than m units;} -900 980 0 0 0.2 0.2 {}
 T {as 146 instances in place of 500 a DAC, the benches of the whole multiplier run about twice as fast. A drawn DAC keeps its units one for one.} -900 1000 0 0 0.2 0.2 {}
 T {The source side must fit in about 0.6 V (tp near vdd - 0.64 V at 85 C), so its degeneration is 0.2 V.} -900 880 0 0 0.2 0.2 {}
 T {Steering: 4 um (PMOS) or 2 um (NMOS) of width a unit at L 0.5 um, about 25 mV at full scale and 85 C.} -900 900 0 0 0.2 0.2 {}

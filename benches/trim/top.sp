@@ -24,9 +24,10 @@ ryn  yns yn 50
 * codes, one slot of ts each from t1 (A: +1 +2 +4 +8 +16 +32 +63 -63, B the
 * reverse); sign high for a positive code.  The bits move in te: the decoded
 * steering gates switch with them, and 10 ns edges stopped the run (timestep
-* too small in the output load).  A slot of 3 us: a step of five bits kicks
+* too small in the output load), as 200 ns edges did once the DAC's unit
+* arrays became m instances; 500 ns edges run.  A slot of 3 us: a step of five bits kicks
 * the DAC's filtered gate lines, which settle to 0.01 mV in about 3 us.
-.param t1=6u ts=3u te=200n
+.param t1=6u ts=3u te=500n
 vta6 ta6 0 pwl(0 0 {t1+0*ts} 0 {t1+0*ts+te} {vdd} {t1+7*ts} {vdd} {t1+7*ts+te} 0)
 vta5 ta5 0 pwl(0 0 {t1+5*ts} 0 {t1+5*ts+te} {vdd})
 vta4 ta4 0 pwl(0 0 {t1+4*ts} 0 {t1+4*ts+te} {vdd} {t1+5*ts} {vdd} {t1+5*ts+te} 0 {t1+6*ts} 0 {t1+6*ts+te} {vdd})

@@ -97,3 +97,7 @@ proc grid_lines {k dx dy c vos} {
 set lines [grid_lines 0.98 0.002 -0.001 0.0005 0.0015]
 write trim_grid "K 0.98, X offset 2 mV, Y offset -1 mV, curvature 0.5 mV, output offset 1.5 mV" $lines
 write trim_grid_short "trim_grid without its K line" [lsearch -all -inline -not $lines k_per_v*]
+# ngspice stopped the transient early and still printed figures of what ran
+write trim_grid_aborted "trim_grid after ngspice's notes that it stopped the transient" [list \
+    "doAnalyses: TRAN:  Timestep too small; time = 1.52987e-07, timestep = 6.25e-20: trouble with xln.xq1" \
+    "tran simulation(s) aborted" {*}$lines]

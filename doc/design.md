@@ -137,6 +137,21 @@ copy and diode of two units each, the current left at full scale had a sigma
 of 0.26 % over mismatch; 32 units each bring it to 0.06 %, for 0.40 mA more
 from vdd at tt (the power row went from 14.72 to 16.04 mW).
 
+In the schematic each unit array (a bit's units, the 32-unit copy, the NMOS
+diode) is one instance with m set to its count of units, a unit being the
+device over its own degeneration resistor. The kit divides the MOS threshold
+and mobility mismatch and the rppd sheet, width and length mismatch by √m, as
+for m units drawn one by one, but not the MOS's 3 nm draw of W and L, which an
+m instance takes whole: 0.15 % of a bit's current for the 2 µm PMOS units
+(0.03 % over 32 units), 0.08 % for the 4 µm NMOS units. Under mismatch the
+arrays as m are therefore judged with more of that term than the units would
+carry (trim_return_match: 0.207 % worst of its 8 samples, against 0.156 %
+with the units one for one; limit 0.24 %). Drawn
+one by one, the two DACs were 1000 of the multiplier's instances and more than
+half of each whole-multiplier bench's time (x_thd at tt: 223 s of CPU, 94.5 s
+with the DACs left out, 140 s with the arrays as m; doc/failures.md, Trim). A
+drawn DAC keeps its units one for one, as its layout's LVS will want.
+
 Each bit's units drive its two steering devices directly, with no series
 switch. A static decoder in the cell drives the PMOS into `tp` from
 NAND(s, mk), the PMOS into `tn` from NAND(s̄, mk), the NMOS from `dp` from

@@ -335,6 +335,9 @@ otherwise) and then 165 s of CPU for the operating point; `rshunt = 1e12`
 (1 pA/V from every node) found it in 16 s. The five corners read the same
 bandwidths to the printed digit where the old deck converged (124.03,
 116.5, 109.26, 141.84 MHz), and 132.56 MHz at fast_hot, as with the old RFP.
+x_bw lost its operating point at tt in the same way once the DAC's unit
+arrays became m instances; `rshunt = 1e12` beside KLU mended it (39.786 MHz),
+and the other four corners read the same to the printed digit.
 
 **The DAC bench stopped at the −63 to +0 sign edge** ("timestep too small",
 blamed on trimref's npn xq8, at tt and fast_cold): with the decoded steering,
@@ -346,6 +349,35 @@ settled levels, so the fix is no transient: one DC sweep of a code source
 whose bits are B-sources, each code solved from the last (the same LSB, range,
 DNL and return figures at tt to the printed digit, 120 s of CPU). The return
 bench, which needs a transient for its mismatch samples, carries trtol 1.
+
+**The two DACs took more than half of every whole-multiplier bench's time**
+(CI of the trimmed design: 9977 s of CPU in the probe run before the last
+levers, against a budget of 9000 s). Each DAC was drawn as 500 instances,
+one a unit device and one a unit resistor, so the two added 1000 devices to
+the 600 of the rest: x_thd at tt took 223 s of CPU, and 94.5 s on a copy with
+the DACs' bodies emptied (both runs side by side on the same loaded machine).
+Fix: each unit array is one instance with m set to its count of units
+(doc/design.md, The per-pair trim). The kit scales the MOS threshold and
+mobility mismatch and the rppd mismatch by 1/√m, but not the MOS's W and L
+draws, so the arrays carry more of those than their units would: the judgment
+under mismatch is the harder one (trim_return_match 0.207 % worst of 8
+samples, against 0.156 %; limit 0.24 %). x_thd at tt then took 140 s and
+read −59.480 dBc against −59.486; trim_dac at tt gave every figure to the
+printed digit.
+
+**A trimmed sample read 100 %FS of product error at −40 °C** (make
+trim-mismatch, sample 1, with the arrays as m): ngspice stopped the DC grid's
+transient 153 ns into the supply ramp ("timestep too small" in the output
+load's npn), went on into the deck's .control all the same and printed
+figures of the part that had run (K = 7e-11), and the trim bench took them as
+the sample's. Two faults: the bench read a stopped run as a whole one, and the
+start from all nodes at 0 V at −40 °C was at the edge of the step control
+(rshunt 1e12 and gear integration stopped as well). Fix: tools/trim.tcl fails
+a log that holds ngspice's stop notes (tests/trim.test, aborted-log), and the
+decks that it derives from x_thd and dc_grid carry trtol 1, which ran that
+grid (2.778 %FS). At 27 °C on the same sample trtol 1 left the grid's figures
+the same to the printed digit and moved thd_dbc from −57.392 to −57.397 dBc;
+the grid took 170 s of CPU against 125 s, the THD deck 121 s against 122 s.
 
 ## Mismatch
 
