@@ -65,7 +65,7 @@ set xodd = 0
 foreach tstop 5.8e-6 7.8e-6 9.8e-6 11.8e-6 13.8e-6 15.8e-6 17.8e-6 19.8e-6 21.8e-6 23.8e-6 25.8e-6 27.8e-6 29.8e-6 31.8e-6 33.8e-6 35.8e-6 37.8e-6 39.8e-6 41.8e-6 43.8e-6 45.8e-6 47.8e-6 49.8e-6 51.8e-6 53.8e-6
   stop when time = $tstop
 end
-tran 50n 54u 0 50n uic
+tran 100n 54u 0 100n uic
 
 foreach vx -0.5 -0.25 0 0.25 0.5
   foreach vy -0.5 -0.25 0 0.25 0.5

@@ -87,9 +87,10 @@ foreach point 0 1 2 3
   alter vyon dc = -$vyo
   alter vsgn dc = $sgn
   alter vmag dc = $mag
-* 5 us at a 50 ns max step settle each point as well as 8 us at 10 ns did:
-* the same figures at tt and fast_cold, in two thirds of the CPU
-  tran 50n 5u 0 50n uic
+* 3 us at a 50 ns max step settle each point as well as 8 us at 10 ns did:
+* the same figures at tt and fast_cold (5 us), then at tt, fast_cold, fast_hot
+* and slow_hot (3 us; the slowest start-up ends 2.6 us into the run)
+  tran 50n 3u 0 50n uic
   set voltages = point{$point}.ic
   set deck = point{$point}.sp
   wrnodev $voltages

@@ -31,7 +31,7 @@ xlnb  outnb vdl 0 outload
 .control
 * the window ends 21 us after the late reference, so that a settling time
 * past the 20 us limit still shows
-tran 20n 32u 0 20n uic
+tran 50n 32u 0 50n uic
 let fa = v(xa.fb)
 let fb = v(xb.fb)
 let ca = (v(outpa) + v(outna))/2

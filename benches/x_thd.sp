@@ -26,7 +26,7 @@ xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn)
 .control
-tran 5n 8u 0 5n uic
+tran 10n 8u 0 10n uic
 let vo = v(outp) - v(outn)
 fourier 1e6 vo
 .endc

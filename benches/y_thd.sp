@@ -27,7 +27,7 @@ xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 .save v(outp) v(outn)
 .control
-tran 1n 3u 0 1n uic
+tran 2n 3u 0 2n uic
 let vo = v(outp) - v(outn)
 fourier 10e6 vo
 .endc

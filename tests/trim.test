@@ -92,6 +92,33 @@ test whole-log {a log of a whole run passes the check} -body {
     trim::check_log [file join $::cases trim_grid.log]
 } -result {}
 
+# a stand-in ngspice that stops the transient unless the deck sets trtol 1
+proc stub_run {always} {
+    set dir [makeDirectory retry]
+    set deck [file join $dir grid_m40.sp]
+    set fh [open $deck w]
+    puts $fh "* deck\n.control\ntran 50n 54u 0 50n uic\n.endc\n.end"
+    close $fh
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::cases stub]:$saved
+    if {$always} { set ::env(STUB_ALWAYS_STOP) 1 }
+    set code [catch {trim::ngspice_retry [list $deck]} message]
+    set ::env(PATH) $saved
+    unset -nocomplain ::env(STUB_ALWAYS_STOP)
+    set result [list $code [file exists [file join $dir grid_m40.stopped.log]] \
+        [string trim [trim::read_file [file join $dir grid_m40.log]]]]
+    removeDirectory retry
+    return $result
+}
+
+test retry-stopped {a deck whose run ngspice stopped runs once more with trtol 1, its figures from that run} -body {
+    stub_run 0
+} -result {0 1 {k_per_v = 1}}
+
+test retry-stops-twice {a deck stopped again with trtol 1 fails} -body {
+    lindex [stub_run 1] 0
+} -result 1
+
 test no-log {a missing log fails} -body {
     codes trim_nothing_here
 } -returnCodes error -match glob -result {cannot read *}

@@ -218,13 +218,7 @@ proc trim::derive {root bench codes temperature} {
             incr instance
             continue
         }
-        # the trimmed samples start from all nodes at 0 V at three temperatures; at
-        # ngspice's default trtol (7) the -40 C grid of one sample stopped in the
-        # supply ramp (timestep too small), and trtol 1 ran it
-        if {[regexp {^tran } $line]} {
-            lappend out "option trtol=1"
-            incr transients
-        }
+        if {[regexp {^tran } $line]} { incr transients }
         lappend out $line
     }
     if {$instance != 1} { error "benches/$bench.sp: no single phoquad instance with its trim ports at 0" }
@@ -284,6 +278,32 @@ proc trim::ngspice_all {decks} {
     if {[llength $failed]} {
         error "ngspice failed on [join $failed {, }] (see their logs)"
     }
+}
+
+# The trimmed samples start from all nodes at 0 V at three temperatures, and at
+# ngspice's default trtol (7) the -40 C grid of one sample stopped in the supply
+# ramp (timestep too small); trtol 1 ran it.  So a deck whose run ngspice
+# stopped runs once more with trtol 1, its first log kept as NAME.stopped.log;
+# a second stop fails.
+proc trim::ngspice_retry {decks} {
+    ngspice_all $decks
+    set again {}
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        if {[catch {check_log $log}]} {
+            file rename -force $log [file rootname $deck].stopped.log
+            set text [read_file $deck]
+            if {[regsub -line {^tran } $text "option trtol=1\ntran " text] != 1} {
+                error "$deck: no single tran line"
+            }
+            set fh [open $deck w]
+            puts -nonewline $fh $text
+            close $fh
+            puts "[file tail $deck]: ngspice stopped the transient; run again with trtol 1"
+            lappend again $deck
+        }
+    }
+    if {[llength $again]} { ngspice_all $again }
     foreach deck $decks { check_log [file rootname $deck].log }
 }
 
@@ -372,7 +392,7 @@ proc trim::main {} {
                 lappend decks ${prefix}_$name.sp
             }
         }
-        ngspice_all $decks
+        ngspice_retry $decks
         foreach temperature $temperatures {
             set name [string map {- m} $temperature]
             set thd($name) [dict get [::thd::read thd_$name.log] thd_dbc]

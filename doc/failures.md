@@ -373,11 +373,13 @@ figures of the part that had run (K = 7e-11), and the trim bench took them as
 the sample's. Two faults: the bench read a stopped run as a whole one, and the
 start from all nodes at 0 V at −40 °C was at the edge of the step control
 (rshunt 1e12 and gear integration stopped as well). Fix: tools/trim.tcl fails
-a log that holds ngspice's stop notes (tests/trim.test, aborted-log), and the
-decks that it derives from x_thd and dc_grid carry trtol 1, which ran that
-grid (2.778 %FS). At 27 °C on the same sample trtol 1 left the grid's figures
-the same to the printed digit and moved thd_dbc from −57.392 to −57.397 dBc;
-the grid took 170 s of CPU against 125 s, the THD deck 121 s against 122 s.
+a log that holds ngspice's stop notes (tests/trim.test, aborted-log), and a
+deck that it derives from x_thd or dc_grid whose run ngspice stopped runs once
+more with trtol 1 (retry-stopped, retry-stops-twice), which ran that grid
+(2.778 %FS). At 27 °C on the same sample trtol 1 left the grid's figures the
+same to the printed digit and moved thd_dbc from −57.392 to −57.397 dBc, but
+the grid took 170 s of CPU against 125 s, so trtol 1 is kept for the runs that
+need it.
 
 ## Mismatch
 

@@ -308,6 +308,75 @@ are now aimed at product_tt, the dc_grid row judged at tt alone, which each
 fails by far (the product's sign, or a quarter of K): two dc_grid runs in
 place of ten, about 590 s of CPU.
 
+## Fourth round: the DAC's unit arrays as m instances
+
+Not a step or window: the trim DAC's netlist. Each DAC was 500 instances, a
+unit device and a unit resistor for every unit of its arrays; each unit array
+is now one instance with m set to its count of units (doc/design.md, The
+per-pair trim), 146 instances a DAC. Runs as `signoff sim
+signoff/phoquad.toml BENCH --corner tt -j 1` side by side on a machine that
+also ran the trim record, so the CPU figures compare only within a column
+pair. The emptied DACs (a copy whose trimdac bodies held no devices, runs
+cost_stub) show what the DACs cost before.
+
+| Bench | Figure | Units one for one | Arrays as m | CPU units (s) | CPU arrays as m (s) | CPU without DACs (s) |
+|---|---|---|---|---|---|---|
+| x_thd, tt | thd_dbc (dBc) | -59.486 | -59.480 | 223.0 | 140.0 | 94.5 |
+| trim_dac, tt | lsb_mv, fs_pos_mv, dnl_lsb, mismatch_pct | 0.143636, 9.04909, 4.4327e-5, 0.0444475 | the same | 120 (third round, another load) | 65.3 | |
+
+The first x_thd run of the units one for one, earlier on the same day at a
+higher load, took 284.1 s. With the arrays as m, these benches read as in the
+last CI run without change at every corner where they were run (runs
+merged_op): y_bw, the four stability benches, power and noise (dr_db 69.01 at
+tt, 68.416 worst at slow_hot). x_bw lost its operating point at tt and took
+`rshunt = 1e12` (doc/failures.md, Trim). trim_top stopped at a code edge
+(timestep too small in the output load) and now moves its code bits in
+500 ns rather than 200 ns; it reads each slot 50 ns before the slot's end,
+3 us after the edge, and gave bit_err_lsb 0.0318 and sign_err_lsb 0.0109.
+The trim bench's derived x_thd and dc_grid decks carry `trtol = 1`
+(doc/failures.md, Trim): on sample 1 at 27 C the grid's figures were the same
+to the printed digit and thd_dbc moved from -57.392 to -57.397 dBc; the grid
+took 170 s against 125 s of CPU, the THD deck 121 s against 122 s.
+
+## Fifth round: after CI of commit 3becccb
+
+.ci/run on a clean clone of commit 3becccb (the DAC's arrays as m, the trim
+decks at trtol 1) passed in 1683 s of wall time but took 10077 s of CPU,
+over the 9000 s budget. Each check below ran the CI run's own decks by hand
+(`ngspice -b run.sp` in a copy of the run folder, with the kit's OSDI models,
+one thread), the old setting against the new, several runs side by side, so
+CPU compares only within a row. The old figures are the CI run's.
+
+| Bench | Old setting | New setting | Corner or sample | Figure | Old | New | Difference | CPU old (s) | CPU new (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| startup | `tran 20n 32u` | `tran 50n 32u` | tt | settle_us (us) | 0.963635 | 0.961864 | -0.0018 | 173.4 | 132.7 |
+| startup | | | slow_hot | settle_us (us) | 1.56084 | 1.57304 | +0.0122 | 189.5 | 123.6 |
+| x_thd | `tran 5n 8u` | `tran 10n 8u` | tt | thd_dbc (dBc) | -59.480 | -59.486 | -0.006 | 158.1 | 102.8 |
+| x_thd | | | slow_hot | thd_dbc (dBc) | -58.059 | -58.050 | +0.009 | | 101.2 |
+| x_thd | | | fast_hot | thd_dbc (dBc) | -58.360 | -58.359 | +0.001 | | 105.1 |
+| x_thd (trim deck) | `tran 5n 8u`, trtol 1 | `tran 10n 8u`, trtol 1 | CI trim sample 1 at 27, -40, 85 C | thd_dbc (dBc) | -57.397, -58.140, -56.466 | -57.393, -58.147, -56.461 | at most 0.007 | | 141.7, 154.4, 116.8 |
+| dc_grid | `tran 50n 54u` | `tran 100n 54u` | tt, slow_hot, slow_cold | k_per_v, product_err_pct | 0.999812, 0.209174; 0.979392, 2.10148; 1.01296, 1.3245 | the same | 0 | 196.2 (tt) | 173.1 (tt), 183.0, 191.6 |
+| dc_grid (trim deck) | `tran 50n 54u`, trtol 1 | `tran 100n 54u` | CI trim sample 1 at 27 and 85 C | k_per_v, product_err_pct, offsets | 0.994768, 2.32587; 0.98154, 3.58644 | the same | 0 | | 164.0, 164.9 |
+| noise | settling `tran 50n 5u` | `tran 50n 3u` | tt, fast_cold, fast_hot, slow_hot | dr_db and the three Vy = 0.4 V figures | 69.01, 65.496, 64.173, 65.112 (tt) | the same at all four corners | 0 | | 191.1 (tt) |
+| y_thd | `tran 1n 3u` | `tran 2n 3u` | tt | thd_dbc (dBc) | -58.694 | -58.607 | +0.087 | 254.9 | 156.9 |
+| y_thd | | | slow_hot | thd_dbc (dBc) | -56.909 | -56.834 | +0.075 | | 148.1 |
+
+All were taken. y_thd has now moved by about +0.14 dB from the first round's
+0.1 ns deck (+0.023, +0.022 and +0.087 dB at tt), within the 0.2 dB that a
+THD figure may move. 200 ns max steps for dc_grid read the same figures as
+100 ns at the same three corners for no more saving (173.3 s at tt): most of
+its time goes to the 25 steps of the staircase, not to the held levels.
+
+Rejected: x_thd at `tran 10n 6u` (fourier over 5 to 6 us). Without mismatch it
+read the 8 us figures to 1e-9 dB at tt, slow_hot and fast_hot, but on the trim
+deck of CI trim sample 1 it moved thd_dbc by -0.26, -0.13 and -0.31 dB at 27,
+-40 and 85 C: a trimmed sample is still settling 5 us into the run (the trim
+current settles to 1 % within 3.4 us of the ramp's end, trim_ref_settle).
+
+The trim bench's derived decks run at ngspice's default trtol again, and a
+deck whose run ngspice stopped runs once more with trtol 1 (doc/failures.md,
+Trim): trtol 1 on every grid deck cost 45 s a deck.
+
 ## CPU a corner at tt
 
 Measured at tt with `signoff sim signoff/phoquad.toml BENCH --corner tt -j 1`
