@@ -22,7 +22,7 @@ runs" are the single-bench runs of the Y path change (build/signoff/h1_CORNER);
 "core run" is ``signoff run signoff/core.toml`` in the same CI run; "before
 layout" is the schematic sign-off run kept in runs/before_layout. "Trim
 sign-off run" is the same command of .ci/run on a clean clone of commit
-@@COMMIT, with the trim at the zero code (rows S1 to L3).
+a51ef46, with the trim at the zero code (rows S1 to L3).
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ sign-off run" is the same command of .ci/run on a clean clone of commit
      - The trim's PMOS array and NMOS return copied two reference outputs through undegenerated mirrors: the current left in the diode node had σ 1.03 % of the trim current over 8 samples (worst 1.67 %), 2.5 mV at X at code 38
      - serious
      - trimref one output a DAC; each DAC's NMOS diode fed from a copy of its own PMOS array on the same gate line. Two units first, then 32 units, with the NMOS steering's high level at vcn so that an on NMOS unit sits at its diode's drain voltage (doc/failures.md, Trim)
-     - trim_return_match over 8 mismatch samples at tt, limit 0.24 % (1 mV at X): 0.156 % worst (sample 3), 0.015 % best (trim sign-off run); trim_return_corners at every corner: 0.066 % worst (fast_cold) (trim sign-off run)
+     - trim_return_match over 8 mismatch samples at tt, limit 0.24 % (1 mV at X): 0.207 % worst (sample 8), 0.012 % best, with each unit array one instance of m units, which carries the MOS's W and L draws whole (0.156 % with the units one for one, in the probe CI of commit 9d38083; doc/design.md, The per-pair trim) (trim sign-off run); trim_return_corners at every corner: 0.066 % worst (fast_cold) (trim sign-off run)
    * - S2
      - The DAC bench held the base nets at vdd − 0.8 V, about 165 mV more headroom than the hot, low-current diode leaves
      - major
@@ -212,7 +212,7 @@ sign-off run" is the same command of .ci/run on a clean clone of commit
      - The series switch ahead of the steering tied each off bit's node to one side of each pair: the untrimmed x_thd lost 2.2 dB at tt, with HD2 −66.9 dBc
      - serious
      - no series switch: each bit's steering devices take decoded levels (NAND of sign and bit, and their complements), so an off bit has both steering devices off. The 0.3 dB asked of the zero code is not met: Rt itself costs about 0.6 dB (−59.72 dBc at tt with an ideal DAC in place, extracted core; doc/failures.md, Trim); open in signoff/pending (trim-zero-code-loss)
-     - x_thd at the zero code on the extracted core: −59.49 dBc at tt, −58.06 dBc worst (slow_hot) (trim sign-off run), against −60.34 dBc at tt and −59.06 dBc worst (fast_hot) before the trim (sign-off run)
+     - x_thd at the zero code on the extracted core: −59.486 dBc at tt, −58.05 dBc worst (slow_hot) (trim sign-off run), against −60.34 dBc at tt and −59.06 dBc worst (fast_hot) before the trim (sign-off run)
    * - S4
      - A code past ±63 stopped the search, so the bus fault gave no figure and was not counted as caught
      - major
@@ -221,13 +221,13 @@ sign-off run" is the same command of .ci/run on a clean clone of commit
    * - S5
      - CI took 68 minutes on 8 cores and 339 minutes of CPU
      - serious
-     - shorter steps and windows where a check showed the figure unmoved (runs/bench_steps.md, three rounds), two trim samples in CI with their checks side by side, the 24 in ``make trim-mismatch``, the bus fault on a short bench
-     - .ci/run on a clean clone: @@S5
+     - shorter steps and windows where a check showed the figure unmoved (runs/bench_steps.md, first to third and fifth rounds), the DAC's unit arrays as m instances (fourth round), two trim samples in CI with their checks side by side, the 24 in ``make trim-mismatch``, the bus fault on a short bench
+     - .ci/run on a clean clone (trim sign-off run): 1762 s of wall time, within the 1800 s, and 10548 s of CPU, **over** the 9000 s. Not closed: a fourth round (the DAC's arrays as m instances) and a fifth (runs/bench_steps.md) were taken, but the same decks' CPU moves by several hundred seconds between CI runs with the load (x_ft 1061 s in one run, 1710 s in the next), and CI of commit 3becccb took 10077 s before the fifth round
    * - L1
      - trim_ref_settle allowed 10 µs, where the search reads its first point at 5.8 µs and x_thd's window opens at 7 µs
      - minor
      - 4 µs from the end of a 1 µs ramp; the return copy's 32 gates then made it miss (4.29 µs at slow_cold), and RFP was halved (doc/failures.md, Trim)
-     - trim_ref_settle at every corner: 3.38 µs worst (slow_hot) (trim sign-off run)
+     - trim_ref_settle at every corner: 3.38 µs worst (slow_cold) (trim sign-off run)
    * - L2
      - The datasheet said that no current flows at the zero code
      - minor

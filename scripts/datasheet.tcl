@@ -208,7 +208,7 @@ proc datasheet::area {core_run} {
     set ratio [expr {$core_area/$core_dev}]
     set out ""
     append out [format "| Drawn core (predist, ygm, quad), extracted layout | %.0f µm² | core.area_um2 of \`signoff run signoff/core.toml\` |\n" $core_area]
-    append out [format "| Device area of the schematic blocks (xota, xcmfb, xvi, ocmfb, biasamp, bias) | %.0f µm² | scripts/area.tcl, schematic |\n" $other_dev]
+    append out [format "| Device area of the schematic blocks (xota, xcmfb, xvi, ocmfb, biasamp, bias, trimref, both trimdac) | %.0f µm² | scripts/area.tcl, schematic |\n" $other_dev]
     append out [format "| Whole IP, drawn core plus the schematic blocks' device area (a floor) | %.0f µm² | estimate |\n" [expr {$core_area + $other_dev}]]
     append out [format "| Whole IP, the schematic blocks at the core's ratio of drawn to device area (%.1f) | %.0f µm² | estimate, high: the ratio carries the core's npns, which the device sum leaves out |\n" $ratio [expr {$core_area + $ratio*$other_dev}]]
     return "| Item | Area | Source |\n|---|---|---|\n$out"

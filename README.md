@@ -46,93 +46,100 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
-The per-pair trim (later commits, doc/design.md "The per-pair trim") changed
-the circuit after the run below, and no whole sign-off run of the trimmed
-design has passed yet (signoff/pending). The table is therefore the design
-before the trim. From the one CI run of the trimmed design that reached its
-trim rows (a clean clone of commit b5eacb4, extracted core), the project's own
-trim rows were met on its three fixed-seed samples at tt:
-
-| Row | Limit | Worst of 3 samples | Netlist |
-|---|---|---|---|
-| trim_x_thd_27 | at most -45 dBc | -56.949 dBc (sample 3) | extracted core |
-| trim_x_thd_m40 | at most -45 dBc | -57.604 dBc (sample 3) | extracted core |
-| trim_x_thd_85 | at most -45 dBc | -55.954 dBc (sample 2) | extracted core |
-| trim_product_27 | at most 3 %FS | 2.2732 %FS (sample 1) | extracted core |
-| trim_product_m40 | at most 10 %FS | 2.6956 %FS (sample 1) | extracted core |
-| trim_product_85 | at most 10 %FS | 3.5596 %FS (sample 1) | extracted core |
-
-That run's DAC (the switch after the steering) failed the operating point of
-y_bw, x_bw, power and noise at several corners and was reverted; the
-reverted DAC costs the untrimmed x_thd 2.2 dB at tt (doc/failures.md, Trim).
-The 24-sample trim record (`make trim-mismatch`) has not been made. With the
-reverted DAC, `signoff sim signoff/phoquad.toml y_bw x_bw power noise
-trim_dac` on commit 2c7f9bb met y_bw (109.3 MHz worst, slow_hot), x_bw
-(27.9 MHz, slow_hot), power (14.69 mW) and every trim_dac row at every
-corner; noise found no operating point at fast_cold and fast_hot.
-
-From .ci/run on a clean clone of commit 99dcd62 on 2026-12-24 (1216 s wall,
-with `make plots` running beside it; later commits change documents, the
-record and datasheet scripts and their tests, and comments in the datasheet
-decks), which ran `signoff run
+From .ci/run on a clean clone of commit a51ef46 on 2026-12-25 (1762 s of
+wall time and 10548 s of CPU, user plus system, on the 8-core machine with
+nothing else running; the budget is 1800 s and 9000 s, so the CPU budget is
+not met: signoff/pending, ci-cpu-budget), which ran `signoff run
 signoff/phoquad.toml` (its build/signoff/phoquad) and `signoff run
-signoff/core.toml`; both ended **SIGNOFF PASS**, and the Tcl tests passed
-(79). The table was generated from that run by `tclsh
-scripts/results_table.tcl build/signoff/phoquad runs/before_layout`; the
-datasheet (doc/datasheet.md) comes from the same run.
+signoff/core.toml`; both ended **SIGNOFF PASS**, the Tcl tests passed (105),
+and `make typical` ran on the same checkout. Later commits change documents,
+records and the record and datasheet scripts only. The table was generated
+from that run by `tclsh scripts/results_table.tcl build/signoff/phoquad
+runs/before_layout`; the datasheet (doc/datasheet.md) comes from the same run.
+
+The multiplier is the trimmed design. The specification's rows are judged at
+the zero code (all trim bits low), which is exactly no trim current; the
+trim rows (trim_*) are the project's own. trim_x_thd_* and trim_product_*
+judge two fixed-seed mismatch samples at tt, whose codes the trim bench found
+at 27 °C from DC points; `make trim-mismatch` runs the same bench on 24 samples
+(runs/trim_mismatch.md, below).
 
 "Worst" is the worst of the five corners (tt, slow_cold, slow_hot, fast_cold,
 fast_hot), and for the row with no limit its range; x_feedthrough is the worst
-of 24 mismatch samples at tt. "Extracted core" is the drawn core's extracted
-netlist (C only) with the other blocks' schematics; signoff's own log calls
-these rows "met on the schematic", because the other blocks are schematics.
-noise and the plain quad run on the core's schematic (KLU, which the extracted
-core needs for its operating point, has no .noise in ngspice 45). C-only
-extraction leaves the DC rows (k_scale, npn_vce, product, power) as on the
-schematic. The last two columns are the schematic run before the layout
-(runs/before_layout), so the cost of the layout shows: about 13 MHz of y_bw,
-5 degrees of output common-mode margin and 0.1 to 0.5 dB of THD.
-model_agreement compares the real-number model (model/phoquad.sv), fitted from
-block runs at each corner, with the whole multiplier's transistors. The last
-three rows are the specification's stretch rows.
+of 24 mismatch samples at tt and trim_return_match of 8. "Extracted core" is
+the drawn core's extracted netlist (C only) with the other blocks' schematics;
+signoff's own log calls these rows "met on the schematic", because the other
+blocks are schematics. noise and the plain quad run on the core's schematic
+(KLU, which the extracted core needs for its operating point, has no .noise in
+ngspice 45), and trim_ref, trim_dac and trim_return on the trim cells alone.
+C-only extraction leaves the DC rows (k_scale, npn_vce, product, power) as on
+the schematic. The last two columns are the schematic run before the layout
+and before the trim (runs/before_layout), so the cost of both shows: about
+15 MHz of y_bw, 5 degrees of output common-mode margin, 1.6 mW of power (the
+trim reference and the DACs' return copies at the zero code) and 0.9 to 1.1 dB
+of x_thd, of which the trim's share stands in signoff/pending
+(trim-zero-code-loss). model_agreement compares the real-number model
+(model/phoquad.sv), fitted from block runs at each corner, with the whole
+multiplier's transistors. dynamic_range, x_thd_stretch and x_thd_plain_quad
+are the specification's stretch rows.
 
 | Row | Limit | tt | Worst (where) | Status | Netlist | Schematic before layout: tt | worst |
 |---|---|---|---|---|---|---|---|
-| x_thd | at most -45 dBc | -60.344 dBc | -59.057 dBc (fast_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
-| y_thd | at most -45 dBc | -58.756 dBc | -56.973 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
-| k_scale | at least 0.92, at most 1.08 1/V | 1.00016 1/V | 0.9801 1/V (slow_hot) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
-| y_bw | at least 40 MHz | 127.384 MHz | 112.11 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
-| x_bw | at least 10 MHz | 40.0134 MHz | 28.122 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
-| x_feedthrough | at least 36 dB | — | 42.973 dB (tt sample 15) | met | extracted core | — | 43.152 dB (tt sample 23) |
-| x_loop_pm | at least 55 deg | 83.6958 deg | 82.083 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
-| x_cm_pm | at least 45 deg | 61.731 deg | 56.785 deg (fast_cold) | met | extracted core | 61.731 deg | 56.785 deg (fast_cold) |
-| out_cm_pm | at least 45 deg | 76.4601 deg | 74.458 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
+| x_thd | at most -45 dBc | -59.486 dBc | -58.05 dBc (slow_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| y_thd | at most -45 dBc | -58.607 dBc | -56.834 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
+| k_scale | at least 0.92, at most 1.08 1/V | 0.999812 1/V | 0.97939 1/V (slow_hot) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
+| y_bw | at least 40 MHz | 124.026 MHz | 109.26 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
+| x_bw | at least 10 MHz | 39.7861 MHz | 28.014 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
+| x_feedthrough | at least 36 dB | — | 43.13 dB (tt sample 2) | met | extracted core | — | 43.152 dB (tt sample 23) |
+| x_loop_pm | at least 55 deg | 83.6977 deg | 82.084 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
+| x_cm_pm | at least 45 deg | 61.7311 deg | 56.785 deg (fast_cold) | met | extracted core | 61.731 deg | 56.785 deg (fast_cold) |
+| out_cm_pm | at least 45 deg | 76.6113 deg | 74.621 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
 | bias_pm | at least 45 deg | 73.6482 deg | 70.482 deg (fast_hot) | met | extracted core | 73.6482 deg | 70.482 deg (fast_hot) |
-| power | at most 18 mW | 14.3882 mW | 14.388 mW (tt) | met | extracted core | 14.3882 mW | 14.388 mW (tt) |
+| power | at most 18 mW | 16.0357 mW | 16.036 mW (tt) | met | extracted core | 14.3882 mW | 14.388 mW (tt) |
 | npn_vce | at most 1.5 V | 1.16945 V | 1.2576 V (slow_cold) | met | extracted core | 1.16945 V | 1.2576 V (slow_cold) |
-| product_tt | at most 3 %FS | 0.196043 %FS | 0.19604 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
-| product | at most 10 %FS | 0.196043 %FS | 2.0696 %FS (slow_hot) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
-| startup | at most 20 us | 0.964412 us | 1.5841 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
-| model_agreement | at most 2 %FS | 0.0075168 %FS | 0.011614 %FS (slow_cold) | met | extracted core | — | — |
-| dynamic_range | at least 62 dB | 69.4341 dB | 68.751 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
-| x_thd_stretch | at most -55 dBc | -60.344 dBc | -59.057 dBc (fast_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
-| x_thd_plain_quad | no limit dBc | -32.011 dBc | -32.5 to -31.821 dBc (range) | measured (stretch) | schematic | -32.011 dBc | -32.5 to -31.821 dBc (range) |
+| product_tt | at most 3 %FS | 0.209174 %FS | 0.20917 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
+| product | at most 10 %FS | 0.209174 %FS | 2.1015 %FS (slow_hot) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
+| startup | at most 20 us | 0.961864 us | 1.573 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
+| model_agreement | at most 2 %FS | 0.00719352 %FS | 0.011488 %FS (slow_cold) | met | extracted core | — | — |
+| dynamic_range | at least 62 dB | 69.0095 dB | 68.416 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
+| x_thd_stretch | at most -55 dBc | -59.486 dBc | -58.05 dBc (slow_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| x_thd_plain_quad | no limit dBc | -32.02 dBc | -32.512 to -31.827 dBc (range) | measured (stretch) | schematic | -32.011 dBc | -32.5 to -31.821 dBc (range) |
+| trim_drift | at least -1.5, at most 1.5 % | 2.36788e-10 % | -1.0292 % (fast_cold) | met | schematic | — | — |
+| trim_ref_settle | at most 4 us | 2.91574 us | 3.3825 us (slow_cold) | met | schematic | — | — |
+| trim_ref_settle_slow | at most 10 us | 0.0 us | 0 us (tt) | met | schematic | — | — |
+| trim_ref_startup_off | at most 0.1 % | 1.11162e-08 % | 1.2157e-06 % (fast_hot) | met | schematic | — | — |
+| trim_step | at most 0.2 mV | 0.143636 mV | 0.17298 mV (fast_hot) | met | schematic | — | — |
+| trim_range | at least 8 mV | 9.04909 mV | 9.0491 mV (tt) | met | schematic | — | — |
+| trim_dnl | at most 0.5 LSB | 4.43272e-05 LSB | 0.00010033 LSB (fast_hot) | met | schematic | — | — |
+| trim_return_match | at most 0.24 % | — | 0.20715 % (tt sample 8) | met | schematic | — | — |
+| trim_return_corners | at most 0.24 % | 0.0444475 % | 0.06631 % (fast_cold) | met | schematic | — | — |
+| trim_top_bits | at most 0.5 LSB | 0.0318369 LSB | 0.031837 LSB (tt) | met | extracted core | — | — |
+| trim_top_sign | at most 0.5 LSB | 0.0109351 LSB | 0.010935 LSB (tt) | met | extracted core | — | — |
+| trim_x_thd_27 | at most -45 dBc | — | -57.397 dBc (tt sample 1) | met | extracted core | — | — |
+| trim_x_thd_m40 | at most -45 dBc | — | -57.184 dBc (tt sample 2) | met | extracted core | — | — |
+| trim_x_thd_85 | at most -45 dBc | — | -56.461 dBc (tt sample 1) | met | extracted core | — | — |
+| trim_product_27 | at most 3 %FS | — | 2.3259 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_product_m40 | at most 10 %FS | — | 2.778 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_product_85 | at most 10 %FS | — | 3.5864 %FS (tt sample 1) | met | extracted core | — | — |
 
-The two circuit faults (tests/faults/) were caught by k_scale at every corner:
-an X-path slip (the follower drains) and the Rx width slip. The second moves
-the model's figures at tt from K = 1.000 to 0.751 1/V and X full scale
-(Ix·Rx) from 0.629 to 0.838 V: the CI run's model bench against `signoff sim
-signoff/phoquad.toml model --corner tt` on a clone of commit 99dcd62 with the
-fault's patch applied (its model_agreement stays met, 0.0056 %FS, since the
-model is fitted from the faulty blocks).
-Open items stand in signoff/pending, which CI prints: the X-referred offset
-under mismatch (sigma 20.2 mV; x_thd down to −26.9 dBc in the worst of 24
-samples, runs/mismatch.md) and the stability benches' operating point at three
-crossing corners (runs/crossings.md). The specification's rows are judged
-without mismatch and are met there. `signoff run signoff/phoquad.toml
---release`, run once in the work tree at commit 9666d00 (where the locked
-table's owner copy sits beside the project, so the lock check compared it:
-2 of 2 passed), ended SIGNOFF PASS phoquad: 3 passed.
+The three circuit faults (tests/faults/) were caught in the same run: the
+X-path slip of the follower drains and the Rx width slip by product_tt
+(199.99 and 25.05 %FS, K read −0.9998 and 0.7506 1/V), and the trim bus's bit
+order at the top level by trim_top_bits (31.0 LSB against its 0.5). The core's
+layout fault was caught by signoff/core.toml.
+
+@RECORD@
+
+Open items stand in signoff/pending, which CI prints: the product error that
+the pair trim leaves on some mismatch samples (mismatch-x-offset), the
+stability benches' operating point at three crossing corners
+(runs/crossings.md), the real-number model without the trim (model-trim), the
+zero code's cost to x_thd (trim-zero-code-loss: −59.486 against −60.34 dBc at
+tt, where S3 of the design review asks at most 0.3 dB) and CI's CPU
+(ci-cpu-budget). `signoff run signoff/phoquad.toml --release`, run once in the
+work tree at commit 9666d00, before the trim (where the locked table's owner
+copy sits beside the project, so the lock check compared it: 2 of 2 passed),
+ended SIGNOFF PASS phoquad: 3 passed; it was not run on the trimmed design.
 
 ### The drawn core
 

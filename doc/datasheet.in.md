@@ -155,7 +155,11 @@ X feedthrough are not trimmed.
 
 All at tt, from `make plots` (scripts/plots.tcl, which runs the decks of
 benches/datasheet/ with `signoff sim benches/datasheet/datasheet.toml ...
---corner tt`; extracted core).
+--corner tt`; extracted core), run at commit 9666d00, before the per-pair
+trim. `make plots` has not been run on the trimmed design: at the zero code
+its figures at tt differ from these curves by the amounts in the table above
+(x_thd −59.49 against −60.34 dBc, y_thd −58.61 against −58.76 dBc, y_bw 124.0
+against 127.4 MHz, x_bw 39.8 against 40.0 MHz).
 
 ![DC transfer family](dc_family.png)
 

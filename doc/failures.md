@@ -338,6 +338,10 @@ bandwidths to the printed digit where the old deck converged (124.03,
 x_bw lost its operating point at tt in the same way once the DAC's unit
 arrays became m instances; `rshunt = 1e12` beside KLU mended it (39.786 MHz),
 and the other four corners read the same to the printed digit.
+With the same change trim_top stopped at a code edge 12.1 µs into its run
+("timestep too small" in the output load's npn); rshunt 1e12 stopped there as
+well, and code bits that move in 500 ns rather than 200 ns ran (bit_err_lsb
+0.0318, sign_err_lsb 0.0109; the slots are read 3 µs after each edge).
 
 **The DAC bench stopped at the −63 to +0 sign edge** ("timestep too small",
 blamed on trimref's npn xq8, at tt and fast_cold): with the decoded steering,

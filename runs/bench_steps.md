@@ -377,6 +377,35 @@ The trim bench's derived decks run at ngspice's default trtol again, and a
 deck whose run ngspice stopped runs once more with trtol 1 (doc/failures.md,
 Trim): trtol 1 on every grid deck cost 45 s a deck.
 
+### The budget after the fifth round: not met
+
+.ci/run on a clean clone of commit a51ef46, with nothing else on the machine,
+passed (SIGNOFF PASS on both configurations) in 1762 s of wall time and
+10548 s of CPU: more than the 10077 s of commit 3becccb, though every change
+between them shortened a run. The time of each bench's runs, read from the
+run folders' file times (first file written to last) and summed over the
+bench's runs, in seconds, CI of 3becccb against CI of a51ef46:
+
+| Bench | 3becccb | a51ef46 | | Bench | 3becccb | a51ef46 |
+|---|---|---|---|---|---|---|
+| x_ft (24 samples) | 1061 | 1710 | | stab_x | 225 | 326 |
+| startup | 1127 | 862 | | stab_xcm | 217 | 299 |
+| model | 712 | 799 | | stab_ocm | 232 | 281 |
+| dc_grid | 616 | 765 | | plain_quad | 299 | 273 |
+| trim (2 samples) | 905 | 745 | | trim_ref | 244 | 235 |
+| noise | 636 | 707 | | trim_return | 232 | 231 |
+| y_thd | 656 | 659 | | trim_top | 175 | 199 |
+| x_thd | 452 | 434 | | y_bw, x_bw, stab_bias, power | 333 | 392 |
+| trim_dac | 356 | 316 | | all | 8478 | 9233 |
+
+x_ft and the stability benches did not change, and took 50 % and 30 to 45 %
+longer: with eight ngspice runs at once, a run's time depends on what runs
+beside it, by more than the fifth round saved. The CPU budget stays open: the
+next levers are the trim DAC's decoder (72 of each DAC's 146 instances, in
+every bench of the whole multiplier) and a shorter x_ft window at the zero
+code, where no trim current settles; and the CPU of each bench run alone, not
+side by side, to see where the time goes.
+
 ## CPU a corner at tt
 
 Measured at tt with `signoff sim signoff/phoquad.toml BENCH --corner tt -j 1`
