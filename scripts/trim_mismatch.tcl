@@ -28,7 +28,7 @@ foreach command $commands {
 
 # the untrimmed sample folder at a temperature, as signoff names it
 proc before {bench n temperature} {
-    set folder [format %s/spec/%s/tt_sample_%d_temp_%.1f $::untrimmed $bench $n $temperature]
+    set folder [format %s/spec/%s/tt_temp_%.1f_sample_%d $::untrimmed $bench $temperature $n]
     if {![file isdirectory $folder]} { error "no folder $folder" }
     return $folder
 }

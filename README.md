@@ -128,7 +128,17 @@ X-path slip of the follower drains and the Rx width slip by product_tt
 order at the top level by trim_top_bits (31.0 LSB against its 0.5). The core's
 layout fault was caught by signoff/core.toml.
 
-@RECORD@
+The 24-sample trim record, runs/trim_mismatch.md (`make trim-mismatch` on
+commit a51ef46, its two signoff commands run side by side, then `tclsh
+scripts/trim_mismatch.tcl record`; tt, extracted core), has the trim holding
+X THD on every sample: after trim at 27 °C the worst sample reads −56.51 dBc,
+and with the codes found at 27 °C −55.47 dBc at −40 °C and −55.63 dBc at
+85 °C, where the untrimmed samples fell to −27.1 dBc. The product error after
+trim is 0.63 to 3.39 %FS at 27 °C, and one sample of 24 (sample 23) misses the
+3 %FS: the X offset that the pair trim does not reach (−8.98 mV there, 5.57 mV
+rms over the 24) is the largest part of it (signoff/pending,
+mismatch-x-offset). One run of the record, sample 7's −40 °C grid, stopped in
+its supply ramp and ran again with trtol 1, as the trim bench does.
 
 Open items stand in signoff/pending, which CI prints: the product error that
 the pair trim leaves on some mismatch samples (mismatch-x-offset), the

@@ -385,6 +385,12 @@ same to the printed digit and moved thd_dbc from −57.392 to −57.397 dBc, but
 the grid took 170 s of CPU against 125 s, so trtol 1 is kept for the runs that
 need it.
 
+**The trim record stopped on its first whole run**: scripts/trim_mismatch.tcl
+looked for the untrimmed samples' folders as tt_sample_N_temp_T, where signoff
+names them tt_temp_T_sample_N. The script had never before reached its record
+(the runs that should have made it were cut off), so nothing had read that
+path. Fix: the signoff name; runs/trim_mismatch.md is its first record.
+
 ## Mismatch
 
 **X-referred offset sigma 24 mV** over 24 samples at tt on the schematic
