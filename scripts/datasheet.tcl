@@ -7,9 +7,8 @@ source [file join $root scripts area.tcl]
 source [file join $root scripts figures.tcl]
 set corners {tt slow_cold slow_hot fast_cold fast_hot}
 set vdd {tt 3.3 slow_cold 3.0 slow_hot 3.0 fast_cold 3.6 fast_hot 3.6}
-# benches whose core is the schematic (their decks say why); the model bench
-# compares the model with the transistors on the extracted core
-set schematic_benches {noise plain_quad trim_ref trim_dac}
+# the model bench compares the model with the transistors on the extracted core
+set schematic_benches $figures::schematic_benches
 
 namespace eval datasheet {}
 

@@ -1,5 +1,10 @@
 # figures.tcl: "name = number" figures of a run log
-namespace eval figures {}
+namespace eval figures {
+    # benches whose core is the schematic even where the core's layout is
+    # listed (their decks say why), and the trim cells' own benches, which
+    # hold no core; every other bench of phoquad.toml simulates the extracted core
+    variable schematic_benches {noise plain_quad trim_ref trim_dac trim_return}
+}
 
 # Each name asked for must be printed exactly once, as a finite number.
 proc figures::read {file names} {

@@ -13,10 +13,8 @@
 if {[llength $argv] < 1 || [llength $argv] > 2} { puts stderr "usage: results_table.tcl RUN_FOLDER ?BEFORE_FOLDER?"; exit 2 }
 set run [lindex $argv 0]
 set before [lindex $argv 1]
-# benches whose core is the schematic even where the core's layout is listed
-# (see their comments), and the trim cells' own benches, which hold no core;
-# every other bench simulates the extracted core
-set schematic_benches {noise plain_quad trim_ref trim_dac trim_return}
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+set schematic_benches $figures::schematic_benches
 
 proc spec_file {folder name} {
     if {[file exists $folder/spec/$name]} { return $folder/spec/$name }

@@ -207,7 +207,6 @@ proc trim::derive {root bench codes temperature} {
     set lines [split $text \n]
     set out [list [lindex $lines 0] ".include header.spice" ".include cells.spice" ".temp $temperature"]
     set instance 0
-    set transients 0
     foreach line [lrange $lines 1 end] {
         if {$line eq ".include spice/phoquad.spice"} {
             lappend out ".include top.spice"
@@ -218,11 +217,9 @@ proc trim::derive {root bench codes temperature} {
             incr instance
             continue
         }
-        if {[regexp {^tran } $line]} { incr transients }
         lappend out $line
     }
     if {$instance != 1} { error "benches/$bench.sp: no single phoquad instance with its trim ports at 0" }
-    if {$transients != 1} { error "benches/$bench.sp: no single tran line" }
     foreach knob {a b} code $codes {
         foreach k {6 5 4 3 2 1 0} level [bits $code] {
             set value [expr {$level ? "{vdd}" : "0"}]
