@@ -46,14 +46,16 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
-From .ci/run on a clean clone of commit a51ef46 on 2026-12-25 (1762 s of
-wall time and 10548 s of CPU, user plus system, on the 8-core machine with
-nothing else running; the budget is 1800 s and 9000 s, so the CPU budget is
-not met: signoff/pending, ci-cpu-budget), which ran `signoff run
+From .ci/run on a clean clone of commit d802a89 on 2026-12-25 (1460 s of
+wall time and 8238 s of CPU, user plus system, on the 8-core machine with
+nothing else running; the budget is 1800 s and 9000 s), which ran `signoff run
 signoff/phoquad.toml` (its build/signoff/phoquad) and `signoff run
 signoff/core.toml`; both ended **SIGNOFF PASS**, the Tcl tests passed (105),
-and `make typical` ran on the same checkout. Later commits change documents,
-records and the record and datasheet scripts only. The table was generated
+and `make typical` ran on the same checkout. The same decks took 10548 s of
+CPU in .ci/run of commit a51ef46 (1762 s wall), over the budget, so the CPU
+budget is held open (signoff/pending, ci-cpu-budget). Later commits change the
+report scripts' list of schematic benches and documents; the Tcl tests pass
+on them. The table was generated
 from that run by `tclsh scripts/results_table.tcl build/signoff/phoquad
 runs/before_layout`; the datasheet (doc/datasheet.md) comes from the same run.
 

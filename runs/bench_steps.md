@@ -406,6 +406,11 @@ every bench of the whole multiplier) and a shorter x_ft window at the zero
 code, where no trim current settles; and the CPU of each bench run alone, not
 side by side, to see where the time goes.
 
+.ci/run on a clean clone of commit d802a89 (the same circuit and decks as
+a51ef46; later commits changed documents, records and report scripts) took
+1460 s of wall time and 8238 s of CPU, within both budgets, with the same
+figures: one pair of runs of the same decks spans 8238 to 10548 s.
+
 ## CPU a corner at tt
 
 Measured at tt with `signoff sim signoff/phoquad.toml BENCH --corner tt -j 1`
