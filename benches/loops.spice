@@ -39,5 +39,6 @@ xlp  outp vdl 0 outload
 xln  outn vdl 0 outload
 * Solver: the default sparse solver finds no operating point for the core's
 * extracted netlist at fast_cold; KLU finds it at every corner
-* (doc/failures.md).
-.option klu
+* (doc/failures.md).  rshunt holds the X loop's operating point at tt
+* with the larger OTA of the X offset fix, as in x_bw.
+.option klu rshunt=1e12
