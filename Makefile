@@ -24,7 +24,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETS     := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist typical test tcltest signoff sweep vce-table crossings mismatch trim-mismatch linearity plots overload area datasheet clean
+.PHONY: all netlist typical test tcltest signoff sweep vce-table crossings mismatch trim-mismatch xgm-offset linearity plots overload area datasheet clean
 all: netlist
 
 netlist: $(NETS)
@@ -75,6 +75,9 @@ mismatch: netlist layout
 
 trim-mismatch: netlist layout
 	tclsh scripts/trim_mismatch.tcl
+
+xgm-offset: netlist
+	tclsh scripts/xgm_offset.tcl
 
 linearity: netlist layout
 	tclsh scripts/linearity.tcl

@@ -201,6 +201,7 @@ runs/ (outside CI):
 | `make crossings` | each block's shortest bench at the crossing corners |
 | `make mismatch` | 24 fixed-seed samples at tt of dc_grid, x_thd, y_thd, x_ft |
 | `make trim-mismatch` | the trim bench on the same 24 samples, with x_thd and the product error before and after trim at 27, −40 and 85 °C (runs/trim_mismatch.md) |
+| `make xgm-offset` | the X transconductor's own offset on 24 fixed-seed samples, split by device group (runs/xgm_offset.md) |
 | `make linearity` | the real-number model's 41 × 41 DC map and THD against level, with and without the predistortion, at tt, fast_hot and slow_hot |
 | `make overload` | recovery from 150 % of full scale on either input, at the five corners |
 | `make area` | device area of every leaf cell (`CORE_AREA_UM2=N` adds the whole IP's estimate) |
