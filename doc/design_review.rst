@@ -111,8 +111,8 @@ d802a89, with the trim at the zero code (rows S1 to L3); its figures are those o
    * - C1
      - Crossings: ff at 3.0 V hot, sf and fs cold, passives against transistors, input common modes
      - check
-     - none needed on the schematic: every row met at every crossing (crossings record of commit a381b6d). On the extracted core every row met where its bench ran, but the stability benches found no operating point at 13 points at fast_slowpass, tt_xcm10 and tt_ycm13 (numerical; open, signoff/pending crossing-stab-op)
-     - ``make crossings`` (runs/crossings.md, extracted core; worst converged phase margin 61.7 deg)
+     - none needed on the schematic: every row met at every crossing (crossings record of commit a381b6d). On the extracted core every row met where its bench ran. The stability benches first found no operating point at 13 points at fast_slowpass, tt_xcm10 and tt_ycm13 (numerical); with rshunt 1e12 in loops.spice every point converges there (doc/failures.md, Crossings)
+     - ``make crossings`` (runs/crossings.md, extracted core; worst converged phase margin 61.7 deg); the four stability benches at the three corners on commit 2052463 (worst x_cm_pm 70.6 deg, tt_ycm13)
    * - M1
      - Mismatch: X-referred offset sigma 20.2 mV (worst 41.3 mV) gives x_thd down to −26.9 dBc (HD2) and product error up to 20.1 %FS at tt
      - serious (not a locked row under mismatch)
@@ -196,8 +196,8 @@ d802a89, with the trim at the zero code (rows S1 to L3); its figures are those o
    * - TR10
      - Ports, model and datasheet did not carry the trim
      - minor
-     - 14 trim ports on phoquad, four base ports on core and quad; the datasheet's trim section says which rows are trimmed. The real-number model has no trim and no pair offsets
-     - netlisting and every bench; the model's missing offsets and knobs are listed in signoff/pending (model-trim)
+     - 14 trim ports on phoquad, four base ports on core and quad; the datasheet's trim section says which rows are trimmed. The real-number model carries the pair offsets and both trim buses, checked against the design's equations, not yet against a trimmed transistor sample
+     - netlisting and every bench; tests/model_trim.test; the comparison with a trimmed transistor sample is listed in signoff/pending (model-trim)
    * - S1
      - The trim's PMOS array and NMOS return copied two reference outputs through undegenerated mirrors: the current left in the diode node had σ 1.03 % of the trim current over 8 samples (worst 1.67 %), 2.5 mV at X at code 38
      - serious

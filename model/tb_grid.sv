@@ -16,7 +16,7 @@ module tb_grid #(
     .K(K), .vx_fs(vx_fs), .vx_os(vx_os), .vy_os(vy_os), .vout_os(vout_os),
     .a3x(a3x), .a3y(a3y), .q3(q3)
   ) dut (
-    .vx(vx), .vy(vy), .vout(vout)
+    .vx(vx), .vy(vy), .ta(7'd0), .tb(7'd0), .vout(vout)
   );
 
   initial begin

@@ -20,7 +20,7 @@ module tb_sweep #(
     .K(K), .vx_fs(vx_fs), .vx_os(vx_os), .vy_os(vy_os), .vout_os(vout_os),
     .a3x(a3x), .a3y(a3y), .q3(q3)
   ) dut (
-    .vx(vx), .vy(vy), .vout(vout)
+    .vx(vx), .vy(vy), .ta(7'd0), .tb(7'd0), .vout(vout)
   );
 
   // Plain quad: the same model with its X input replaced so that the quad's
@@ -31,7 +31,7 @@ module tb_sweep #(
     .K(K), .vx_fs(vx_fs), .vx_os(0.0), .vy_os(vy_os), .vout_os(vout_os),
     .a3x(0.0), .a3y(a3y), .q3(q3)
   ) plain (
-    .vx(vx_plain), .vy(vy), .vout(vout_plain)
+    .vx(vx_plain), .vy(vy), .ta(7'd0), .tb(7'd0), .vout(vout_plain)
   );
 
   initial begin

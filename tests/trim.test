@@ -135,5 +135,6 @@ test no-env {the command fails outside a signoff run} -body {
     list $code [string match {*SIGNOFF_DIR is not set*} $out]
 } -result {1 1}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
-if {$::tcltest::numTests(Failed) > 0} { exit 1 }
+exit [expr {$failed > 0}]

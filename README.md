@@ -215,7 +215,7 @@ runs/ (outside CI):
 | xschem/ | the eleven leaf cells, one a file |
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`), extblock.py (rppd markers), png.py (picture), layout.mk |
 | spice/ | the levels above, hand-written: xgm, core, phoquad |
-| model/ | phoquad.sv, the real-number model, and its Icarus testbench |
+| model/ | phoquad.sv, the real-number model (with the pair offsets and both trim buses), and its Icarus testbenches: tb_grid (the model bench's DC grid), tb_sweep, tb_trim (the trim search on the model) |
 | benches/ | the sign-off benches (plain ngspice decks), their fixture and the loop-gain probe; benches/model/ the model's block decks and DC grid; benches/datasheet/ the curve and overload decks (datasheet.toml); benches/crossings/ the crossing corners; benches/blocks/ the block benches used while designing; benches/trim/ the trim cells' benches and the trim search deck |
 | tools/ | product measurements: thd.tcl (THD from ngspice's fourier table), vce.tcl (largest npn VCE over the DC grid); model.tcl (the model bench: block runs, fit.tcl's fit, the model against the transistors); trim.tcl (the trim bench: finds a sample's trim codes from DC points at 27 °C, then runs x_thd's stimulus and the DC grid at them at 27, −40 and 85 °C) |
 | tests/ | tcltest tests of the tools; tests/cases/ their inputs |
