@@ -118,6 +118,11 @@ d802a89, with the trim at the zero code (rows S1 to L3); its figures are those o
      - serious (not a locked row under mismatch)
      - Cause corrected by R9: each quad pair's own offset, not the X offset, sets the HD2 and the product error, and no X offset trim undoes it. Fix: the per-pair trim (R9, T1 to T5)
      - ``make mismatch`` (runs/mismatch.md, 24 samples, extracted core); the split of each sample's grid (runs/mismatch_split.md, rms 14.6 mV even and 7.9 mV odd, as R9 says); ``make trim-mismatch`` (runs/trim_mismatch.md)
+   * - M2
+     - After the pair trim the X transconductor's own offset is left (5.57 mV rms over the 24 samples of the first trim record), and one sample's product error stayed at 3.39 %FS
+     - serious (the trim record's 3 %FS)
+     - the OTA's fold sinks, top sources, tails and input pairs sized for their match (doc/design.md, The X transconductor's offset); no X offset trim
+     - runs/xgm_offset.md (``make xgm-offset``: 2.18 mV rms, against 3.81 mV before on the same samples); ``make trim-mismatch`` (runs/trim_mismatch.md)
    * - R9
      - Each quad pair's own offset sets X THD under mismatch: the even term (εA − εB)(1 − x²), rms 14.6 mV of output, outweighs the X offset (7.9 mV at Vy = 0.4 V)
      - serious

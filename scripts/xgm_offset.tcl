@@ -90,7 +90,8 @@ puts $fh "bp and bn held at vdd - 0.75 V) on signoff's fixed-seed mismatch sampl
 puts $fh "```\nsignoff sim benches/blocks/blocks.toml xgm_offset --corner tt --samples $samples -j 4 --out $out\n```\n"
 puts $fh "The offset is the follower drains' current difference referred to Vx through Rx/2. For each"
 puts $fh "group the same samples were run again with the kit's mismatch switched off (mm_ok = 0) on every"
-puts $fh "other device. The groups' figures add roughly in quadrature to the whole.\n"
+puts $fh "other device. That changes the kit's draw, so a group's figure is its own estimate over 24 draws"
+puts $fh "and not a part of each sample's offset. With 24 samples an rms is good to about 15 %.\n"
 puts $fh "| Devices with mismatch | rms (mV) | Largest (mV) |"
 puts $fh "|---|---|---|"
 lassign [rms_and_largest $whole] r l

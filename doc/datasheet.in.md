@@ -84,9 +84,12 @@ The input common-mode ranges are those run at the crossing corners
 (runs/crossings.md: X common mode 0.8 and 1.0 V, Y common mode vdd − 1.1 and
 vdd − 1.3 V at tt, with the core's extracted netlist), where every row was met
 wherever its bench found an operating point. At tt_xcm10 and tt_ycm13 some
-points of the stability benches found none (a numerical failure of ngspice,
-open in signoff/pending as crossing-stab-op); the schematic met those rows
-there.
+points of the stability benches first found none (a numerical failure of
+ngspice). With rshunt 1e12 in the stability benches every point there
+converges, and the four phase-margin rows are met (72.1, 70.6, 76.5 and
+73.6 degrees worst for the X loop, the X common-mode loop, the output
+common-mode loop and the bias loop, at tt_ycm13; extracted core, commit
+2052463).
 
 ## Absolute maximum input
 

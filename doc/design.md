@@ -64,6 +64,39 @@ loop at og_p/og_n, the X common-mode loop at cmc, the output common-mode loop
 at ltg, the bias loop at pg. The stability benches build the multiplier from
 its blocks with a probe on that net.
 
+## The X transconductor's offset
+
+Once the pair trim has nulled the quad's own offsets, the X offset that is
+left is the X transconductor's. A current difference between the two follower
+drains reads in the multiplier as x shifted by ΔI·Rx/2, so every current
+source in xota that feeds one output and not the other turns its VT mismatch
+into X offset through the input pairs' gm. The fold sinks dominated: the
+common-mode part, two 5/1 µm devices a side at 50 µA, gave 3.7 mV rms on its
+own. The sinks are now three 30/6 µm units at 25 µA each (75 µA) plus a single
+10/2 µm common-mode unit at 25 µA, which mirrors xcmfb's MCD one to one. The
+common-mode unit stays small because its gate is the cmc node, a pole of the X
+common-mode loop. The top sources and the tails are 60/3 µm, and each input
+device is two 40/2 µm units.
+
+| Devices with mismatch | Before (mV rms) | Now (mV rms) |
+|---|---|---|
+| all | 3.81 | 2.18 |
+| fold sinks | 4.69 | 1.69 |
+| input pairs | 2.13 | 0.67 |
+| top sources | 2.08 | 0.61 |
+| xvi (followers, Ix sinks) | 0.65 | 0.65 |
+
+The figures come from the block bench xgm_offset on signoff's 24 fixed-seed
+samples at tt (runs/xgm_offset.md, `make xgm-offset`; "before" on a work tree
+of commit 7524380). Each group was run with the kit's mismatch switched off on
+every other device. That changes the kit's draw, so each group's figure is
+an estimate of its own and not a share of the whole, and with 24 samples each
+rms is good to about ±15 %. The
+larger input pairs cost the X loop phase margin (82.1 to 68.2 degrees worst,
+at fast_cold, extracted core). The lighter cmc node gave some back to the
+common-mode loop (56.8 to 67.0 degrees), and x_bw rose from 28.0 to 38.8 MHz
+at slow_hot.
+
 ## The Y path
 
 Each Y collector (cp, cn) is fed from vdd by its own PMOS current source of

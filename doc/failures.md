@@ -119,6 +119,20 @@ not converge; with the same draw on the other npns it does. Fix: x_ft starts
 from all nodes at 0 V with the supplies ramped in 1 µs and no DC operating point
 (uic), the X sine from 3 µs, measured over 6 to 7 µs.
 
+**A stop passed by put the DC grid one point off.** In the trim record on
+commit 2052463, sample 16's untrimmed dc_grid at −40 C printed 147.82 %FS
+and ±122 mV offsets, where its 27 C run gave 10.87 %FS. ngspice had passed the
+stop at 23.8 µs, so every reading from the tenth point on was the next point's
+and the last was read twice; the deck had no check and printed figures. The
+same run with a 50 ns step read 10.94 %FS, but a 50 ns step aborted another
+sample's trimmed grid, so the step is not the cure. Fix: dc_grid and the trim
+search compare each reading's time with its stop. A grid with a reading off
+its stop prints no figures, and such a search point is not printed, so the
+run fails (commit 406bc89). The model's block decks read their stimulus
+with each point, so a passed stop there only drops a point and was left as it
+is. The record keeps the 147.82 %FS as its untrimmed worst at −40 C, since it
+is the output of the command it names; it is no figure of the circuit.
+
 **THD reader refused every real run** ("harmonic 0 has a negative magnitude"):
 ngspice prints the DC row of its fourier table as the signed mean. Fix: the
 reader takes row 0 as signed and still refuses a negative harmonic; a test case
@@ -431,6 +445,30 @@ at Vy = 0.4 V, and the two together predict the HD2 of every sample above
 to 6.5 dB apart. Fix: the per-pair trim (doc/design.md, The per-pair trim);
 its record is runs/trim_mismatch.md.
 
+**The pair trim left the X transconductor's own offset.** The first trim
+record (make trim-mismatch on commit a51ef46) held X THD on all 24 samples,
+but sample 23's product error stayed at 3.39 %FS after trim. Its X offset
+(−8.98 mV, 1.81 %FS) was the largest share, and over the 24 samples the X
+offset after trim was 5.57 mV rms. The pair trim nulls every term behind the
+diodes, so what is left is the X transconductor's own current error between
+the follower drains. The block bench xgm_offset (make xgm-offset, on a work
+tree of commit 7524380) put it at 3.81 mV rms on signoff's 24 samples, with
+the fold sinks at 4.69 mV rms when only they carried mismatch, the input pairs
+at 2.13 and the top sources at 2.08. A scratch run of the X transconductor
+alone (seeds 1 to 24, not kept) gave 3.7 mV rms for the fold sinks'
+common-mode part by itself: two 5/1 µm devices a side at 50 µA, whose VT
+mismatch reaches the input only through the input pairs' gm. Fix: the fold
+sinks as three 30/6 µm units plus one 10/2 µm common-mode unit (25 µA, xcmfb's
+MCD and MDD to match), the top sources and tails 60/3 µm, the input devices
+two 40/2 µm units (doc/design.md, The X transconductor's offset).
+runs/xgm_offset.md now gives 2.18 mV rms. The trim record on commit 2052463
+(runs/trim_mismatch.md) holds every one of the 24 samples: the product error
+after trim is 0.49 to 2.53 %FS at 27 C (sample 13, whose X offset of 7.40 mV is
+still the largest), the X offset after trim 2.31 mV rms, and x_thd after trim
+−54.81, −55.80 and −53.67 dBc worst at 27, −40 and 85 C. The X offset trim
+that the pending list named as the next step was not needed, and would have
+added a third DAC pair to every bench.
+
 ## Crossings
 
 **The stability benches lost their operating point at three crossings** with
@@ -446,3 +484,17 @@ nets as in core_ybw; a nodeset on the bias reference node; ngspice's transient
 operating point with a 5 µs supply ramp, after the other methods and alone.
 Every point that converged meets its row (61.7 deg worst), and the schematic
 met all four rows at these corners. Open (signoff/pending, crossing-stab-op).
+
+**stab_x and stab_xcm lost their operating point at tt** once the X
+transconductor was sized for its offset (larger input pairs and fold sinks):
+one of the three measuring points of each ended in "Transient op failed,
+timestep too small". On a copy of the stab_x run, `rshunt = 1e12` with KLU
+found it, as did the default solver, and gave the same phase margins to four
+digits (72.0954 degrees at idle). Fix: loops.spice takes `rshunt = 1e12`, as
+x_bw and y_bw did before. The four stability benches then met their rows at
+the five corners, and at the three crossings above every measuring point
+found its operating point (`signoff sim benches/crossings/crossings.toml
+stab_x stab_xcm stab_ocm stab_bias --corner C` for fast_slowpass, tt_xcm10 and
+tt_ycm13, commit 2052463): x_loop_pm 72.1, x_cm_pm 70.6, out_cm_pm 76.5 and
+bias_pm 73.6 degrees worst, all at tt_ycm13. runs/crossings.md predates this
+and was not run again; the other crossing benches did not change.

@@ -10,7 +10,8 @@ signoff sim benches/blocks/blocks.toml xgm_offset --corner tt --samples 24 -j 4 
 
 The offset is the follower drains' current difference referred to Vx through Rx/2. For each
 group the same samples were run again with the kit's mismatch switched off (mm_ok = 0) on every
-other device. The groups' figures add roughly in quadrature to the whole.
+other device. That changes the kit's draw, so a group's figure is its own estimate over 24 draws
+and not a part of each sample's offset. With 24 samples an rms is good to about 15 %.
 
 | Devices with mismatch | rms (mV) | Largest (mV) |
 |---|---|---|
