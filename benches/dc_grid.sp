@@ -15,6 +15,8 @@
 * fallback all give up in the predistortion pair).
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param xcm=0.9 ycm=1.2
 vdd  vdd 0 pwl(0 0 1u {vdd})
 vdl  vdl 0 pwl(0 0 1u {vdd})

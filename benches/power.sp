@@ -3,6 +3,8 @@
 * are not counted.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param xcm=0.9 ycm=1.2
 vdd  vdd 0 {vdd}
 vdl  vdl 0 {vdd}

@@ -1,15 +1,17 @@
 * startup: from all nodes at 0 V, vdd ramps in 1 us; two copies of the
-* multiplier share the supply: xa gets vref with the supply, xb 10 us late.
+* multiplier share the supply: xa gets vref with the supply, xb 5 us late.
 * settle_us is the worst time, from the later of supply and reference, until
 * the reference current (seen as v(fb) = Iref*Rref) and the output common mode
 * hold within 1% of their final values.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param xcm=0.9 ycm=1.2
 vdd   vdd 0 pwl(0 0 1u {vdd})
 vdl   vdl 0 pwl(0 0 1u {vdd})
 vrefa vrefa 0 pwl(0 0 1u 1.2)
-vrefb vrefb 0 pwl(0 0 10u 0 11u 1.2)
+vrefb vrefb 0 pwl(0 0 5u 0 6u 1.2)
 * inputs follow the supply to their common modes, at zero differential
 bxc   xc 0 v = {xcm}*min(time/1u, 1)
 byc   yc 0 v = max(v(vdd)-{ycm}, 0)
@@ -31,7 +33,7 @@ xlnb  outnb vdl 0 outload
 .control
 * the window ends 21 us after the late reference, so that a settling time
 * past the 20 us limit still shows
-tran 50n 32u 0 50n uic
+tran 50n 27u 0 50n uic
 let fa = v(xa.fb)
 let fb = v(xb.fb)
 let ca = (v(outpa) + v(outna))/2
@@ -47,8 +49,8 @@ echo "outcm_final_v = $&ca_end"
 * (the later of the supply ramp and the reference); never out of band is 0
 let s1 = vecmax((abs(fa - fa_end) gt 0.01*abs(fa_end)) * time)*1e6 - 1
 let s2 = vecmax((abs(ca - ca_end) gt 0.01*abs(ca_end)) * time)*1e6 - 1
-let s3 = vecmax((abs(fb - fb_end) gt 0.01*abs(fb_end)) * time)*1e6 - 11
-let s4 = vecmax((abs(cb - cb_end) gt 0.01*abs(cb_end)) * time)*1e6 - 11
+let s3 = vecmax((abs(fb - fb_end) gt 0.01*abs(fb_end)) * time)*1e6 - 6
+let s4 = vecmax((abs(cb - cb_end) gt 0.01*abs(cb_end)) * time)*1e6 - 6
 echo "settle_ref_early_us = $&s1"
 echo "settle_cm_early_us = $&s2"
 echo "settle_ref_late_us = $&s3"

@@ -1,10 +1,12 @@
 * x_ft: X feedthrough, Vy at 0 V, Vx a 1 MHz 0.8 Vpp differential sine
 * ft_db = 20*log10(0.25 V / output fundamental): how far the 1 MHz output lies
 * below the full-scale product output.  The fundamental comes from correlating
-* v(outp,outn) with sin and cos over the sine's fourth period (5 to 6 us).  The
+* v(outp,outn) with sin and cos over the sine's second period (3 to 4 us).  The
 * mismatch run (fixed seeds) is signoff's; each run is one sample.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param ax=0.2 xcm=0.9 ycm=1.2
 vdd  vdd 0 pwl(0 0 1u {vdd})
 vdl  vdl 0 pwl(0 0 1u {vdd})
@@ -25,11 +27,11 @@ bs   cs 0 v = v(outp,outn)*sin(2*3.14159265358979*1e6*time)
 bc   cc 0 v = v(outp,outn)*cos(2*3.14159265358979*1e6*time)
 .save v(outp) v(outn) v(cs) v(cc)
 .control
-tran 10n 6u 0 10n uic
-meas tran ss integ v(cs) from=5u to=6u
-meas tran sc integ v(cc) from=5u to=6u
+tran 10n 4u 0 10n uic
+meas tran ss integ v(cs) from=3u to=4u
+meas tran sc integ v(cc) from=3u to=4u
 let vod = v(outp) - v(outn)
-meas tran vos avg vod from=5u to=6u
+meas tran vos avg vod from=3u to=4u
 let amp = 2e6*sqrt(ss^2 + sc^2)
 let ft = 20*log10(0.25/amp)
 let fund = amp*1e3

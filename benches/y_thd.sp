@@ -4,6 +4,8 @@
 * is read by tools/thd.tcl (the bench's post script), which prints thd_dbc.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param vx=0.4 ay=0.2 xcm=0.9 ycm=1.2
 * the supplies ramp up from 0 V in 1 us and the run starts from all nodes at
 * 0 V (uic): under the kit's npn mismatch models the operating-point search

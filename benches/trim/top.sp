@@ -5,6 +5,8 @@
 * its own trim resistors, (bpa - bp) - (bna - bn), against the zero code.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param xcm=0.9 ycm=1.2
 
 * supplies ramp from 0 V and the run starts from all nodes at 0 V (uic), as

@@ -459,3 +459,34 @@ rerun here.
 make typical itself (`/usr/bin/time make typical`, after `make netlist
 layout`) took 298 s of wall time on three cores, where y_thd alone at the old
 step took about 16 minutes.
+
+## Sixth round: the KLU solver, x_ft's window and startup's late reference
+
+On commit 2052463 (the X transconductor sized for its offset). The transient
+benches of the whole multiplier ran on ngspice's default solver; x_bw, y_bw
+and the stability benches already took KLU. Each bench below was run at its
+row's corners with the old and the new deck (`signoff sim
+signoff/phoquad.toml BENCH -j 3`, runs xoff_v3, ythd_base and xft_old against
+klu5, klu_b and xft_new), and the figures were compared. CPU comes from pairs
+of runs of the two decks started together by hand (`ngspice -b run.sp` in a
+copy of the run folder, one thread), so each pair saw the same load; the
+machine was also running the trim record.
+
+| Bench | Old deck | New deck | Corners or samples | Figures compared | Largest difference | CPU old (s) | CPU new (s) |
+|---|---|---|---|---|---|---|---|
+| x_thd | default solver | `.option klu` | five corners | thd_dbc, hd2_dbc, hd3_dbc | 0 (every printed digit) | 69.3 (tt) | 57.7 |
+| y_thd | default solver | `.option klu` | five corners | thd_dbc, hd2_dbc, hd3_dbc | 0 | 119.4 (tt) | 89.3 |
+| dc_grid | default solver | `.option klu` | five corners | k_per_v, product_err_pct, vce_max_v, vcb_min_v | 0 | 108.0 (tt) | 87.2 |
+| power | default solver | `.option klu` | tt | power_mw | 0 | | |
+| startup | default solver, late reference at 10 us, `tran 50n 32u` | `.option klu`, late reference at 5 us, `tran 50n 27u` | five corners | settle_us | 0 (the early settling is the worst at every corner) | 130.6 (tt) | 86.6 |
+| x_ft | default solver, `tran 10n 6u`, 5 to 6 us | `.option klu`, `tran 10n 4u`, 3 to 4 us | 24 samples at tt | ft_db | 0.0013 dB (worst sample 43.5484 dB in both) | 53.7 (sample 13) | 30.5 |
+| model | default solver in grid.sp | `.option klu` in grid.sp | five corners | err_pct_fs | 0 | | |
+| trim_top | default solver | `.option klu` | tt | bit_err_lsb, sign_err_lsb | 0 | | |
+| trim (search.sp, and the x_thd and dc_grid decks it derives) | default solver | `.option klu` | CI's two samples at tt, against the same samples of the trim record (make trim-mismatch) | the 16 printed figures: codes, residuals, offsets, thd_dbc and product_err_pct at 27, -40 and 85 C | 0 | | |
+
+All were taken. The late reference of startup still lands 4 us after the
+supply ramp, where every corner has settled (1.58 us at slow_hot), and the
+window still ends 21 us after it, so a settling time past the 20 us limit
+would show. x_ft's sine still starts at 2 us, and its second period is
+measured: at the zero code no trim current settles. noise stays on the
+default solver, whose .noise is the only one that runs.
