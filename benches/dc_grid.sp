@@ -62,6 +62,8 @@ set errmax = 0
 set ksum = 0
 set yodd = 0
 set xodd = 0
+let misread = 0
+let tk = 5.8e-6
 
 * one stop at the end of each point's hold
 foreach tstop 5.8e-6 7.8e-6 9.8e-6 11.8e-6 13.8e-6 15.8e-6 17.8e-6 19.8e-6 21.8e-6 23.8e-6 25.8e-6 27.8e-6 29.8e-6 31.8e-6 33.8e-6 35.8e-6 37.8e-6 39.8e-6 41.8e-6 43.8e-6 45.8e-6 47.8e-6 49.8e-6 51.8e-6 53.8e-6
@@ -72,6 +74,13 @@ tran 100n 54u 0 100n uic
 foreach vx -0.5 -0.25 0 0.25 0.5
   foreach vy -0.5 -0.25 0 0.25 0.5
     let n = length(time) - 1
+    * a stop that ngspice passed by leaves every later reading one point off
+    let tn = time[n]
+    if abs(tn - tk) > 1e-9
+      let misread = misread + 1
+      echo "dc_grid: point vx=$vx vy=$vy read at $&tn s, not at its stop $&tk s"
+    end
+    let tk = tk + 2e-6
     let vo = v(outp)[n] - v(outn)[n]
     let vcm = (v(outp)[n] + v(outn)[n])/2
     let err = abs(vo - $vx*$vy)
@@ -101,13 +110,17 @@ foreach vx -0.5 -0.25 0 0.25 0.5
   end
 end
 
-let k = $ksum/(4*0.0625)
-let perr = 100*$errmax/0.25
-echo "k_per_v = $&k"
-echo "product_err_pct = $&perr"
-let yos = 1e3*$yodd/(k*0.5)
-let xos = 1e3*$xodd/(k*0.5)
-echo "y_offset_mv = $&yos"
-echo "x_offset_mv = $&xos"
+if misread > 0
+  echo "dc_grid: readings off their stops, so no figures"
+else
+  let k = $ksum/(4*0.0625)
+  let perr = 100*$errmax/0.25
+  echo "k_per_v = $&k"
+  echo "product_err_pct = $&perr"
+  let yos = 1e3*$yodd/(k*0.5)
+  let xos = 1e3*$xodd/(k*0.5)
+  echo "y_offset_mv = $&yos"
+  echo "x_offset_mv = $&xos"
+end
 .endc
 .end

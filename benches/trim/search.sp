@@ -57,12 +57,21 @@ end
 * against 202 s (runs/bench_steps.md)
 tran 25n 40u 0 25n uic
 
+* a stop that ngspice passed by would put every later reading one point
+* off, so such a point is not printed and the search fails on its count
+let tk = 5.8e-6
 foreach code 0 1 2
   foreach vy 0.5 -0.5
     foreach vx -0.4 0 0.4
       let n = length(time) - 1
+      let tn = time[n]
       let vo = v(outp)[n] - v(outn)[n]
-      echo "tpoint code=$code vy=$vy vx=$vx vout=$&vo"
+      if abs(tn - tk) > 1e-9
+        echo "search: point code=$code vy=$vy vx=$vx read at $&tn s, not at its stop $&tk s"
+      else
+        echo "tpoint code=$code vy=$vy vx=$vx vout=$&vo"
+      end
+      let tk = tk + 2e-6
       resume
     end
   end
