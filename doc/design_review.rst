@@ -22,7 +22,7 @@ runs" are the single-bench runs of the Y path change (build/signoff/h1_CORNER);
 "core run" is ``signoff run signoff/core.toml`` in the same CI run; "before
 layout" is the schematic sign-off run kept in runs/before_layout. "Trim
 sign-off run" is the same command of .ci/run on a clean clone of commit
-d802a89, with the trim at the zero code (rows S1 to L3); its figures are those of the same command at commit a51ef46, which has the same circuit and decks.
+f7d2278, with the trim at the zero code (rows S1 to L3), whose X transconductor is sized for its offset (M2).
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +217,7 @@ d802a89, with the trim at the zero code (rows S1 to L3); its figures are those o
      - The series switch ahead of the steering tied each off bit's node to one side of each pair: the untrimmed x_thd lost 2.2 dB at tt, with HD2 −66.9 dBc
      - serious
      - no series switch: each bit's steering devices take decoded levels (NAND of sign and bit, and their complements), so an off bit has both steering devices off. The 0.3 dB asked of the zero code is not met: Rt itself costs about 0.6 dB (−59.72 dBc at tt with an ideal DAC in place, extracted core; doc/failures.md, Trim); open in signoff/pending (trim-zero-code-loss)
-     - x_thd at the zero code on the extracted core: −59.486 dBc at tt, −58.05 dBc worst (slow_hot) (trim sign-off run), against −60.34 dBc at tt and −59.06 dBc worst (fast_hot) before the trim (sign-off run)
+     - x_thd at the zero code on the extracted core: −59.313 dBc at tt, −57.77 dBc worst (slow_hot) (trim sign-off run; −59.486 and −58.05 dBc before the X transconductor was sized for its offset), against −60.34 dBc at tt and −59.06 dBc worst (fast_hot) before the trim (sign-off run)
    * - S4
      - A code past ±63 stopped the search, so the bus fault gave no figure and was not counted as caught
      - major
@@ -226,8 +226,8 @@ d802a89, with the trim at the zero code (rows S1 to L3); its figures are those o
    * - S5
      - CI took 68 minutes on 8 cores and 339 minutes of CPU
      - serious
-     - shorter steps and windows where a check showed the figure unmoved (runs/bench_steps.md, first to third and fifth rounds), the DAC's unit arrays as m instances (fourth round), two trim samples in CI with their checks side by side, the 24 in ``make trim-mismatch``, the bus fault on a short bench
-     - .ci/run on a clean clone (trim sign-off run): 1460 s of wall time and 8238 s of CPU, within the 1800 s and 9000 s; at commit a51ef46, with the same decks, 1762 s and 10548 s, **over** the 9000 s. Held open: a fourth round (the DAC's arrays as m instances) and a fifth (runs/bench_steps.md) were taken, but the same decks' CPU moves by several hundred seconds between CI runs with the load (x_ft 1061 s in one run, 1710 s in the next), and CI of commit 3becccb took 10077 s before the fifth round
+     - shorter steps and windows where a check showed the figure unmoved (runs/bench_steps.md, first to third and fifth rounds), the DAC's unit arrays as m instances (fourth round), KLU for the whole multiplier's transients and shorter x_ft and startup windows (sixth round), two trim samples in CI with their checks side by side, the 24 in ``make trim-mismatch``, the bus fault on a short bench
+     - .ci/run on a clean clone (trim sign-off run): 1503 s of wall time and 8995 s of CPU, within the 1800 s and 9000 s by 5 s. Before the sixth round the same decks took 8238 s in one CI run (commit d802a89) and 10548 s in another (commit a51ef46), so the margin is smaller than the spread between runs. Held open (signoff/pending, ci-cpu-budget)
    * - L1
      - trim_ref_settle allowed 10 µs, where the search reads its first point at 5.8 µs and x_thd's window opens at 7 µs
      - minor

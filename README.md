@@ -46,18 +46,17 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
-From .ci/run on a clean clone of commit d802a89 on 2026-12-25 (1460 s of
-wall time and 8238 s of CPU, user plus system, on the 8-core machine with
+From .ci/run on a clean clone of commit f7d2278 on 2026-12-25 (1503 s of
+wall time and 8995 s of CPU, user plus system, on the 8-core machine with
 nothing else running; the budget is 1800 s and 9000 s), which ran `signoff run
 signoff/phoquad.toml` (its build/signoff/phoquad) and `signoff run
-signoff/core.toml`; both ended **SIGNOFF PASS**, the Tcl tests passed (105),
-and `make typical` ran on the same checkout. The same decks took 10548 s of
-CPU in .ci/run of commit a51ef46 (1762 s wall), over the budget, so the CPU
-budget is held open (signoff/pending, ci-cpu-budget). Later commits change the
-report scripts' list of schematic benches and documents; the Tcl tests pass
-on them. The table was generated
-from that run by `tclsh scripts/results_table.tcl build/signoff/phoquad
-runs/before_layout`; the datasheet (doc/datasheet.md) comes from the same run.
+signoff/core.toml`; both ended **SIGNOFF PASS**, the Tcl tests passed (113),
+and `make typical` ran on the same checkout. The CPU time was within its
+budget by 5 s, and runs of the same decks have differed by a quarter, so the
+CPU budget is held open (signoff/pending, ci-cpu-budget). The table was
+generated from that run by `tclsh scripts/results_table.tcl
+build/signoff/phoquad runs/before_layout`; the datasheet (doc/datasheet.md)
+comes from the same run.
 
 The multiplier is the trimmed design. The specification's rows are judged at
 the zero code (all trim bits low), which is exactly no trim current; the
@@ -78,33 +77,35 @@ C-only extraction leaves the DC rows (k_scale, npn_vce, product, power) as on
 the schematic. The last two columns are the schematic run before the layout
 and before the trim (runs/before_layout), so the cost of both shows: about
 15 MHz of y_bw, 5 degrees of output common-mode margin, 1.6 mW of power (the
-trim reference and the DACs' return copies at the zero code) and 0.9 to 1.1 dB
+trim reference and the DACs' return copies at the zero code) and 1.1 to 1.4 dB
 of x_thd, of which the trim's share stands in signoff/pending
-(trim-zero-code-loss). model_agreement compares the real-number model
+(trim-zero-code-loss). The X transconductor sized for its offset
+(doc/design.md) accounts for the X rows' other moves: x_loop_pm 68.2 against
+82.1 degrees worst, x_cm_pm 67.0 against 56.8, x_bw 38.8 against 28.4 MHz. model_agreement compares the real-number model
 (model/phoquad.sv), fitted from block runs at each corner, with the whole
 multiplier's transistors. dynamic_range, x_thd_stretch and x_thd_plain_quad
 are the specification's stretch rows.
 
 | Row | Limit | tt | Worst (where) | Status | Netlist | Schematic before layout: tt | worst |
 |---|---|---|---|---|---|---|---|
-| x_thd | at most -45 dBc | -59.486 dBc | -58.05 dBc (slow_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
-| y_thd | at most -45 dBc | -58.607 dBc | -56.834 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
-| k_scale | at least 0.92, at most 1.08 1/V | 0.999812 1/V | 0.97939 1/V (slow_hot) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
-| y_bw | at least 40 MHz | 124.026 MHz | 109.26 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
-| x_bw | at least 10 MHz | 39.7861 MHz | 28.014 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
-| x_feedthrough | at least 36 dB | — | 43.13 dB (tt sample 2) | met | extracted core | — | 43.152 dB (tt sample 23) |
-| x_loop_pm | at least 55 deg | 83.6977 deg | 82.084 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
-| x_cm_pm | at least 45 deg | 61.7311 deg | 56.785 deg (fast_cold) | met | extracted core | 61.731 deg | 56.785 deg (fast_cold) |
-| out_cm_pm | at least 45 deg | 76.6113 deg | 74.621 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
-| bias_pm | at least 45 deg | 73.6482 deg | 70.482 deg (fast_hot) | met | extracted core | 73.6482 deg | 70.482 deg (fast_hot) |
-| power | at most 18 mW | 16.0357 mW | 16.036 mW (tt) | met | extracted core | 14.3882 mW | 14.388 mW (tt) |
+| x_thd | at most -45 dBc | -59.313 dBc | -57.77 dBc (slow_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| y_thd | at most -45 dBc | -58.609 dBc | -56.826 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
+| k_scale | at least 0.92, at most 1.08 1/V | 1.00059 1/V | 0.98006 1/V (slow_hot) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
+| y_bw | at least 40 MHz | 124.025 MHz | 109.26 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
+| x_bw | at least 10 MHz | 62.0832 MHz | 38.77 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
+| x_feedthrough | at least 36 dB | — | 43.548 dB (tt sample 13) | met | extracted core | — | 43.152 dB (tt sample 23) |
+| x_loop_pm | at least 55 deg | 72.0954 deg | 68.159 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
+| x_cm_pm | at least 45 deg | 70.596 deg | 67.042 deg (fast_cold) | met | extracted core | 61.731 deg | 56.785 deg (fast_cold) |
+| out_cm_pm | at least 45 deg | 76.6117 deg | 74.621 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
+| bias_pm | at least 45 deg | 73.6484 deg | 70.482 deg (fast_hot) | met | extracted core | 73.6482 deg | 70.482 deg (fast_hot) |
+| power | at most 18 mW | 16.0349 mW | 16.035 mW (tt) | met | extracted core | 14.3882 mW | 14.388 mW (tt) |
 | npn_vce | at most 1.5 V | 1.16945 V | 1.2576 V (slow_cold) | met | extracted core | 1.16945 V | 1.2576 V (slow_cold) |
-| product_tt | at most 3 %FS | 0.209174 %FS | 0.20917 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
-| product | at most 10 %FS | 0.209174 %FS | 2.1015 %FS (slow_hot) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
-| startup | at most 20 us | 0.961864 us | 1.573 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
-| model_agreement | at most 2 %FS | 0.00719352 %FS | 0.011488 %FS (slow_cold) | met | extracted core | — | — |
-| dynamic_range | at least 62 dB | 69.0095 dB | 68.416 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
-| x_thd_stretch | at most -55 dBc | -59.486 dBc | -58.05 dBc (slow_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| product_tt | at most 3 %FS | 0.228577 %FS | 0.22858 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
+| product | at most 10 %FS | 0.228577 %FS | 2.0324 %FS (slow_hot) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
+| startup | at most 20 us | 0.962716 us | 1.5847 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
+| model_agreement | at most 2 %FS | 0.00750504 %FS | 0.011405 %FS (slow_cold) | met | extracted core | — | — |
+| dynamic_range | at least 62 dB | 69.0118 dB | 68.418 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
+| x_thd_stretch | at most -55 dBc | -59.313 dBc | -57.77 dBc (slow_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
 | x_thd_plain_quad | no limit dBc | -32.02 dBc | -32.512 to -31.827 dBc (range) | measured (stretch) | schematic | -32.011 dBc | -32.5 to -31.821 dBc (range) |
 | trim_drift | at least -1.5, at most 1.5 % | 2.36788e-10 % | -1.0292 % (fast_cold) | met | schematic | — | — |
 | trim_ref_settle | at most 4 us | 2.91574 us | 3.3825 us (slow_cold) | met | schematic | — | — |
@@ -116,39 +117,37 @@ are the specification's stretch rows.
 | trim_return_match | at most 0.24 % | — | 0.20715 % (tt sample 8) | met | schematic | — | — |
 | trim_return_corners | at most 0.24 % | 0.0444475 % | 0.06631 % (fast_cold) | met | schematic | — | — |
 | trim_top_bits | at most 0.5 LSB | 0.0318369 LSB | 0.031837 LSB (tt) | met | extracted core | — | — |
-| trim_top_sign | at most 0.5 LSB | 0.0109351 LSB | 0.010935 LSB (tt) | met | extracted core | — | — |
-| trim_x_thd_27 | at most -45 dBc | — | -57.397 dBc (tt sample 1) | met | extracted core | — | — |
-| trim_x_thd_m40 | at most -45 dBc | — | -57.184 dBc (tt sample 2) | met | extracted core | — | — |
-| trim_x_thd_85 | at most -45 dBc | — | -56.461 dBc (tt sample 1) | met | extracted core | — | — |
-| trim_product_27 | at most 3 %FS | — | 2.3259 %FS (tt sample 1) | met | extracted core | — | — |
-| trim_product_m40 | at most 10 %FS | — | 2.778 %FS (tt sample 1) | met | extracted core | — | — |
-| trim_product_85 | at most 10 %FS | — | 3.5864 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_top_sign | at most 0.5 LSB | 0.0109354 LSB | 0.010935 LSB (tt) | met | extracted core | — | — |
+| trim_x_thd_27 | at most -45 dBc | — | -56.184 dBc (tt sample 2) | met | extracted core | — | — |
+| trim_x_thd_m40 | at most -45 dBc | — | -58.244 dBc (tt sample 1) | met | extracted core | — | — |
+| trim_x_thd_85 | at most -45 dBc | — | -54.055 dBc (tt sample 2) | met | extracted core | — | — |
+| trim_product_27 | at most 3 %FS | — | 1.3039 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_product_m40 | at most 10 %FS | — | 1.7902 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_product_85 | at most 10 %FS | — | 2.6218 %FS (tt sample 1) | met | extracted core | — | — |
 
 The three circuit faults (tests/faults/) were caught in the same run: the
 X-path slip of the follower drains and the Rx width slip by product_tt
-(199.99 and 25.05 %FS, K read −0.9998 and 0.7506 1/V), and the trim bus's bit
-order at the top level by trim_top_bits (31.0 LSB against its 0.5). The core's
+(200.07 and 25.00 %FS), and the trim bus's bit order at the top level by
+trim_top_bits (31.0 LSB against its 0.5). The core's
 layout fault was caught by signoff/core.toml.
 
 The 24-sample trim record, runs/trim_mismatch.md (`make trim-mismatch` on
-commit a51ef46, its two signoff commands run side by side, then `tclsh
-scripts/trim_mismatch.tcl record`; tt, extracted core), has the trim holding
-X THD on every sample: after trim at 27 °C the worst sample reads −56.51 dBc,
-and with the codes found at 27 °C −55.47 dBc at −40 °C and −55.63 dBc at
-85 °C, where the untrimmed samples fell to −27.1 dBc. The product error after
-trim is 0.63 to 3.39 %FS at 27 °C, and one sample of 24 (sample 23) misses the
-3 %FS: the X offset that the pair trim does not reach (−8.98 mV there, 5.57 mV
-rms over the 24) is the largest part of it (signoff/pending,
-mismatch-x-offset). One run of the record, sample 7's −40 °C grid, stopped in
-its supply ramp and ran again with trtol 1, as the trim bench does.
+commit 2052463, its untrimmed part run beside the trim part, then `tclsh
+scripts/trim_mismatch.tcl record`; tt, extracted core), has every sample
+holding: after trim at 27 °C the worst X THD reads −54.81 dBc, and with the
+codes found at 27 °C −55.80 dBc at −40 °C and −53.67 dBc at 85 °C, where the
+untrimmed samples fell to −27.1 dBc. The product error after trim is 0.49 to
+2.53 %FS at 27 °C. The X offset that the pair trim does not reach is 2.31 mV
+rms over the 24 (5.57 mV before the X transconductor was sized for it,
+doc/design.md). The record's untrimmed worst at −40 °C (147.82 %FS, sample
+16) is a DC grid that read its points one late; the bench now refuses such a
+run (doc/failures.md, Benches).
 
-Open items stand in signoff/pending, which CI prints: the product error that
-the pair trim leaves on some mismatch samples (mismatch-x-offset), the
-stability benches' operating point at three crossing corners
-(runs/crossings.md), the real-number model without the trim (model-trim), the
-zero code's cost to x_thd (trim-zero-code-loss: −59.486 against −60.34 dBc at
-tt, where S3 of the design review asks at most 0.3 dB) and CI's CPU
-(ci-cpu-budget). `signoff run signoff/phoquad.toml --release`, run once in the
+Open items stand in signoff/pending, which CI prints: the real-number model's
+trim, which follows the design's equations but was never compared with a
+trimmed transistor sample (model-trim), the zero code's cost to x_thd
+(trim-zero-code-loss: −59.313 against −60.34 dBc at tt, where S3 of the
+design review asks at most 0.3 dB) and CI's CPU (ci-cpu-budget). `signoff run signoff/phoquad.toml --release`, run once in the
 work tree at commit 9666d00, before the trim (where the locked table's owner
 copy sits beside the project, so the lock check compared it: 2 of 2 passed),
 ended SIGNOFF PASS phoquad: 3 passed; it was not run on the trimmed design.

@@ -154,6 +154,11 @@ X feedthrough are not trimmed.
 
 @TRIM@
 
+The record's untrimmed product error at −40 °C (147.82 %FS, sample 16) is a
+DC grid that read its points one late, not a figure of the circuit; the same
+run read 10.94 %FS at a 50 ns step, and the bench now refuses such a grid
+(doc/failures.md, Benches).
+
 ## Curves
 
 All at tt, from `make plots` (scripts/plots.tcl, which runs the decks of
@@ -161,8 +166,9 @@ benches/datasheet/ with `signoff sim benches/datasheet/datasheet.toml ...
 --corner tt`; extracted core), run at commit 9666d00, before the per-pair
 trim. `make plots` has not been run on the trimmed design: at the zero code
 its figures at tt differ from these curves by the amounts in the table above
-(x_thd −59.49 against −60.34 dBc, y_thd −58.61 against −58.76 dBc, y_bw 124.0
-against 127.4 MHz, x_bw 39.8 against 40.0 MHz).
+(x_thd −59.31 against −60.34 dBc, y_thd −58.61 against −58.76 dBc, y_bw 124.0
+against 127.4 MHz). The X transconductor has also been sized for its offset
+since, and x_bw at tt is now 62.1 MHz against the curve's 40.0 MHz.
 
 ![DC transfer family](dc_family.png)
 

@@ -490,3 +490,27 @@ window still ends 21 us after it, so a settling time past the 20 us limit
 would show. x_ft's sine still starts at 2 us, and its second period is
 measured: at the zero code no trim current settles. noise stays on the
 default solver, whose .noise is the only one that runs.
+
+### The budget after the sixth round: met by 5 s, not held
+
+.ci/run on a clean clone of commit f7d2278 (the sixth round, the X
+transconductor sized for its offset, the grid guard), with nothing else on the
+machine, passed in 1503 s of wall time and 8995 s of CPU. The run folders'
+file times, summed over each bench's runs, in seconds (wall time of runs that
+shared the eight cores, not CPU):
+
+| Bench | Time | | Bench | Time |
+|---|---|---|---|---|
+| noise | 1022 | | stab_ocm | 381 |
+| model | 922 | | dc_grid | 352 |
+| trim (2 samples) | 724 | | trim_ref | 343 |
+| x_ft (24 samples) | 694 | | stab_xcm | 336 |
+| startup | 666 | | y_thd | 321 |
+| trim_dac | 479 | | trim_return | 296 |
+| plain_quad | 426 | | stab_x, x_thd, trim_top, stab_bias, y_bw, x_bw, power | 1112 |
+
+Against CI of commit a51ef46, x_ft, dc_grid, y_thd, x_thd and startup took
+half to two thirds of their time there, and the benches left on the default
+solver took longer, since they now share the machine with more of the run.
+The noise deck at tt alone took 73 s of CPU (56 s of it in its four
+operating-point transients), against about 200 s of wall time a corner here.
