@@ -8,6 +8,8 @@
 * tools/thd.tcl, which prints thd_dbc: the weakness that predistortion mends.
 .include spice/phoquad.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param vy=0.4 ix=300u ycm=1.2
 * the supplies and inputs ramp up from 0 V in 1 us and the run starts from all
 * nodes at 0 V (uic): at fast_cold the operating-point search fails in the

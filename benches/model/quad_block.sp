@@ -2,6 +2,8 @@
 .include header.spice
 .include cells.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 * ix, the X block's idle follower current at this corner
 .include xpath.spice
 .param ycm=1.2

@@ -3,6 +3,8 @@
 .include cells.spice
 .include spice/xgm.spice
 .include benches/fixture.spice
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param xcm=0.9 ycm=1.2
 
 * supplies ramp from 0 V and the run starts from all nodes at 0 V (uic),

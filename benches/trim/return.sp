@@ -1,6 +1,8 @@
 * trim_return: current left in the diode node at codes +63 and -63 (trimref and one trimdac)
 * The short form of the DAC bench's source/return figure, for mismatch
 * samples: code 0, then +63, then -63, 10 us each, read at each hold's end.
+* KLU: the same figures as the default solver, in less CPU time
+.option klu
 .param t0=10u tstep=10u tr=1u
 * diode nodes where the hot, low-current diode puts them (the DAC bench's load)
 .param vdiode=0.66

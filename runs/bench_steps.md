@@ -514,3 +514,18 @@ half to two thirds of their time there, and the benches left on the default
 solver took longer, since they now share the machine with more of the run.
 The noise deck at tt alone took 73 s of CPU (56 s of it in its four
 operating-point transients), against about 200 s of wall time a corner here.
+
+## Seventh round: KLU for the remaining benches
+
+On commit e8c6eff, each bench at its row's corners with KLU (run klu6)
+against the same bench in CI of commit f7d2278, and CPU from pairs of runs
+started together by hand (one thread each).
+
+| Bench | Figures compared | Largest difference | CPU old (s) | CPU new (s) | Taken |
+|---|---|---|---|---|---|
+| trim_return | mismatch_pct on 8 samples | 0 | 29.6 (sample 8) | 18.3 | yes |
+| plain_quad | thd_dbc at five corners | 0 | 41.2 (tt) | 37.9 | yes |
+| model's block decks | every printed figure at five corners (the offsets are zero to 1e-9 mV either way) | 0 | 28.0 and 27.8 (quad_block and y_block, tt) | 25.8 and 26.4 | yes |
+| trim_ref | every printed figure at five corners | 0.02 % (vdd_settled_v, slow_cold) | 45.5 (tt) | 49.0 | no: slower |
+| noise, its operating-point transients only (the point decks drop KLU for .noise) | every printed figure at five corners | 0 | 82.5 (tt) | 194.1 | no: slower |
+| trim_dac | | | | | no: its DC sweep found no operating point at slow_cold, fast_cold and fast_hot |
