@@ -431,11 +431,61 @@ foreach x $diodeXs kind $diodeAbba {
 dummy [unitX -1 12] $diodeY -$ringInner
 dummy [unitX 12 12] $diodeY $ringInner
 
+# Emitter resistors REP and REN: one rsil unit at each end of each plate, in
+# the bay between the diode row's dummies and the bn riser, turned a quarter
+# so that the current crosses each unit from the plate (inner pad) to the
+# riser side (outer pad).  The two units of a net are mirrored about x = 0.
+# Each pad lands on metal2 in two runs, above and below the diode's vdd
+# track, and on metal3 beside it.
+set reWidth  [netParam predist {XREP[0]} w]
+set reLength [netParam predist {XREP[0]} l]
+foreach inst {{XREP[1]} {XREN[0]} {XREN[1]}} {
+    foreach key {w l} {
+        if {[netParam predist $inst $key] != [netParam predist {XREP[0]} $key]} {
+            error "$inst $key differs from XREP\[0\]"
+        }
+    }
+}
+set reCell [device rsil w $reWidth l $reLength bar 0 guard 0 vias 0]
+set reX    [expr {([unitX 12 12] + 3.35 + $arrayEdge) / 2.0}]
+set reHalf [expr {$reWidth / 2.0 - 0.02}]
+set reY(bp) [expr {$diodeY + 1.62 + $reHalf}]
+set reY(bn) [expr {$diodeY - 1.62 - $reHalf}]
+set reTrack(bp) [above $diodeY 0]
+set reTrack(bn) [below $diodeY 0]
+
 foreach {net low high} [list bp $bpPlateLow $bpPlateHigh bn $bnPlateLow $bnPlateHigh] {
-    set xr [expr {$column($net) + $riserWidth / 2.0}]
-    rect metal3 -$xr $low $xr $high
-    rect metal4 -$xr $low $xr $high
-    via34 [expr {-$xr + 0.3}] [expr {$low + 0.3}] [expr {$xr - 0.3}] [expr {$high - 0.3}]
+    set yc $reY($net)
+    set y1 [expr {$yc - $reHalf}]
+    set y2 [expr {$yc + $reHalf}]
+    set runs [list [list [expr {$y1 + 0.1}] [expr {$reTrack($net) - 0.25}]] \
+                   [list [expr {$reTrack($net) + $trackWidth + 0.25}] [expr {$y2 - 0.1}]]]
+    foreach s {-1 1} {
+        set x [expr {$s * $reX}]
+        place $reCell $x $yc 90
+        foreach d {-1 1} {
+            # d = -1: inner pad, to the plate; d = +1: outer pad, to the riser
+            set e [expr {$s * $d}]
+            rect metal1 [expr {$x + $e * 0.345}] $y1 [expr {$x + $e * 1.0}] $y2
+            foreach run $runs {
+                lassign $run r1 r2
+                via12 [expr {$x + $e * 0.4}] $r1 [expr {$x + $e * 0.95}] $r2
+                rect metal2 [expr {$x + $e * 0.4}] $r1 [expr {$x + $e * 1.9}] $r2
+                via23 [expr {$x + $e * 1.2}] $r1 [expr {$x + $e * 1.85}] $r2
+            }
+            rect metal3 [expr {$x + $e * 1.15}] [expr {$y1 + 0.1}] [expr {$x + $e * 1.9}] [expr {$y2 - 0.1}]
+        }
+        # outer strip to the riser, in metal3 and metal4
+        set xo [expr {$s * ($column($net) + $riserWidth / 2.0)}]
+        rect metal3 [expr {$x + $s * 1.15}] [expr {$y1 + 0.1}] $xo [expr {$y2 - 0.1}]
+        rect metal4 [expr {$x + $s * 1.15}] $low $xo $high
+        via34 [expr {$x + $s * 1.45}] [expr {$low + 0.3}] [expr {$xo - $s * 0.3}] [expr {$high - 0.3}]
+    }
+    # the plate itself, between the inner pads
+    set xi [expr {$reX - 1.15}]
+    rect metal3 -$xi $low $xi $high
+    rect metal4 -$xi $low $xi $high
+    via34 [expr {-$xi + 0.3}] [expr {$low + 0.3}] [expr {$xi - 0.3}] [expr {$high - 0.3}]
 }
 
 # Diode vdd tracks, out to the vdd risers
@@ -454,7 +504,16 @@ set arrayTop    [expr {[tieLevel $diodeY] + 1.0}]
 set tieYs [list $arrayBottom [tieLevel $diodeY]]
 for {set r 0} {$r < 4} {incr r} { lappend tieYs [tieLevel [expr {$quadY0 + $r * $rowPitch}]] }
 foreach yt $tieYs {
-    ptap -$ringOuter $yt $ringOuter [expr {$yt + 1.0}]
+    if {$yt == [tieLevel $diodeY]} {
+        # broken over the emitter resistors' bay
+        set xb1 [expr {$reX - 2.5}]
+        set xb2 [expr {$reX + 2.5}]
+        ptap -$ringOuter $yt -$xb2 [expr {$yt + 1.0}]
+        ptap -$xb1 $yt $xb1 [expr {$yt + 1.0}]
+        ptap $xb2 $yt $ringOuter [expr {$yt + 1.0}]
+    } else {
+        ptap -$ringOuter $yt $ringOuter [expr {$yt + 1.0}]
+    }
 }
 ptap -$ringOuter $arrayBottom -$ringInner $arrayTop
 ptap $ringInner $arrayBottom $ringOuter $arrayTop

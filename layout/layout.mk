@@ -7,10 +7,10 @@ PYTHON_EXE ?= python3
 .PHONY: layout
 layout: build/layout/core.gds build/core/core.spice
 
-# core.tcl reads its device sizes from the quad and ygm netlists.  Magic ends
+# core.tcl reads its device sizes from the predist, quad and ygm netlists.  Magic ends
 # in its prompt when the script fails, so stdin is closed and the GDS is
 # checked for.
-build/layout/core.gds: layout/core.tcl layout/extblock.py build/xschem/quad.spice build/xschem/ygm.spice
+build/layout/core.gds: layout/core.tcl layout/extblock.py build/xschem/predist.spice build/xschem/quad.spice build/xschem/ygm.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/core.log 2>&1 || true
