@@ -162,7 +162,9 @@ rows of eight units whose emitter rows (ep, en, en, ep) and ABBA columns share
 one centroid, each pair's base tracks run on their own nets (bpa and bna on
 the ep rows, bpb and bnb on the en rows), the 96 trim resistor units lie in
 eight rows between the quad and the diodes with both pairs' banks alternating
-and mirrored about the axis, the diode units are interleaved in one row, the 50 Y pair units sit about one centre with Ry in
+and mirrored about the axis, the diode units are interleaved in one row with
+the four emitter resistor units (rsil) at the ends of their plates, the 50 Y
+pair units sit about one centre with Ry in
 the middle, and the collector sources, tails and fold mirrors are
 interdigitated arrays with dummies at their ends. `signoff run
 signoff/core.toml` (same CI run) passed: zero DRC errors, an LVS match, the

@@ -46,7 +46,12 @@ diodes run at twice the quad devices' idle current density (6 units a side at
 300 µA, 50 µA a unit, against 8 units a device at 200 µA), so that their ohmic
 terms cancel to first order for every Vy; 6 units gave the best X THD over tt,
 slow_cold and fast_hot in the diode-count sweep (runs/predist_sweep.md,
-schematic).
+schematic). What is left, mostly the quad's rb and re and the trim resistors
+carrying its base current, is balanced by a 0.89 Ω rsil resistor in series
+with each diode's emitter (two units, one at each end of the drawn emitter
+plate): at the zero trim code X THD went from −59.3 to −63.7 dBc at tt and
+from −57.8 to −60.2 dBc at the worst corner, slow_hot (runs/predist_re.md,
+extracted core, `signoff sim` on commit 5567a3a).
 
 The drawn core (predistortion pair, Y transconductor with its folding
 mirrors, quad and loads) is laid out common-centroid; the X transconductor,

@@ -307,7 +307,21 @@ doc/design_review.rst, extracted core), against −60.34 and −59.06 dBc
 the 0.86 dB at tt, 0.62 dB is there with an ideal DAC, so Rt and the split
 base nets cost most of it; halving Rt at twice the DAC current (for the same
 range) would double the 0.50 mA drawn at the zero code (about 17.7 mW
-against the 18 mW power limit, by hand) and leave the DAC's own 0.24 dB. Open (signoff/pending, trim-zero-code-loss).
+against the 18 mW power limit, by hand) and leave the DAC's own 0.24 dB.
+A third circuit, the NMOS steering's high level at vcn with a 32-unit
+return copy (commit 954ee4b), read −59.313 dBc at tt and −57.77 dBc at
+slow_hot (CI of commit f7d2278, extracted core). Fourth attempt, and the
+mend: a fourier table of the output at tt split the HD3 into a part in phase
+with the fundamental's cube, which any series resistance in the translinear
+loop moves, and a quadrature part (about −64.7 dBc) which it does not; Rt,
+carrying the quad's base current, had added to the quad's ohmic drop, which
+was already larger than the diodes'. An emitter resistor in each diode
+(REP, REN: two rsil units a side, 0.89 Ω, whose +0.31 %/K follows the hot
+corners' larger need) balances it: x_thd at the zero code reads −63.705 dBc
+at tt and −60.23 dBc at slow_hot, the worst corner (extracted core,
+`signoff sim` at each corner on commit 5567a3a; sweep and the other rows in
+runs/predist_re.md), better than before the trim. The trim's own cost is not
+removed: it is paid from the margin that the emitter resistors add.
 
 **The return copy's cascode waited for the copy at power-up** (trim DAC with
 its own two-unit return copy, trim_ref's power-up run). The cascode bias of
