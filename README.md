@@ -46,14 +46,15 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
-From .ci/run on a clean clone of commit f7d2278 on 2026-12-25 (1503 s of
-wall time and 8995 s of CPU, user plus system, on the 8-core machine with
-nothing else running; the budget is 1800 s and 9000 s), which ran `signoff run
-signoff/phoquad.toml` (its build/signoff/phoquad) and `signoff run
-signoff/core.toml`; both ended **SIGNOFF PASS**, the Tcl tests passed (113),
-and `make typical` ran on the same checkout. The CPU time was within its
-budget by 5 s, and runs of the same decks have differed by a quarter, so the
-CPU budget is held open (signoff/pending, ci-cpu-budget). The table was
+From .ci/run on a clean clone of commit 1b63d7d on 2026-12-26 (667 s of
+wall time and 3485 s of CPU, user plus system, on the 8-core machine with
+nothing else running and an empty HOME; the budget is 1800 s and 9000 s),
+which ran `signoff run signoff/phoquad.toml` (its build/signoff/phoquad) and
+`signoff run signoff/core.toml`; both ended **SIGNOFF PASS**, the Tcl tests
+passed (113), and `make typical` ran on the same checkout. The CPU time is
+well within its budget here; the same kind of run of commit f7d2278 had
+taken 1503 s and 8995 s on the machine of an earlier session, with decks that
+have changed little since (runs/bench_steps.md, eighth round). The table was
 generated from that run by `tclsh scripts/results_table.tcl
 build/signoff/phoquad runs/before_layout`; the datasheet (doc/datasheet.md)
 comes from the same run.
@@ -77,9 +78,10 @@ C-only extraction leaves the DC rows (k_scale, npn_vce, product, power) as on
 the schematic. The last two columns are the schematic run before the layout
 and before the trim (runs/before_layout), so the cost of both shows: about
 15 MHz of y_bw, 5 degrees of output common-mode margin, 1.6 mW of power (the
-trim reference and the DACs' return copies at the zero code) and 1.1 to 1.4 dB
-of x_thd, of which the trim's share stands in signoff/pending
-(trim-zero-code-loss). The X transconductor sized for its offset
+trim reference and the DACs' return copies at the zero code). x_thd is better
+than before the layout and the trim (−63.705 against −60.451 dBc at tt):
+the emitter resistors of the predistortion diodes (runs/predist_re.md) balance
+the ohmic drops that the trim resistors and the quad left. The X transconductor sized for its offset
 (doc/design.md) accounts for the X rows' other moves: x_loop_pm 68.2 against
 82.1 degrees worst, x_cm_pm 67.0 against 56.8, x_bw 38.8 against 28.4 MHz. model_agreement compares the real-number model
 (model/phoquad.sv), fitted from block runs at each corner, with the whole
@@ -88,24 +90,24 @@ are the specification's stretch rows.
 
 | Row | Limit | tt | Worst (where) | Status | Netlist | Schematic before layout: tt | worst |
 |---|---|---|---|---|---|---|---|
-| x_thd | at most -45 dBc | -59.313 dBc | -57.77 dBc (slow_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
-| y_thd | at most -45 dBc | -58.609 dBc | -56.826 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
-| k_scale | at least 0.92, at most 1.08 1/V | 1.00059 1/V | 0.98006 1/V (slow_hot) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
-| y_bw | at least 40 MHz | 124.025 MHz | 109.26 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
-| x_bw | at least 10 MHz | 62.0832 MHz | 38.77 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
-| x_feedthrough | at least 36 dB | — | 43.548 dB (tt sample 13) | met | extracted core | — | 43.152 dB (tt sample 23) |
-| x_loop_pm | at least 55 deg | 72.0954 deg | 68.159 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
+| x_thd | at most -45 dBc | -63.705 dBc | -60.23 dBc (slow_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| y_thd | at most -45 dBc | -58.601 dBc | -56.824 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
+| k_scale | at least 0.92, at most 1.08 1/V | 1.00879 1/V | 1.0283 1/V (fast_cold) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
+| y_bw | at least 40 MHz | 124.021 MHz | 109.26 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
+| x_bw | at least 10 MHz | 62.0945 MHz | 38.773 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
+| x_feedthrough | at least 36 dB | — | 42.939 dB (tt sample 24) | met | extracted core | — | 43.152 dB (tt sample 23) |
+| x_loop_pm | at least 55 deg | 72.0959 deg | 68.16 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
 | x_cm_pm | at least 45 deg | 70.596 deg | 67.042 deg (fast_cold) | met | extracted core | 61.731 deg | 56.785 deg (fast_cold) |
-| out_cm_pm | at least 45 deg | 76.6117 deg | 74.621 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
+| out_cm_pm | at least 45 deg | 76.6124 deg | 74.622 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
 | bias_pm | at least 45 deg | 73.6484 deg | 70.482 deg (fast_hot) | met | extracted core | 73.6482 deg | 70.482 deg (fast_hot) |
 | power | at most 18 mW | 16.0349 mW | 16.035 mW (tt) | met | extracted core | 14.3882 mW | 14.388 mW (tt) |
 | npn_vce | at most 1.5 V | 1.16945 V | 1.2576 V (slow_cold) | met | extracted core | 1.16945 V | 1.2576 V (slow_cold) |
-| product_tt | at most 3 %FS | 0.228577 %FS | 0.22858 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
-| product | at most 10 %FS | 0.228577 %FS | 2.0324 %FS (slow_hot) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
-| startup | at most 20 us | 0.962716 us | 1.5847 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
-| model_agreement | at most 2 %FS | 0.00750504 %FS | 0.011405 %FS (slow_cold) | met | extracted core | — | — |
-| dynamic_range | at least 62 dB | 69.0118 dB | 68.418 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
-| x_thd_stretch | at most -55 dBc | -59.313 dBc | -57.77 dBc (slow_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| product_tt | at most 3 %FS | 0.4408 %FS | 0.4408 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
+| product | at most 10 %FS | 0.4408 %FS | 2.402 %FS (fast_cold) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
+| startup | at most 20 us | 0.962951 us | 1.5845 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
+| model_agreement | at most 2 %FS | 0.00845664 %FS | 0.014278 %FS (slow_cold) | met | extracted core | — | — |
+| dynamic_range | at least 62 dB | 69.0298 dB | 68.431 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
+| x_thd_stretch | at most -55 dBc | -63.705 dBc | -60.23 dBc (slow_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
 | x_thd_plain_quad | no limit dBc | -32.02 dBc | -32.512 to -31.827 dBc (range) | measured (stretch) | schematic | -32.011 dBc | -32.5 to -31.821 dBc (range) |
 | trim_drift | at least -1.5, at most 1.5 % | 2.36788e-10 % | -1.0292 % (fast_cold) | met | schematic | — | — |
 | trim_ref_settle | at most 4 us | 2.91574 us | 3.3825 us (slow_cold) | met | schematic | — | — |
@@ -117,37 +119,33 @@ are the specification's stretch rows.
 | trim_return_match | at most 0.24 % | — | 0.20715 % (tt sample 8) | met | schematic | — | — |
 | trim_return_corners | at most 0.24 % | 0.0444475 % | 0.06631 % (fast_cold) | met | schematic | — | — |
 | trim_top_bits | at most 0.5 LSB | 0.0318369 LSB | 0.031837 LSB (tt) | met | extracted core | — | — |
-| trim_top_sign | at most 0.5 LSB | 0.0109354 LSB | 0.010935 LSB (tt) | met | extracted core | — | — |
-| trim_x_thd_27 | at most -45 dBc | — | -56.184 dBc (tt sample 2) | met | extracted core | — | — |
-| trim_x_thd_m40 | at most -45 dBc | — | -58.244 dBc (tt sample 1) | met | extracted core | — | — |
-| trim_x_thd_85 | at most -45 dBc | — | -54.055 dBc (tt sample 2) | met | extracted core | — | — |
-| trim_product_27 | at most 3 %FS | — | 1.3039 %FS (tt sample 1) | met | extracted core | — | — |
-| trim_product_m40 | at most 10 %FS | — | 1.7902 %FS (tt sample 1) | met | extracted core | — | — |
-| trim_product_85 | at most 10 %FS | — | 2.6218 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_top_sign | at most 0.5 LSB | 0.0109338 LSB | 0.010934 LSB (tt) | met | extracted core | — | — |
+| trim_x_thd_27 | at most -45 dBc | — | -62 dBc (tt sample 1) | met | extracted core | — | — |
+| trim_x_thd_m40 | at most -45 dBc | — | -62.409 dBc (tt sample 2) | met | extracted core | — | — |
+| trim_x_thd_85 | at most -45 dBc | — | -60.018 dBc (tt sample 2) | met | extracted core | — | — |
+| trim_product_27 | at most 3 %FS | — | 1.8929 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_product_m40 | at most 10 %FS | — | 3.5099 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_product_85 | at most 10 %FS | — | 2.3578 %FS (tt sample 2) | met | extracted core | — | — |
 
 The three circuit faults (tests/faults/) were caught in the same run: the
 X-path slip of the follower drains and the Rx width slip by product_tt
-(200.07 and 25.00 %FS), and the trim bus's bit order at the top level by
+(200.44 and 24.52 %FS), and the trim bus's bit order at the top level by
 trim_top_bits (31.0 LSB against its 0.5). The core's
 layout fault was caught by signoff/core.toml.
 
 The 24-sample trim record, runs/trim_mismatch.md (`make trim-mismatch` on
-commit 2052463, its untrimmed part run beside the trim part, then `tclsh
-scripts/trim_mismatch.tcl record`; tt, extracted core), has every sample
-holding: after trim at 27 °C the worst X THD reads −54.81 dBc, and with the
-codes found at 27 °C −55.80 dBc at −40 °C and −53.67 dBc at 85 °C, where the
-untrimmed samples fell to −27.1 dBc. The product error after trim is 0.49 to
-2.53 %FS at 27 °C. The X offset that the pair trim does not reach is 2.31 mV
-rms over the 24 (5.57 mV before the X transconductor was sized for it,
-doc/design.md). The record's untrimmed worst at −40 °C (147.82 %FS, sample
-16) is a DC grid that read its points one late; the bench now refuses such a
-run (doc/failures.md, Benches).
+commit 5567a3a, the emitter-resistor design; tt, extracted core), has every
+sample holding: after trim at 27 °C the worst X THD reads −56.62 dBc, and
+with the codes found at 27 °C −59.97 dBc at −40 °C and −54.33 dBc at 85 °C,
+where the untrimmed samples fell to −28.9 dBc. The product error after trim
+is 0.58 to 2.59 %FS at 27 °C. The X offset that the pair trim does not reach
+is 2.17 mV rms over the 24 (5.57 mV before the X transconductor was sized for
+it, doc/design.md). The record made on commit 2052463, before the emitter
+resistors, read −54.81, −55.80 and −53.67 dBc and 2.53 %FS worst.
 
 Open items stand in signoff/pending, which CI prints: the real-number model's
 trim, which follows the design's equations but was never compared with a
-trimmed transistor sample (model-trim), the zero code's cost to x_thd
-(trim-zero-code-loss: −59.313 against −60.34 dBc at tt, where S3 of the
-design review asks at most 0.3 dB) and CI's CPU (ci-cpu-budget). `signoff run signoff/phoquad.toml --release`, run once in the
+trimmed transistor sample (model-trim). `signoff run signoff/phoquad.toml --release`, run once in the
 work tree at commit 9666d00, before the trim (where the locked table's owner
 copy sits beside the project, so the lock check compared it: 2 of 2 passed),
 ended SIGNOFF PASS phoquad: 3 passed; it was not run on the trimmed design.

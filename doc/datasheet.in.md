@@ -159,10 +159,9 @@ X feedthrough are not trimmed.
 
 @TRIM@
 
-The record's untrimmed product error at −40 °C (147.82 %FS, sample 16) is a
-DC grid that read its points one late, not a figure of the circuit; the same
-run read 10.94 %FS at a 50 ns step, and the bench now refuses such a grid
-(doc/failures.md, Benches).
+The DC grid now refuses a run whose readings passed their stops; an earlier
+record's untrimmed 147.82 %FS at −40 °C was such a run (doc/failures.md,
+Benches).
 
 ## Curves
 
@@ -171,8 +170,8 @@ benches/datasheet/ with `signoff sim benches/datasheet/datasheet.toml ...
 --corner tt`; extracted core), run at commit 9666d00, before the per-pair
 trim. `make plots` has not been run on the trimmed design: at the zero code
 its figures at tt differ from these curves by the amounts in the table above
-(x_thd −59.31 against −60.34 dBc, y_thd −58.61 against −58.76 dBc, y_bw 124.0
-against 127.4 MHz). The X transconductor has also been sized for its offset
+(x_thd −63.71 against −60.34 dBc, with the emitter resistors, y_thd −58.60
+against −58.76 dBc, y_bw 124.0 against 127.4 MHz). The X transconductor has also been sized for its offset
 since, and x_bw at tt is now 62.1 MHz against the curve's 40.0 MHz.
 
 ![DC transfer family](dc_family.png)

@@ -130,8 +130,9 @@ search compare each reading's time with its stop. A grid with a reading off
 its stop prints no figures, and such a search point is not printed, so the
 run fails (commit 406bc89). The model's block decks read their stimulus
 with each point, so a passed stop there only drops a point and was left as it
-is. The record keeps the 147.82 %FS as its untrimmed worst at −40 C, since it
-is the output of the command it names; it is no figure of the circuit.
+is. That record kept the 147.82 %FS as its untrimmed worst at −40 C, since it
+is the output of the command it names; it is no figure of the circuit. The
+record made with the guard (commit 5567a3a) reads 15.62 %FS there.
 
 **THD reader refused every real run** ("harmonic 0 has a negative magnitude"):
 ngspice prints the DC row of its fourier table as the signed mean. Fix: the
