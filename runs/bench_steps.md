@@ -529,3 +529,40 @@ started together by hand (one thread each).
 | trim_ref | every printed figure at five corners | 0.02 % (vdd_settled_v, slow_cold) | 45.5 (tt) | 49.0 | no: slower |
 | noise, its operating-point transients only (the point decks drop KLU for .noise) | every printed figure at five corners | 0 | 82.5 (tt) | 194.1 | no: slower |
 | trim_dac | | | | | no: its DC sweep found no operating point at slow_cold, fast_cold and fast_hot |
+
+## Eighth round: CI of commit 1b63d7d, and the spread between machines
+
+.ci/run on a clean clone of commit 1b63d7d (the emitter resistors of the
+predistortion diodes; otherwise the decks of commit 954ee4b, the seventh
+round), with an empty HOME and nothing else running, passed in 667 s of wall
+time and 3485 s of CPU (user plus system, as .ci/run prints it), against the
+1800 s and 9000 s of the budget. The CPU of each bench's runs was sampled
+once a second from /proc during that run by a scratch script (not kept),
+which saw 3359 s of the 3485 s (a process's last second before it ends is
+missed):
+
+| Bench | CPU (s) | | Bench | CPU (s) |
+|---|---|---|---|---|
+| trim (2 samples, with its checks) | 563 | | stab_ocm | 120 |
+| model | 341 | | stab_x | 118 |
+| x_ft (24 samples) | 314 | | stab_xcm | 117 |
+| noise | 236 | | x_thd | 112 |
+| startup | 208 | | trim_ref | 99 |
+| dc_grid | 176 | | plain_quad | 90 |
+| y_thd | 153 | | trim_top | 85 |
+| trim_dac | 148 | | trim_return (8 samples) | 79 |
+| the three faults' reruns | 142 | | make typical (dc_grid, x_thd, y_thd at tt) | 75 |
+| core_ybw (signoff/core.toml) | 58 | | stab_bias, y_bw, x_bw, power | 107 |
+
+The same kind of run of commit f7d2278 took 1503 s and 8995 s on the
+machine of an earlier session. The decks changed little between the two
+(KLU in trim_return, plain_quad and the model's block decks, which the
+seventh round measured at 62 %, 92 % and 92 % of their CPU), so most of the
+factor of 2.6 is the machine's: benches whose decks the seventh round
+measured there ran here in about half the CPU (plain_quad 37.9 s at tt
+there, 90 s over five corners here; trim_return 18.3 s a sample there,
+79 s over eight samples here). Scaled by those per-bench ratios the run
+would take about 7000 s of CPU on that machine, and scaled by the whole run's
+ratio of 2.6 about 9000 s, so on a machine like that one the budget would be
+at its edge again. On this machine, where the budget is set, it is met with
+5515 s to spare.
