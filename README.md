@@ -145,10 +145,11 @@ resistors, read −54.81, −55.80 and −53.67 dBc and 2.53 %FS worst.
 
 Open items stand in signoff/pending, which CI prints: the real-number model's
 trim, which follows the design's equations but was never compared with a
-trimmed transistor sample (model-trim). `signoff run signoff/phoquad.toml --release`, run once in the
-work tree at commit 9666d00, before the trim (where the locked table's owner
-copy sits beside the project, so the lock check compared it: 2 of 2 passed),
-ended SIGNOFF PASS phoquad: 3 passed; it was not run on the trimmed design.
+trimmed transistor sample (model-trim). `signoff run signoff/phoquad.toml
+--release`, run in a clean clone of commit 1b63d7d beside the locked table's
+owner copy (so the lock check compared it: 2 of 2 passed), ended SIGNOFF PASS
+phoquad: 3 passed (spec 33 of 33, faults 3 of 3; 602 s of wall time); it was
+run before at commit 9666d00, before the trim.
 
 ### The drawn core
 
