@@ -420,7 +420,7 @@ set bnPlateLow  [expr {$bnPlateHigh - $plateWidth}]
 foreach x $diodeXs kind $diodeAbba {
     npn $x $diodeY
     collectorTo $x $diodeY [above $diodeY 0]
-    baseTo $x $diodeY [below $diodeY 0]
+    baseTo $x $diodeY [below $diodeY [expr {$kind eq "A" ? 0 : 1}]]
     emitterM3 $x $diodeY
     if {$kind eq "A"} {
         rect metal3 [expr {$x - 0.925}] [expr {$diodeY - 0.785}] [expr {$x + 0.925}] $bpPlateLow
@@ -431,70 +431,55 @@ foreach x $diodeXs kind $diodeAbba {
 dummy [unitX -1 12] $diodeY -$ringInner
 dummy [unitX 12 12] $diodeY $ringInner
 
-# Emitter resistors REP and REN: one rsil unit at each end of each plate, in
-# the bay between the diode row's dummies and the bn riser, turned a quarter
-# so that the current crosses each unit from the plate (inner pad) to the
-# riser side (outer pad).  The two units of a net are mirrored about x = 0.
-# Each pad lands on metal2 in two runs, above and below the diode's vdd
-# track, and on metal3 beside it.
-set reWidth  [netParam predist {XREP[0]} w]
-set reLength [netParam predist {XREP[0]} l]
-foreach inst {{XREP[1]} {XREN[0]} {XREN[1]}} {
-    foreach key {w l} {
-        if {[netParam predist $inst $key] != [netParam predist {XREP[0]} $key]} {
-            error "$inst $key differs from XREP\[0\]"
-        }
-    }
-}
-set reCell [device rsil w $reWidth l $reLength bar 0 guard 0 vias 0]
-set reX    [expr {([unitX 12 12] + 3.35 + $arrayEdge) / 2.0}]
-set reHalf [expr {$reWidth / 2.0 - 0.02}]
-set reY(bp) [expr {$diodeY + 1.62 + $reHalf}]
-set reY(bn) [expr {$diodeY - 1.62 - $reHalf}]
-set reTrack(bp) [above $diodeY 0]
-set reTrack(bn) [below $diodeY 0]
-
 foreach {net low high} [list bp $bpPlateLow $bpPlateHigh bn $bnPlateLow $bnPlateHigh] {
-    set yc $reY($net)
-    set y1 [expr {$yc - $reHalf}]
-    set y2 [expr {$yc + $reHalf}]
-    set runs [list [list [expr {$y1 + 0.1}] [expr {$reTrack($net) - 0.25}]] \
-                   [list [expr {$reTrack($net) + $trackWidth + 0.25}] [expr {$y2 - 0.1}]]]
-    foreach s {-1 1} {
-        set x [expr {$s * $reX}]
-        place $reCell $x $yc 90
-        foreach d {-1 1} {
-            # d = -1: inner pad, to the plate; d = +1: outer pad, to the riser
-            set e [expr {$s * $d}]
-            rect metal1 [expr {$x + $e * 0.345}] $y1 [expr {$x + $e * 1.0}] $y2
-            foreach run $runs {
-                lassign $run r1 r2
-                via12 [expr {$x + $e * 0.4}] $r1 [expr {$x + $e * 0.95}] $r2
-                rect metal2 [expr {$x + $e * 0.4}] $r1 [expr {$x + $e * 1.9}] $r2
-                via23 [expr {$x + $e * 1.2}] $r1 [expr {$x + $e * 1.85}] $r2
-            }
-            rect metal3 [expr {$x + $e * 1.15}] [expr {$y1 + 0.1}] [expr {$x + $e * 1.9}] [expr {$y2 - 0.1}]
-        }
-        # outer strip to the riser, in metal3 and metal4
-        set xo [expr {$s * ($column($net) + $riserWidth / 2.0)}]
-        rect metal3 [expr {$x + $s * 1.15}] [expr {$y1 + 0.1}] $xo [expr {$y2 - 0.1}]
-        rect metal4 [expr {$x + $s * 1.15}] $low $xo $high
-        via34 [expr {$x + $s * 1.45}] [expr {$low + 0.3}] [expr {$xo - $s * 0.3}] [expr {$high - 0.3}]
-    }
-    # the plate itself, between the inner pads
-    set xi [expr {$reX - 1.15}]
-    rect metal3 -$xi $low $xi $high
-    rect metal4 -$xi $low $xi $high
-    via34 [expr {-$xi + 0.3}] [expr {$low + 0.3}] [expr {$xi - 0.3}] [expr {$high - 0.3}]
+    set xr [expr {$column($net) + $riserWidth / 2.0}]
+    rect metal3 -$xr $low $xr $high
+    rect metal4 -$xr $low $xr $high
+    via34 [expr {-$xr + 0.3}] [expr {$low + 0.3}] [expr {$xr - 0.3}] [expr {$high - 0.3}]
 }
 
-# Diode vdd tracks, out to the vdd risers
+# Diode collectors' vdd track, out to the vdd risers
 set xv [expr {$column(vdd) + $riserWidth / 2.0}]
-foreach y [list [above $diodeY 0] [below $diodeY 0]] {
-    track $y -$xv $xv
+set yv [above $diodeY 0]
+track $yv -$xv $xv
+foreach side {-1 1} {
+    set xc [expr {$side * $column(vdd)}]
+    landM3 [expr {$xc - $riserWidth / 2.0}] [expr {$xc + $riserWidth / 2.0}] $yv
+}
+
+# Diode base resistors RDP and RDN: QDP's bases on the dbp track, QDN's on
+# the dbn track below it, each track ending at one rppd unit on either side,
+# in the bay between the diode row's dummies and the bn riser.  Each unit
+# stands upright between its track and the collectors' vdd track, joined to
+# both in metal2: RDP's units nearer the row, RDN's beyond them.
+set rdWidth  [netParam predist {XRDP[0]} w]
+set rdLength [netParam predist {XRDP[0]} l]
+foreach inst {{XRDP[1]} {XRDN[0]} {XRDN[1]}} {
+    foreach key {w l} {
+        if {[netParam predist $inst $key] != [netParam predist {XRDP[0]} $key]} {
+            error "$inst $key differs from XRDP\[0\]"
+        }
+    }
+}
+set rdCell [device rppd w $rdWidth l $rdLength bar 0 guard 0]
+set rdPad  [expr {$rdLength / 2.0 + 0.425}]    ;# pad's outer edge from the unit's centre
+set rdPadIn [expr {$rdLength / 2.0 + 0.055}]   ;# and its inner edge
+set rdHalf [expr {$rdWidth / 2.0 - 0.07}]      ;# half the pad's metal2 width
+set bayX0 [expr {[unitX 12 12] + 3.35}]
+set rdX(dbp) [expr {$bayX0 + 1.8}]
+set rdX(dbn) [expr {$rdX(dbp) + $rdWidth + 2.4}]
+set rdY(dbp) $diodeY
+set rdY(dbn) [expr {$diodeY - 0.5}]
+foreach net {dbp dbn} k {0 1} {
+    set yt [below $diodeY $k]
+    set xe [expr {$rdX($net) + $rdHalf}]
+    track $yt -$xe $xe
     foreach side {-1 1} {
-        set xc [expr {$side * $column(vdd)}]
-        landM3 [expr {$xc - $riserWidth / 2.0}] [expr {$xc + $riserWidth / 2.0}] $y
+        set x [expr {$side * $rdX($net)}]
+        place $rdCell $x $rdY($net)
+        # lower pad down to its track, upper pad up to the vdd track
+        rect metal2 [expr {$x - $rdHalf}] [expr {$yt + $trackWidth}] [expr {$x + $rdHalf}] [expr {$rdY($net) - $rdPadIn}]
+        rect metal2 [expr {$x - $rdHalf}] [expr {$rdY($net) + $rdPadIn}] [expr {$x + $rdHalf}] $yv
     }
 }
 
@@ -504,16 +489,7 @@ set arrayTop    [expr {[tieLevel $diodeY] + 1.0}]
 set tieYs [list $arrayBottom [tieLevel $diodeY]]
 for {set r 0} {$r < 4} {incr r} { lappend tieYs [tieLevel [expr {$quadY0 + $r * $rowPitch}]] }
 foreach yt $tieYs {
-    if {$yt == [tieLevel $diodeY]} {
-        # broken over the emitter resistors' bay
-        set xb1 [expr {$reX - 2.5}]
-        set xb2 [expr {$reX + 2.5}]
-        ptap -$ringOuter $yt -$xb2 [expr {$yt + 1.0}]
-        ptap -$xb1 $yt $xb1 [expr {$yt + 1.0}]
-        ptap $xb2 $yt $ringOuter [expr {$yt + 1.0}]
-    } else {
-        ptap -$ringOuter $yt $ringOuter [expr {$yt + 1.0}]
-    }
+    ptap -$ringOuter $yt $ringOuter [expr {$yt + 1.0}]
 }
 ptap -$ringOuter $arrayBottom -$ringInner $arrayTop
 ptap $ringInner $arrayBottom $ringOuter $arrayTop
