@@ -79,8 +79,8 @@ the schematic. The last two columns are the schematic run before the layout
 and before the trim (runs/before_layout), so the cost of both shows: about
 15 MHz of y_bw, 5 degrees of output common-mode margin, 1.6 mW of power (the
 trim reference and the DACs' return copies at the zero code). x_thd is better
-than before the layout and the trim (−63.705 against −60.451 dBc at tt):
-the emitter resistors of the predistortion diodes (runs/predist_re.md) balance
+than before the layout and the trim (−62.73 against −60.451 dBc at tt):
+the base resistors of the predistortion diodes (runs/predist_rd.md) balance
 the ohmic drops that the trim resistors and the quad left. The X transconductor sized for its offset
 (doc/design.md) accounts for the X rows' other moves: x_loop_pm 68.2 against
 82.1 degrees worst, x_cm_pm 67.0 against 56.8, x_bw 38.8 against 28.4 MHz. model_agreement compares the real-number model
@@ -162,7 +162,7 @@ one centroid, each pair's base tracks run on their own nets (bpa and bna on
 the ep rows, bpb and bnb on the en rows), the 96 trim resistor units lie in
 eight rows between the quad and the diodes with both pairs' banks alternating
 and mirrored about the axis, the diode units are interleaved in one row with
-the four emitter resistor units (rsil) at the ends of their plates, the 50 Y
+the four base resistor units (rppd) beside its ends, the 50 Y
 pair units sit about one centre with Ry in
 the middle, and the collector sources, tails and fold mirrors are
 interdigitated arrays with dummies at their ends. `signoff run

@@ -47,11 +47,12 @@ diodes run at twice the quad devices' idle current density (6 units a side at
 terms cancel to first order for every Vy; 6 units gave the best X THD over tt,
 slow_cold and fast_hot in the diode-count sweep (runs/predist_sweep.md,
 schematic). What is left, mostly the quad's rb and re and the trim resistors
-carrying its base current, is balanced by a 0.89 Ω rsil resistor in series
-with each diode's emitter (two units, one at each end of the drawn emitter
-plate): at the zero trim code X THD went from −59.3 to −63.7 dBc at tt and
-from −57.8 to −60.2 dBc at the worst corner, slow_hot (runs/predist_re.md,
-extracted core, `signoff sim` on commit 5567a3a).
+carrying its base current, is balanced by a 418 Ω rppd resistor in series
+with each diode's base (two units, one at each end of the drawn diode row),
+which acts as Rd/β in the emitter: at the zero trim code X THD went from
+−59.3 to −62.7 dBc at tt and from −57.8 to −60.0 dBc at the worst corner,
+slow_hot (runs/predist_rd.md, extracted core, `signoff sim` on commit
+7381f90).
 
 The drawn core (predistortion pair, Y transconductor with its folding
 mirrors, quad and loads) is laid out common-centroid; the X transconductor,
@@ -170,7 +171,7 @@ benches/datasheet/ with `signoff sim benches/datasheet/datasheet.toml ...
 --corner tt`; extracted core), run at commit 9666d00, before the per-pair
 trim. `make plots` has not been run on the trimmed design: at the zero code
 its figures at tt differ from these curves by the amounts in the table above
-(x_thd −63.71 against −60.34 dBc, with the emitter resistors, y_thd −58.60
+(x_thd −62.73 against −60.34 dBc, with the base resistors, y_thd −58.60
 against −58.76 dBc, y_bw 124.0 against 127.4 MHz). The X transconductor has also been sized for its offset
 since, and x_bw at tt is now 62.1 MHz against the curve's 40.0 MHz.
 

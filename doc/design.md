@@ -7,8 +7,8 @@ order below). The levels above are hand-written SPICE in `spice/`.
 Signal convention: the X port drives followers whose sources are `a` (follows
 `xp`) and `b` (follows `xn`); Rx sits between `a` and `b`. The follower at `a`
 carries Ix + Vx/Rx and its drain is `bp`; the one at `b` carries Ix - Vx/Rx and
-its drain is `bn`. `bp`/`bn` are the predistortion diodes' emitters (through
-their 0.89 Ω emitter resistors) and the quad's bases (through Rt). The Y
+its drain is `bn`. `bp`/`bn` are the predistortion diodes' emitters and the
+quad's bases (through Rt). The Y
 pair's folded currents Iy ± Vy/Ry_eff sink from the quad's emitter nodes `ep`
 (from `yp`'s side) and `en`.
 
@@ -19,7 +19,7 @@ pair's folded currents Iy ± Vy/Ry_eff sink from the quad's emitter nodes `ep`
 | xota | vdd vss xp xn a b og_p og_n cmc iota | folded-cascode OTA, two PMOS input pairs (xp against a, xn against b); `cmc` sets the output common mode; `iota` is its bias current, sourced into the cell |
 | xcmfb | vdd vss a b vcmx cmc ixcm | senses (a+b)/2 against `vcmx` (0.9 V) and drives `cmc` |
 | xvi | vss og_p og_n a b bp bn ibx | NMOS followers (gates og_p/og_n, sources a/b, drains bp/bn), Rx between a and b, cascoded Ix sinks = 3 × ibx each |
-| predist | vdd vss bp bn | diode-connected npn13G2 pair, bases and collectors at vdd, each emitter reaching bp or bn through its emitter resistor (REP, REN: 0.89 Ω of rsil, which balances the quad's larger ohmic drop; runs/predist_re.md) |
+| predist | vdd vss bp bn | diode-connected npn13G2 pair, collectors at vdd, each base at vdd through its base resistor (RDP, RDN: 418 Ω of rppd, which as Rd/β balances the quad's larger ohmic drop; runs/predist_rd.md), emitters bp/bn |
 | ygm | vdd vss yp yn ep en iby | Y pair with Ry, degenerated tails (4 × iby each); each collector fed by its own PMOS source Ib = 2·Iy and held by a common-gate PMOS, which passes Iy ∓ iy into a degenerated NMOS fold mirror sinking the quad emitter (see "The Y path" below) |
 | quad | vdd vss ltg bp bn bpa bna bpb bnb ep en outp outn cm | Gilbert quad, rppd loads RL from the load top `lt`, the PMOS feeding `lt` (gate `ltg`), resistive CM sense `cm`; each pair's bases on their own nets (pair A on ep: `bpa`, `bna`; pair B on en: `bpb`, `bnb`), each tied to its diode node `bp` or `bn` through Rt |
 | ocmfb | vdd vss cm ltg iocm | compares `cm` with vdd − 0.70 V (made inside from its bias current through rppd) and drives `ltg` |

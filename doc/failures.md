@@ -132,7 +132,7 @@ run fails (commit 406bc89). The model's block decks read their stimulus
 with each point, so a passed stop there only drops a point and was left as it
 is. That record kept the 147.82 %FS as its untrimmed worst at −40 C, since it
 is the output of the command it names; it is no figure of the circuit. The
-record made with the guard (commit 5567a3a) reads 15.62 %FS there.
+record made with the guard (on the design with the base resistors) has no such grid.
 
 **THD reader refused every real run** ("harmonic 0 has a negative magnitude"):
 ngspice prints the DC row of its fourier table as the signed mean. Fix: the
@@ -311,18 +311,23 @@ range) would double the 0.50 mA drawn at the zero code (about 17.7 mW
 against the 18 mW power limit, by hand) and leave the DAC's own 0.24 dB.
 A third circuit, the NMOS steering's high level at vcn with a 32-unit
 return copy (commit 954ee4b), read −59.313 dBc at tt and −57.77 dBc at
-slow_hot (CI of commit f7d2278, extracted core). Fourth attempt, and the
-mend: a fourier table of the output at tt split the HD3 into a part in phase
-with the fundamental's cube, which any series resistance in the translinear
-loop moves, and a quadrature part (about −64.7 dBc) which it does not; Rt,
-carrying the quad's base current, had added to the quad's ohmic drop, which
-was already larger than the diodes'. An emitter resistor in each diode
-(REP, REN: two rsil units a side, 0.89 Ω, whose +0.31 %/K follows the hot
-corners' larger need) balances it: x_thd at the zero code reads −63.705 dBc
-at tt and −60.23 dBc at slow_hot, the worst corner (extracted core,
-`signoff sim` at each corner on commit 5567a3a; sweep and the other rows in
-runs/predist_re.md), better than before the trim. The trim's own cost is not
-removed: it is paid from the margin that the emitter resistors add.
+slow_hot (CI of commit f7d2278, extracted core). A fourier table of the
+output at tt then split the HD3 into a part in phase with the fundamental's
+cube, which any series resistance in the translinear loop moves, and a
+quadrature part (about −64.7 dBc) which it does not; Rt, carrying the quad's
+base current, had added to the quad's ohmic drop, which was already larger
+than the diodes'. Fourth attempt: an emitter resistor in each diode (two rsil
+units a side, 0.89 Ω, commit 5567a3a) read −63.705 dBc at tt and −60.23 dBc
+at slow_hot on the sign-off's C-only extraction, but its value was of the
+size of the wiring that view leaves out: with wire resistance extracted
+(parasitics "rc") x_thd fell to −45.2 dBc at fast_cold, where the design
+without it read −59.3 dBc in the same view. Replaced. The mend: a base
+resistor in each diode (RDP, RDN: two rppd units a side, 418 Ω, commit
+7381f90), which does the same balancing as Rd/β and has no wire resistance
+of its size beside it: −62.73 dBc at tt and −59.96 dBc at slow_hot, the worst
+corner, C-only extraction (`signoff sim` at each corner), and −60.13 dBc at
+slow_hot with wire resistance extracted (runs/predist_rd.md). The trim's own
+cost is not removed: it is paid from the margin that the base resistors add.
 
 **The return copy's cascode waited for the copy at power-up** (trim DAC with
 its own two-unit return copy, trim_ref's power-up run). The cascode bias of
