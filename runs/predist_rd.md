@@ -49,7 +49,7 @@ figures are THD in dBc; "stopped" is a transient that ngspice stopped
 | base, 2 x rppd w=2u l=6.8u (457 ohm) | RC | -62.674 | | -59.901 | -60.890 | -59.980 |
 | base, 2 x rppd w=2u l=5.6u (about 385 ohm) | extracted | -62.452 | -64.449 | -60.142 | -61.712 | -59.979 |
 | **base, 2 x rppd w=2u l=6.2u (418 ohm), committed** | **extracted** | **-62.730** | **-64.800** | **-59.964** | **-61.885** | **-60.165** |
-| base, 2 x rppd w=2u l=6.2u (418 ohm) | RC | | stopped | -60.129 | -60.737 | stopped |
+| base, 2 x rppd w=2u l=6.2u (418 ohm) | RC | stopped | stopped | -60.129 | -60.737 | stopped |
 
 The emitter resistor did best on the sign-off's view, but its 0.89 ohm is of
 the size of the wiring that the C-only extraction leaves out: the RC netlist
