@@ -133,14 +133,14 @@ X-path slip of the follower drains and the Rx width slip by product_tt
 trim_top_bits (31.0 LSB against its 0.5). The core's
 layout fault was caught by signoff/core.toml.
 
-The 24-sample trim record, runs/trim_mismatch.md (`make trim-mismatch` on
-commit 5567a3a, the emitter-resistor design; tt, extracted core), has every
-sample holding: after trim at 27 °C the worst X THD reads −56.62 dBc, and
-with the codes found at 27 °C −59.97 dBc at −40 °C and −54.33 dBc at 85 °C,
+The 24-sample trim record, runs/trim_mismatch.md (`make trim-mismatch` at
+commit 30aee16, the base-resistor design; tt, extracted core), has every
+sample holding: after trim at 27 °C the worst X THD reads −56.63 dBc, and
+with the codes found at 27 °C −57.10 dBc at −40 °C and −54.35 dBc at 85 °C,
 where the untrimmed samples fell to −28.9 dBc. The product error after trim
-is 0.58 to 2.59 %FS at 27 °C. The X offset that the pair trim does not reach
-is 2.17 mV rms over the 24 (5.57 mV before the X transconductor was sized for
-it, doc/design.md). The record made on commit 2052463, before the emitter
+is 0.59 to 2.56 %FS at 27 °C. The X offset that the pair trim does not reach
+is 2.20 mV rms over the 24 (5.57 mV before the X transconductor was sized for
+it, doc/design.md). The record made on commit 2052463, before the base
 resistors, read −54.81, −55.80 and −53.67 dBc and 2.53 %FS worst.
 
 Open items stand in signoff/pending, which CI prints: the real-number model's
