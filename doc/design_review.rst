@@ -24,8 +24,9 @@ layout" is the schematic sign-off run kept in runs/before_layout. "Trim
 sign-off run" is the same command of .ci/run on a clean clone of commit
 f7d2278, with the trim at the zero code (rows S1 to L3), whose X transconductor is sized for its offset (M2).
 "Emitter-resistor sign-off run" is the same command of .ci/run on a clean
-clone of commit 1b63d7d, with the predistortion diodes' emitter resistors
-(runs/predist_re.md).
+clone of commit 1b63d7d, with emitter resistors in the predistortion diodes,
+and "base-resistor sign-off run" the same on commit 8bd9db6, with the base
+resistors that replaced them (runs/predist_rd.md).
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +220,8 @@ clone of commit 1b63d7d, with the predistortion diodes' emitter resistors
    * - S3
      - The series switch ahead of the steering tied each off bit's node to one side of each pair: the untrimmed x_thd lost 2.2 dB at tt, with HD2 −66.9 dBc
      - serious
-     - no series switch: each bit's steering devices take decoded levels (NAND of sign and bit, and their complements), so an off bit has both steering devices off. That left x_thd 1.0 dB short at tt and 1.3 dB at the worst corner: Rt itself cost about 0.6 dB (−59.72 dBc at tt with an ideal DAC in place, extracted core). Then an emitter resistor in each predistortion diode (REP, REN: 0.89 Ω of rsil, drawn at the ends of the emitter plates) balances the quad's larger ohmic drop, to which Rt had added (doc/failures.md, Trim; runs/predist_re.md); the trim's own cost is paid from the margin that it adds
-     - x_thd at the zero code on the extracted core: −63.705 dBc at tt, −60.23 dBc worst (slow_hot), HD2 −101.3 dBc at most (emitter-resistor sign-off run), against −60.34 dBc at tt and −59.06 dBc worst (fast_hot) before the trim (sign-off run); −59.313 and −57.77 dBc before the emitter resistors (trim sign-off run)
+     - no series switch: each bit's steering devices take decoded levels (NAND of sign and bit, and their complements), so an off bit has both steering devices off. That left x_thd 1.0 dB short at tt and 1.3 dB at the worst corner: Rt itself cost about 0.6 dB (−59.72 dBc at tt with an ideal DAC in place, extracted core). Then a base resistor in each predistortion diode (RDP, RDN: 418 Ω of rppd, drawn at the ends of the diode row) balances, as Rd/β, the quad's larger ohmic drop, to which Rt had added; an emitter resistor of 0.89 Ω did the same on the C-only view but was of the size of the wiring that view leaves out (doc/failures.md, Trim; runs/predist_rd.md). The trim's own cost is paid from the margin that the base resistors add
+     - x_thd at the zero code on the extracted core: −62.73 dBc at tt, −59.964 dBc worst (slow_hot), HD2 −101.5 dBc at most (base-resistor sign-off run), against −60.34 dBc at tt and −59.06 dBc worst (fast_hot) before the trim (sign-off run); −59.313 and −57.77 dBc before the base resistors (trim sign-off run)
    * - S4
      - A code past ±63 stopped the search, so the bus fault gave no figure and was not counted as caught
      - major
@@ -230,7 +231,7 @@ clone of commit 1b63d7d, with the predistortion diodes' emitter resistors
      - CI took 68 minutes on 8 cores and 339 minutes of CPU
      - serious
      - shorter steps and windows where a check showed the figure unmoved (runs/bench_steps.md, first to third and fifth rounds), the DAC's unit arrays as m instances (fourth round), KLU for the whole multiplier's transients and shorter x_ft and startup windows (sixth round), two trim samples in CI with their checks side by side, the 24 in ``make trim-mismatch``, the bus fault on a short bench
-     - .ci/run on a clean clone (emitter-resistor sign-off run): 667 s of wall time and 3485 s of CPU, against 1800 s and 9000 s (runs/bench_steps.md, eighth round). The trim sign-off run of nearly the same decks had taken 1503 s and 8995 s on the machine of an earlier session; the budget holds with 5515 s to spare on this machine; scaled to that earlier machine the run would come to about 7000 to 9000 s (the record's eighth round)
+     - .ci/run on a clean clone (base-resistor sign-off run): 622 s of wall time and 3215 s of CPU, against 1800 s and 9000 s (the emitter-resistor sign-off run: 667 s and 3485 s; runs/bench_steps.md, eighth round). The trim sign-off run of nearly the same decks had taken 1503 s and 8995 s on the machine of an earlier session; the budget holds with 5785 s to spare on this machine; scaled to that earlier machine the run would come to about 7000 to 9000 s (the record's eighth round)
    * - L1
      - trim_ref_settle allowed 10 µs, where the search reads its first point at 5.8 µs and x_thd's window opens at 7 µs
      - minor

@@ -46,8 +46,8 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
-From .ci/run on a clean clone of commit 1b63d7d on 2026-12-26 (667 s of
-wall time and 3485 s of CPU, user plus system, on the 8-core machine with
+From .ci/run on a clean clone of commit 8bd9db6 on 2026-12-26 (622 s of
+wall time and 3215 s of CPU, user plus system, on the 8-core machine with
 nothing else running and an empty HOME; the budget is 1800 s and 9000 s),
 which ran `signoff run signoff/phoquad.toml` (its build/signoff/phoquad) and
 `signoff run signoff/core.toml`; both ended **SIGNOFF PASS**, the Tcl tests
@@ -90,24 +90,24 @@ are the specification's stretch rows.
 
 | Row | Limit | tt | Worst (where) | Status | Netlist | Schematic before layout: tt | worst |
 |---|---|---|---|---|---|---|---|
-| x_thd | at most -45 dBc | -63.705 dBc | -60.23 dBc (slow_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
-| y_thd | at most -45 dBc | -58.601 dBc | -56.824 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
-| k_scale | at least 0.92, at most 1.08 1/V | 1.00879 1/V | 1.0283 1/V (fast_cold) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
-| y_bw | at least 40 MHz | 124.021 MHz | 109.26 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
-| x_bw | at least 10 MHz | 62.0945 MHz | 38.773 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
-| x_feedthrough | at least 36 dB | — | 42.939 dB (tt sample 24) | met | extracted core | — | 43.152 dB (tt sample 23) |
-| x_loop_pm | at least 55 deg | 72.0959 deg | 68.16 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
+| x_thd | at most -45 dBc | -62.73 dBc | -59.964 dBc (slow_hot) | met | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| y_thd | at most -45 dBc | -58.602 dBc | -56.824 dBc (slow_hot) | met | extracted core | -59.132 dBc | -57.435 dBc (slow_hot) |
+| k_scale | at least 0.92, at most 1.08 1/V | 1.00532 1/V | 1.0208 1/V (fast_cold) | met | extracted core | 1.00016 1/V | 0.9801 1/V (slow_hot) |
+| y_bw | at least 40 MHz | 124.056 MHz | 109.29 MHz (slow_hot) | met | extracted core | 140.197 MHz | 123.44 MHz (slow_hot) |
+| x_bw | at least 10 MHz | 62.1228 MHz | 38.788 MHz (slow_hot) | met | extracted core | 40.6852 MHz | 28.418 MHz (slow_hot) |
+| x_feedthrough | at least 36 dB | — | 42.593 dB (tt sample 24) | met | extracted core | — | 43.152 dB (tt sample 23) |
+| x_loop_pm | at least 55 deg | 72.0953 deg | 68.159 deg (fast_cold) | met | extracted core | 83.6951 deg | 82.082 deg (fast_cold) |
 | x_cm_pm | at least 45 deg | 70.596 deg | 67.042 deg (fast_cold) | met | extracted core | 61.731 deg | 56.785 deg (fast_cold) |
-| out_cm_pm | at least 45 deg | 76.6124 deg | 74.622 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
+| out_cm_pm | at least 45 deg | 76.608 deg | 74.617 deg (slow_cold) | met | extracted core | 81.6214 deg | 79.247 deg (slow_cold) |
 | bias_pm | at least 45 deg | 73.6484 deg | 70.482 deg (fast_hot) | met | extracted core | 73.6482 deg | 70.482 deg (fast_hot) |
 | power | at most 18 mW | 16.0349 mW | 16.035 mW (tt) | met | extracted core | 14.3882 mW | 14.388 mW (tt) |
 | npn_vce | at most 1.5 V | 1.16945 V | 1.2576 V (slow_cold) | met | extracted core | 1.16945 V | 1.2576 V (slow_cold) |
-| product_tt | at most 3 %FS | 0.4408 %FS | 0.4408 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
-| product | at most 10 %FS | 0.4408 %FS | 2.402 %FS (fast_cold) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
-| startup | at most 20 us | 0.962951 us | 1.5845 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
-| model_agreement | at most 2 %FS | 0.00845664 %FS | 0.014278 %FS (slow_cold) | met | extracted core | — | — |
-| dynamic_range | at least 62 dB | 69.0298 dB | 68.431 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
-| x_thd_stretch | at most -55 dBc | -63.705 dBc | -60.23 dBc (slow_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
+| product_tt | at most 3 %FS | 0.337077 %FS | 0.33708 %FS (tt) | met | extracted core | 0.196041 %FS | 0.19604 %FS (tt) |
+| product | at most 10 %FS | 0.337077 %FS | 2.0671 %FS (fast_cold) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
+| startup | at most 20 us | 0.962815 us | 1.5847 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
+| model_agreement | at most 2 %FS | 0.00788448 %FS | 0.013772 %FS (slow_cold) | met | extracted core | — | — |
+| dynamic_range | at least 62 dB | 69.0223 dB | 68.435 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
+| x_thd_stretch | at most -55 dBc | -62.73 dBc | -59.964 dBc (slow_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
 | x_thd_plain_quad | no limit dBc | -32.02 dBc | -32.512 to -31.827 dBc (range) | measured (stretch) | schematic | -32.011 dBc | -32.5 to -31.821 dBc (range) |
 | trim_drift | at least -1.5, at most 1.5 % | 2.36788e-10 % | -1.0292 % (fast_cold) | met | schematic | — | — |
 | trim_ref_settle | at most 4 us | 2.91574 us | 3.3825 us (slow_cold) | met | schematic | — | — |
@@ -119,17 +119,17 @@ are the specification's stretch rows.
 | trim_return_match | at most 0.24 % | — | 0.20715 % (tt sample 8) | met | schematic | — | — |
 | trim_return_corners | at most 0.24 % | 0.0444475 % | 0.06631 % (fast_cold) | met | schematic | — | — |
 | trim_top_bits | at most 0.5 LSB | 0.0318369 LSB | 0.031837 LSB (tt) | met | extracted core | — | — |
-| trim_top_sign | at most 0.5 LSB | 0.0109338 LSB | 0.010934 LSB (tt) | met | extracted core | — | — |
-| trim_x_thd_27 | at most -45 dBc | — | -62 dBc (tt sample 1) | met | extracted core | — | — |
-| trim_x_thd_m40 | at most -45 dBc | — | -62.409 dBc (tt sample 2) | met | extracted core | — | — |
-| trim_x_thd_85 | at most -45 dBc | — | -60.018 dBc (tt sample 2) | met | extracted core | — | — |
-| trim_product_27 | at most 3 %FS | — | 1.8929 %FS (tt sample 1) | met | extracted core | — | — |
-| trim_product_m40 | at most 10 %FS | — | 3.5099 %FS (tt sample 1) | met | extracted core | — | — |
-| trim_product_85 | at most 10 %FS | — | 2.3578 %FS (tt sample 2) | met | extracted core | — | — |
+| trim_top_sign | at most 0.5 LSB | 0.0109344 LSB | 0.010934 LSB (tt) | met | extracted core | — | — |
+| trim_x_thd_27 | at most -45 dBc | — | -59.977 dBc (tt sample 2) | met | extracted core | — | — |
+| trim_x_thd_m40 | at most -45 dBc | — | -58.657 dBc (tt sample 2) | met | extracted core | — | — |
+| trim_x_thd_85 | at most -45 dBc | — | -59.12 dBc (tt sample 2) | met | extracted core | — | — |
+| trim_product_27 | at most 3 %FS | — | 1.8646 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_product_m40 | at most 10 %FS | — | 3.4089 %FS (tt sample 1) | met | extracted core | — | — |
+| trim_product_85 | at most 10 %FS | — | 1.9306 %FS (tt sample 2) | met | extracted core | — | — |
 
 The three circuit faults (tests/faults/) were caught in the same run: the
 X-path slip of the follower drains and the Rx width slip by product_tt
-(200.44 and 24.52 %FS), and the trim bus's bit order at the top level by
+(200.29 and 24.72 %FS), and the trim bus's bit order at the top level by
 trim_top_bits (31.0 LSB against its 0.5). The core's
 layout fault was caught by signoff/core.toml.
 
@@ -146,10 +146,11 @@ resistors, read −54.81, −55.80 and −53.67 dBc and 2.53 %FS worst.
 Open items stand in signoff/pending, which CI prints: the real-number model's
 trim, which follows the design's equations but was never compared with a
 trimmed transistor sample (model-trim). `signoff run signoff/phoquad.toml
---release`, run in a clean clone of commit 1b63d7d beside the locked table's
-owner copy (so the lock check compared it: 2 of 2 passed), ended SIGNOFF PASS
-phoquad: 3 passed (spec 33 of 33, faults 3 of 3; 602 s of wall time); it was
-run before at commit 9666d00, before the trim.
+--release`, run in a clean clone of commit 1b63d7d (the emitter resistors that
+the base resistors replaced) beside the locked table's owner copy (so the lock
+check compared it: 2 of 2 passed), ended SIGNOFF PASS phoquad: 3 passed (spec
+33 of 33, faults 3 of 3; 602 s of wall time); it was not rerun on the
+base-resistor design.
 
 ### The drawn core
 

@@ -8,7 +8,7 @@ wells, guard rings and spacing are not in it. A cell placed more than once (×N)
 
 | Cell | Part | MOS (µm²) | rppd and rsil (µm²) | cap_cmim (µm²) | npn13G2 | Device area (µm²) |
 |---|---|---|---|---|---|---|
-| predist | drawn core | 0 | 14 | 0 | 12 | 14 |
+| predist | drawn core | 0 | 50 | 0 | 12 | 50 |
 | ygm | drawn core | 4572 | 3513 | 0 | 50 | 8085 |
 | quad | drawn core | 192 | 3391 | 0 | 32 | 3583 |
 | xota | schematic | 4350 | 15 | 648 | 0 | 5013 |
@@ -20,10 +20,10 @@ wells, guard rings and spacing are not in it. A cell placed more than once (×N)
 | trimref | schematic | 1210 | 319 | 0 | 9 | 1529 |
 | trimdac (×2) | schematic | 13429 | 17994 | 0 | 0 | 31423 |
 
-Device area of the drawn core's cells: 11682 µm². Of the other cells: 48718 µm².
+Device area of the drawn core's cells: 11717 µm². Of the other cells: 48718 µm².
 
 With the drawn core's area of 80771 µm² (core.area_um2):
 
-- the core's drawn area is 6.91 times its device area;
+- the core's drawn area is 6.89 times its device area;
 - whole IP, core plus the other cells' bare device area (a floor): 129489 µm²;
-- whole IP, core plus the other cells' device area at the core's ratio: 417622 µm² (an upper estimate: the ratio also carries the core's npns, which the device sum leaves out).
+- whole IP, core plus the other cells' device area at the core's ratio: 416599 µm² (an upper estimate: the ratio also carries the core's npns, which the device sum leaves out).

@@ -566,3 +566,7 @@ would take about 7000 s of CPU on that machine, and scaled by the whole run's
 ratio of 2.6 about 9000 s, so on a machine like that one the budget would be
 at its edge again. On this machine, where the budget is set, it is met with
 5515 s to spare.
+
+.ci/run on a clean clone of commit 8bd9db6 (the base resistors in place of
+the emitter resistors, the same decks), the same way, passed in 622 s of wall
+time and 3215 s of CPU.
