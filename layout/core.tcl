@@ -462,8 +462,7 @@ foreach inst {{XRDP[1]} {XRDN[0]} {XRDN[1]}} {
     }
 }
 set rdCell [device rppd w $rdWidth l $rdLength bar 0 guard 0]
-set rdPad  [expr {$rdLength / 2.0 + 0.425}]    ;# pad's outer edge from the unit's centre
-set rdPadIn [expr {$rdLength / 2.0 + 0.055}]   ;# and its inner edge
+set rdPadIn [expr {$rdLength / 2.0 + 0.055}]   ;# pad's inner edge from the unit's centre
 set rdHalf [expr {$rdWidth / 2.0 - 0.07}]      ;# half the pad's metal2 width
 set bayX0 [expr {[unitX 12 12] + 3.35}]
 set rdX(dbp) [expr {$bayX0 + 1.8}]

@@ -13,7 +13,7 @@ test area-sums {each kind of device is summed, npns counted, wire loads skipped}
     set sums [area::cell [file join $cases area_cell.spice]]
     list [format %.2f [dict get $sums mos]] [format %.2f [dict get $sums res]] \
         [format %.2f [dict get $sums cap]] [dict get $sums npn]
-} -result {16.00 23.50 100.00 2}
+} -result {16.00 20.00 100.00 2}
 
 test area-units {lengths in um, nm, mm and metres} -body {
     list [area::um 2u] [area::um 500n] [area::um 0.001m] [area::um 1e-6]

@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {predist: inverse-tanh predistortion diodes, each base fed from vdd through its base resistor} -160 -330 0 0 0.4 0.4 {}
+T {predist: inverse-tanh predistortion diodes} -160 -330 0 0 0.4 0.4 {}
 T {Diode-connected npn13G2 (collector at vdd, base at vdd through RDP or RDN); the X followers pull Ix(1+-x) from bp/bn.} -160 -290 0 0 0.25 0.25 {}
 T {Each diode is repeated Nx=1 units (one mismatch draw each); each base resistor is two rppd units, one at each end of the drawn diode row.} -160 -272 0 0 0.25 0.25 {}
-T {Hand-written schematic (wires in signal flow); the earlier label-joined version was typed out from a device list by a scratch script.} -160 -254 0 0 0.2 0.2 {}
 N -120 -200 400 -200 {lab=vdd}
 N -80 -200 -80 -150 {lab=vdd}
 N -80 -90 -80 0 {lab=dbp}

@@ -8,9 +8,8 @@ Signal convention: the X port drives followers whose sources are `a` (follows
 `xp`) and `b` (follows `xn`); Rx sits between `a` and `b`. The follower at `a`
 carries Ix + Vx/Rx and its drain is `bp`; the one at `b` carries Ix - Vx/Rx and
 its drain is `bn`. `bp`/`bn` are the predistortion diodes' emitters and the
-quad's bases (through Rt). The Y
-pair's folded currents Iy ± Vy/Ry_eff sink from the quad's emitter nodes `ep`
-(from `yp`'s side) and `en`.
+quad's bases (through Rt). The Y pair's folded currents Iy ± Vy/Ry_eff sink
+from the quad's emitter nodes `ep` (from `yp`'s side) and `en`.
 
 ## Leaf cells and their ports
 
