@@ -247,3 +247,8 @@ resistors that replaced them (runs/predist_rd.md).
      - minor
      - cparasitic loads on their gate lines and outputs, as on every schematic leaf
      - trim_ref and trim_dac at every corner (trim sign-off run)
+   * - D1
+     - The documents did not say that x_feedthrough reads the output's 1 MHz component, nor that dynamic_range is read at Vy = 0
+     - minor
+     - stated in the row text, the README's status and the datasheet
+     - none (documents)

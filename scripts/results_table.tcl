@@ -43,6 +43,16 @@ foreach file {signoff/phoquad.limits.toml signoff/phoquad.toml} {
     }
 }
 
+# runs/before_layout predates the locked table's wording of this row
+dict set names "X feedthrough below full-scale product output: Vy 0, Vx 1 MHz 0.8 Vpp; worst of the mismatch run, untrimmed" x_feedthrough
+
+# A row judged at one input state names it in its status, with what holds
+# at the others (the datasheet says more).  The words fit one
+# signoff status only: any other one stops the script.
+set qualified {
+    dynamic_range {{met (stretch)} {met at Vy = 0 (stretch); missed with Vy at full scale and Vx at 0}}
+}
+
 # tt figure of each row (the first tt value; mismatch rows give their samples)
 proc tt_figures {folder} {
     set tt {}
@@ -98,7 +108,13 @@ dict for {row r} $now {
     } else {
         set netlist "extracted core"
     }
-    set line "| $row | [dict get $r limit] | [dict get $r tt] | [dict get $r worst] | [dict get $r status] | $netlist |"
+    set status [dict get $r status]
+    if {[dict exists $qualified $row]} {
+        lassign [dict get $qualified $row] plain words
+        if {$status ne $plain} { puts stderr "results_table.tcl: $row is '$status', not '$plain': its status words no longer fit"; exit 1 }
+        set status $words
+    }
+    set line "| $row | [dict get $r limit] | [dict get $r tt] | [dict get $r worst] | $status | $netlist |"
     if {$before ne ""} {
         if {[dict exists $then $row]} {
             append line " [dict get $then $row tt] | [dict get $then $row worst] |"

@@ -149,6 +149,28 @@ test datasheet-unparsed {a line of another shape fails} -body {
     datasheet::values [run_with "gain,tt,50\n"]
 } -returnCodes error -match glob -result {*unparsed line 'gain,tt,50'}
 
+# results_table.tcl: a row judged at one input state carries its words
+proc results_with {status} {
+    cd $::root
+    set dir [run_with "dynamic_range,tt,69,dB,s\n"]
+    set fh [open $dir/spec/table.md w]
+    puts $fh "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+    puts $fh "|---|---|---|---|---|---|---|---|"
+    puts $fh "| Output dynamic range over 20 MHz, noise integrated from .noise (stretch) | at least 62 | 68 | dB | slow_hot | 68 | 70 | $status |"
+    close $fh
+    return $dir
+}
+
+test results-qualified {the status names the input state} -body {
+    set dir [results_with "met (stretch) on the schematic"]
+    lindex [split [exec tclsh [file join $root scripts results_table.tcl] $dir] \n] 2
+} -result {| dynamic_range | at least 62 dB | 69 dB | 68 dB (slow_hot) | met at Vy = 0 (stretch); missed with Vy at full scale and Vx at 0 | schematic |}
+
+test results-qualified-stale {another status leaves the words unfit and fails} -body {
+    set dir [results_with "not met (stretch) on the schematic"]
+    exec tclsh [file join $root scripts results_table.tcl] $dir
+} -returnCodes error -match glob -result {*dynamic_range is 'not met (stretch)'*no longer fit*}
+
 foreach dir [glob -nocomplain -directory [temporaryDirectory] run_*] { file delete -force $dir }
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -67,8 +67,9 @@ at 27 °C from DC points; `make trim-mismatch` runs the same bench on 24 samples
 (runs/trim_mismatch.md, below).
 
 "Worst" is the worst of the five corners (tt, slow_cold, slow_hot, fast_cold,
-fast_hot), and for the row with no limit its range; x_feedthrough is the worst
-of 24 mismatch samples at tt and trim_return_match of 8. "Extracted core" is
+fast_hot), and for the row with no limit its range; x_feedthrough, the
+output's 1 MHz component, is the worst of 24 mismatch samples at tt and
+trim_return_match of 8. "Extracted core" is
 the drawn core's extracted netlist (C only) with the other blocks' schematics;
 signoff's own log calls these rows "met on the schematic", because the other
 blocks are schematics. noise and the plain quad run on the core's schematic

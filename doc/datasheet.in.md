@@ -118,9 +118,23 @@ with junction areas and estimated wire loads; "model" is the real-number model.
 
 @ELECTRICAL@
 
+dynamic_range is read at Vx = +0.4 V and Vy = 0, where the two quad pairs
+cancel the noise of their bases. With Vy driven, the X path's noise and the
+base nets' noise reach the output: the noise bench reads @NOISEVY@ dB at
+Vy = +0.4 V (dr_vy_code0_db at tt, schematic, same run). With Vx at 0 and Vy at
+full scale, as in a gain-control core at zero gain with a full IF signal, the
+62 dB stretch row is missed.
+
 ### Over the mismatch run
 
 @MISMATCH@
+
+x_ft.ft_db, like the x_feedthrough row, reads the output's 1 MHz component,
+which is the feedthrough term of the multiplier's error. With Vy at 0 the quad
+pairs' own offsets also leave a 2 MHz term in the output, which belongs to the
+nonlinearity. The output's whole swing, as an oscilloscope shows it, carries
+that term as well. It is not held to the x_feedthrough row, and on some
+untrimmed samples it lies less than 36 dB below full scale.
 
 ### Beyond the table
 
