@@ -17,7 +17,7 @@ run.
 
 "Sign-off run" is the ``signoff run signoff/phoquad.toml`` of .ci/run on a
 clean clone of commit 99dcd62 (the drawn core's extracted netlist, C only,
-with the other blocks' schematics; the run named in the README); "schematic
+with the other blocks' schematics); "schematic
 runs" are the single-bench runs of the Y path change (build/signoff/h1_CORNER);
 "core run" is ``signoff run signoff/core.toml`` in the same CI run; "before
 layout" is the schematic sign-off run kept in runs/before_layout. "Trim

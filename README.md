@@ -46,15 +46,18 @@ boundaries: [doc/design.md](doc/design.md).
 
 ## Results
 
-From .ci/run on a clean clone of commit 8bd9db6 on 2026-12-26 (622 s of
-wall time and 3215 s of CPU, user plus system, on the 8-core machine with
+From .ci/run on a clean clone of commit 1f0c752 on 2026-12-26 (914 s of
+wall time and 4765 s of CPU, user plus system, on the 8-core machine with
 nothing else running and an empty HOME; the budget is 1800 s and 9000 s),
 which ran `signoff run signoff/phoquad.toml` (its build/signoff/phoquad) and
-`signoff run signoff/core.toml`; both ended **SIGNOFF PASS**, the Tcl tests
-passed (113), and `make typical` ran on the same checkout. The CPU time is
-well within its budget here; the same kind of run of commit f7d2278 had
-taken 1503 s and 8995 s on the machine of an earlier session, with decks that
-have changed little since (runs/bench_steps.md, eighth round). The table was
+`signoff run signoff/core.toml`; both ended **SIGNOFF PASS**, the clone sat
+beside the locked table's owner copy (so the lock check compared it: 2 of 2
+passed), the Tcl tests passed (115), and `make typical` ran on the same
+checkout. The circuit, netlist and layout are those of commit 8bd9db6, whose
+run in an earlier session gave the same figures in 622 s of wall time and
+3215 s of CPU; the same kind of run of commit f7d2278 had taken 1503 s and
+8995 s on the machine of another session, with decks that have changed little
+since (runs/bench_steps.md, eighth round). The table was
 generated from that run by `tclsh scripts/results_table.tcl
 build/signoff/phoquad runs/before_layout`; the datasheet (doc/datasheet.md)
 comes from the same run.
@@ -107,7 +110,7 @@ are the specification's stretch rows.
 | product | at most 10 %FS | 0.337077 %FS | 2.0671 %FS (fast_cold) | met | extracted core | 0.196041 %FS | 2.0696 %FS (slow_hot) |
 | startup | at most 20 us | 0.962815 us | 1.5847 us (slow_hot) | met | extracted core | 0.963306 us | 1.5843 us (slow_hot) |
 | model_agreement | at most 2 %FS | 0.00788448 %FS | 0.013772 %FS (slow_cold) | met | extracted core | — | — |
-| dynamic_range | at least 62 dB | 69.0223 dB | 68.435 dB (slow_hot) | met (stretch) | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
+| dynamic_range | at least 62 dB | 69.0223 dB | 68.435 dB (slow_hot) | met at Vy = 0 (stretch); missed with Vy at full scale and Vx at 0 | schematic | 69.4341 dB | 68.751 dB (slow_hot) |
 | x_thd_stretch | at most -55 dBc | -62.73 dBc | -59.964 dBc (slow_hot) | met (stretch) | extracted core | -60.451 dBc | -59.155 dBc (fast_hot) |
 | x_thd_plain_quad | no limit dBc | -32.02 dBc | -32.512 to -31.827 dBc (range) | measured (stretch) | schematic | -32.011 dBc | -32.5 to -31.821 dBc (range) |
 | trim_drift | at least -1.5, at most 1.5 % | 2.36788e-10 % | -1.0292 % (fast_cold) | met | schematic | — | — |
